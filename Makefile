@@ -1,0 +1,55 @@
+# ---------------------------------------------------------------------------
+# Makefile  tupchop netlists, runs and checks
+# ---------------------------------------------------------------------------
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+LEAVES   := ota1 ota2 comp dac bias clkgen
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlist rtl modulator check test signoff clean
+
+all: netlist rtl modulator
+
+# ---------------------------------------------------------------------------
+# chopper logic for d_cosim
+# ---------------------------------------------------------------------------
+rtl: build/chopgen.vvp
+
+build/chopgen.vvp: rtl/chopgen.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# ---------------------------------------------------------------------------
+# modulator at the typical corner, both speeds
+# ---------------------------------------------------------------------------
+modulator: netlist rtl
+	signoff sim signoff/tupchop.toml modulator --corner tt --at speed=1,0
+
+# ---------------------------------------------------------------------------
+# tests and sign-off
+# ---------------------------------------------------------------------------
+check: test signoff
+
+test: netlist rtl
+	python3 -m pytest -q tests
+
+signoff: netlist rtl
+	signoff run signoff/tupchop.toml
+
+# ---------------------------------------------------------------------------
+# leaf netlists
+# ---------------------------------------------------------------------------
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build

@@ -1,0 +1,110 @@
+clkgen bench: chopper timing in the interphase and chopgen reset
+***********************************************************************
+* clkgen.sp  chopper settling margin and reset cycles
+***********************************************************************
+.param vdd=1.8
+.param period=244.14n high=112.07n edge=1n start=5n
+
+* ---------------------------------------------------------------------
+* supplies and enable
+* ---------------------------------------------------------------------
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+ven  en  0 pwl 0 0 {period} 0 {period+edge} {vdd}
+
+* ---------------------------------------------------------------------
+* phases through 1 kohm, 10 ns gaps at half swing
+* ---------------------------------------------------------------------
+vphi1 phi1_src 0 pulse 0 {vdd} {start} {edge} {edge} {high-edge} {period}
+vphi2 phi2_src 0 pulse 0 {vdd} {start+high+10n} {edge} {edge} {high-edge} {period}
+rphi1 phi1_src phi1 1k
+rphi2 phi2_src phi2 1k
+
+* ---------------------------------------------------------------------
+* chopper state toggled 1 ns after each chclk edge
+* ---------------------------------------------------------------------
+* Stands in for chopgen's clock-to-output delay; ideal in the bench only.
+bchclk chclk_unit 0 v = v(chclk) / {vdd}
+achclk [chclk_unit] [chclk_digital] clock_bridge
+ahigh  toggle_high pullup
+atoggle toggle_high chclk_digital null null ch_digital ch_digital_b toggle
+ach    [ch_digital] [ch_unit] state_bridge
+ech    ch 0 ch_unit 0 {vdd}
+.model clock_bridge adc_bridge (in_low=0.49 in_high=0.51 rise_delay=1p fall_delay=1p)
+.model pullup       d_pullup (load=0)
+.model toggle       d_tff (clk_delay=1n set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+.model state_bridge dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)
+
+* ---------------------------------------------------------------------
+* clkgen and its loads
+* ---------------------------------------------------------------------
+xdut vdd vss en phi1 phi2 ch p1 p1b p1d p1db p2 p2b p2d p2db clkc chclk chrst_n
++ cha chab chb chbb clkgen
+cp1    p1    0 300f
+cp1b   p1b   0 300f
+cp2    p2    0 300f
+cp2b   p2b   0 300f
+cp1d   p1d   0 200f
+cp1db  p1db  0 200f
+cp2d   p2d   0 200f
+cp2db  p2db  0 200f
+cclkc  clkc  0 30f
+cchclk chclk 0 20f
+ccha   cha   0 150f
+cchab  chab  0 150f
+cchb   chb   0 150f
+cchbb  chbb  0 150f
+
+.csparam vdd={vdd}
+.csparam period={period}
+.tran 10p {6*period} 0 20p
+
+* ---------------------------------------------------------------------
+* figures
+* ---------------------------------------------------------------------
+.control
+run
+let low  = 0.1 * vdd
+let high = 0.9 * vdd
+let half = 0.5 * vdd
+
+* in transition: any chopper gate between 10% and 90%
+let moving = (v(cha) gt low) * (v(cha) lt high) + (v(chab) gt low) * (v(chab) lt high)
+let moving = moving + (v(chb) gt low) * (v(chb) lt high) + (v(chbb) gt low) * (v(chbb) lt high)
+
+* interphase windows after en: phi2 falls, phi1 rises
+let margin = 1
+let windows = 0
+let k = 2
+while k le 5
+  meas tran phi2_fall when v(phi2)=half fall=$&k
+  let next = k + 1
+  meas tran phi1_rise when v(phi1)=half rise=$&next
+  let settled = vecmax((time gt phi2_fall) * (time lt phi1_rise) * (moving gt 0) * time)
+  if settled gt phi2_fall
+    let windows = windows + 1
+    let gap = phi1_rise - settled
+    if gap lt margin
+      let margin = gap
+    end
+  end
+  let k = k + 1
+end
+let chop_margin_ns = margin * 1e9
+echo "chop_windows = $&windows"
+echo "chop_margin_ns = $&chop_margin_ns"
+
+* chclk edges met while chrst_n is low, after en rises
+let count = 0
+let k = 1
+while k le 5
+  meas tran edge when v(chclk)=half rise=$&k
+  meas tran reset_level find v(chrst_n) at=$&edge
+  if reset_level lt half
+    let count = count + 1
+  end
+  let k = k + 1
+end
+echo "rst_cycles = $&count"
+.endc
+.end

@@ -1,0 +1,44 @@
+tupchop integ1 residual offset
+* ---------------------------------------------------------------------------
+* offset.sp  integ1 drift at zero input, unchopped then chopped
+* ---------------------------------------------------------------------------
+* The chopper logic is held in reset (ch = 1, straight) for the unchopped
+* window, cycles 40 to 56, then released so that a block starts at cycle 66.
+* The chopped window is cycles 66 to 130.
+
+.param vdd=1.8 speed=1
+.include sources.inc
+.param trel  = {tdel + 61*tper + 50n}
+.param tstop = {tdel + 132*tper}
+
+* zero input on C1's bottom plates
+vbot sbot 0 0.9
+rbp sbot botp 1k
+rbn sbot botn 1k
+
+* logic reset from the bench
+vrst chrst_n 0 pwl(0 0 {trel} 0 {trel + 1n} {vdd})
+.include chopgen.inc
+
+xbias vdd vss en speed ib1 ib2 vcmi vcmo vddl bias
+xclk vdd vss en phi1 phi2 ch p1 p1b p1d p1db p2 p2b p2d p2db clkc chclk chrst_int
++ cha chab chb chbb clkgen
+xint1 vdd vss en ib1 botp botn v1p v1n v1p v1n vcmi vcmo p1 p1b p2 p2b
++ cha chab chb chbb integ1
+
+* next-stage load on v1: C3 and the adder
+cl1p v1p 0 0.7p
+cl1n v1n 0 0.7p
+xmd2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.options method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8
+.tran 1n {tstop}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+linearize
+wrdata offset.dat v(sphi1) v(sen) v(v1p)-v(v1n) v(cha)
+.endc
+.end

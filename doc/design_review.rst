@@ -1,0 +1,146 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  review findings and their coverage
+.. ---------------------------------------------------------------------------
+
+=============================
+tupchop design review results
+=============================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had no part in it, and
+again later against the specification. Each finding below was shown with a
+failing case. The table gives the case, its severity, the fix, and the test or
+run that covers it. A run listed in ``signoff/pending`` is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Feedback-only loop: v1 carries the signal and reaches 1.23 V
+       differential at -6 dBFS, twice what a folded cascode holds. Clipping
+       gives 41 dB.
+     - serious
+     - Input fed forward to the quantizer, q = x + 4 v1 + 4 v2.
+     - ``modulator`` prints v1 and v2 peaks per side (rows v1_swing,
+       v2_swing); the model's clipping is pending with the model.
+   * - 2
+     - Random chopping spreads OTA1's raw offset into the band. A 3-sigma
+       offset of 12 mV passes every row at a corner without mismatch.
+     - serious
+     - OTA1 uses an NMOS input pair sized for 5 mV at 3 sigma.
+     - ``offset`` prints the unchopped offset over 30 samples (row
+       offset_raw). SNDR at the 5 mV bound is pending with the model.
+   * - 3
+     - Slewing left out of phi2 settling. At 25 uA per side the slew takes
+       55 ns of the 112 ns phase.
+     - serious
+     - OTA1 tail at least 70 uA at ss.
+     - OTA1 sizing runs at ss; the model's slew-limited settling is pending
+       with the model.
+   * - 4
+     - SNDR budget low by about 2 dB (var(v1), tone dependence, offset
+       spread missing).
+     - serious
+     - Budget rebuilt on the feed-forward loop, 82 dB with the offset at its
+       bound and abs(delta) at 3e-4.
+     - Model SNDR at three tones and the delta/offset sweep, pending with the
+       model.
+   * - 5
+     - A layout slip cannot move the delta row: 0.01 needs 20 fF, a wire
+       crossing gives 0.01 to 0.13 fF. The transition bench must resolve
+       0.3 mV.
+     - serious
+     - integ1's own configuration holds delta to 3e-4, the layout fault is
+       an unshielded crossed overlap of about 2 fF, and the transition bench
+       runs with tight tolerances.
+     - ``transition`` (row delta, run with reltol 1e-6). integ1's layout, its
+       configuration and the layout fault are pending.
+   * - 6
+     - The modulator deck measured during start-up and read 2 to 6.5% FS off.
+     - serious
+     - Every deck starts with en low for one cycle and measures after 48
+       settling cycles.
+     - ``modulator`` prints density_error_from0_pct beside the row's figure.
+   * - 7
+     - In power-down the SR latch sits at its metastable point and draws 20
+       to 40 uA.
+     - serious
+     - en enters one NAND of the latch and forces its state.
+     - ``powerdown`` prints latch_midrail (row latch_levels).
+   * - 8
+     - chopgen is never reset, and a stuck chopper passes every row.
+     - moderate
+     - chrst_n held low for two chclk cycles after en rises, every deck
+       starts with en low, and the modulator deck counts transitions.
+     - ``modulator`` row chop_count; the swapped d_cosim fault is pending.
+   * - 9
+     - Interphase timing checked with no logic delay.
+     - moderate
+     - The clock bridge into chopgen carries the slow corner's clock-to-output
+       delay (0.91 ns) at every corner.
+     - ``clkgen`` prints the chopper settling margin before phi1 (row
+       chop_margin); the flow's output delay on ch is pending with the flow.
+   * - 10
+     - CI time left out the fault reruns.
+     - moderate
+     - Faults aim at short benches, and the model and agreement are command
+       benches of their own.
+     - Bench minutes recorded in the datasheet from the sign-off run.
+   * - 11
+     - Wake-up allotments summed to the limit.
+     - moderate
+     - 2 + 3 + 3 us.
+     - ``wakeup`` prints bias_us, vcm_us and cmfb_us beside wake_us.
+
+2 Second review
+===============
+
+A second reading of the plan and the specification gave four cases. They are
+entered here as they stood against the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Adder weights 1 : 4 : 8 put the NTF poles on the unit circle. From
+       v1 = 0.675 V and v2 = 0.045 V the loop orbits for ever with v1 at
+       1.125 V. A -6 dBFS sine diverges in the loop equations.
+     - serious
+     - Adder weights 1 : 4 : 4, which give NTF = (1 - z^-1)^2. The loop
+       equations then give 85.0 dB at -6 dBFS with v1 within 0.79 V and v2
+       within 0.71 V differential.
+     - ``tests/test_loop_equations.py``; ``modulator`` swing rows.
+   * - 13
+     - The sndr row reads a corner without mismatch, so a 12 mV offset passes
+       it, and the offset row subtracts the ideal term.
+     - serious
+     - model.sndr_db is the lower of the two model results, and an own row
+       holds the 3-sigma unchopped offset to 5 mV.
+     - Row offset_raw. The model rule is listed with the model in
+       ``signoff/pending``.
+   * - 14
+     - Sinc3 decimation by the OSR reads SNDR about 4 dB high.
+     - serious
+     - Decimate by at most 16 with sinc3, divide out the droop, and sum noise
+       to 16 kHz. Test with a tone in second-order-shaped noise.
+     - Listed with the SNDR code in ``signoff/pending``.
+   * - 15
+     - With C3's bottom plates shorted in phi2, OTA2's summing nodes have no
+       common-mode path and drift after power-down.
+     - serious
+     - C3's bottom plates go to VCMO in phi2.
+     - ``wakeup`` (cmfb_us on v2) and ``modulator`` (v2_swing).
