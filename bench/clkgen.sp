@@ -21,19 +21,9 @@ rphi1 phi1_src phi1 1k
 rphi2 phi2_src phi2 1k
 
 * ---------------------------------------------------------------------
-* chopper state toggled 1 ns after each chclk edge
+* chopper logic through d_cosim
 * ---------------------------------------------------------------------
-* Stands in for chopgen's clock-to-output delay; ideal in the bench only.
-bchclk chclk_unit 0 v = v(chclk) / {vdd}
-achclk [chclk_unit] [chclk_digital] clock_bridge
-ahigh  toggle_high pullup
-atoggle toggle_high chclk_digital null null ch_digital ch_digital_b toggle
-ach    [ch_digital] [ch_unit] state_bridge
-ech    ch 0 ch_unit 0 {vdd}
-.model clock_bridge adc_bridge (in_low=0.49 in_high=0.51 rise_delay=1p fall_delay=1p)
-.model pullup       d_pullup (load=0)
-.model toggle       d_tff (clk_delay=1n set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
-.model state_bridge dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)
+.include chopgen.inc
 
 * ---------------------------------------------------------------------
 * clkgen and its loads
@@ -55,9 +45,10 @@ cchab  chab  0 150f
 cchb   chb   0 150f
 cchbb  chbb  0 150f
 
+.options method=gear
 .csparam vdd={vdd}
 .csparam period={period}
-.tran 10p {6*period} 0 20p
+.tran 20p {16*period} 0 50p
 
 * ---------------------------------------------------------------------
 * figures
@@ -76,7 +67,7 @@ let moving = moving + (v(chb) gt low) * (v(chb) lt high) + (v(chbb) gt low) * (v
 let margin = 1
 let windows = 0
 let k = 2
-while k le 5
+while k le 15
   meas tran phi2_fall when v(phi2)=half fall=$&k
   let next = k + 1
   meas tran phi1_rise when v(phi1)=half rise=$&next
@@ -90,9 +81,12 @@ while k le 5
   end
   let k = k + 1
 end
+* No margin is printed when the chopper never moved, so the row fails.
 let chop_margin_ns = margin * 1e9
 echo "chop_windows = $&windows"
-echo "chop_margin_ns = $&chop_margin_ns"
+if windows gt 0
+  echo "chop_margin_ns = $&chop_margin_ns"
+end
 
 * chclk edges met while chrst_n is low, after en rises
 let count = 0

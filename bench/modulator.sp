@@ -2,17 +2,17 @@ tupchop modulator at three DC inputs
 * ---------------------------------------------------------------------------
 * modulator.sp  whole modulator, bitstream density
 * ---------------------------------------------------------------------------
-* One cycle with en low, 48 settling cycles, then three 128-cycle windows at
-* +0.70, +0.13 and -0.37 FS, each after 40 cycles at its new input.
+* One cycle with en low, 24 settling cycles, then three 128-cycle windows at
+* +0.70, +0.13 and -0.37 FS, each after 8 cycles at its new input.
 
 .param vdd=1.8 speed=1
 .param x1 = 0.70  x2 = 0.13  x3 = -0.37
 .param vfs = 0.9
 .include sources.inc
 
-.param tsw1  = {tdel + 176.75*tper}
-.param tsw2  = {tdel + 344.75*tper}
-.param tstop = {tdel + 513.2*tper}
+.param tsw1  = {tdel + 152.75*tper}
+.param tsw2  = {tdel + 288.75*tper}
+.param tstop = {tdel + 425.2*tper}
 
 * stepped DC input
 vinp sinp 0 pwl(0 {0.9 + x1*vfs/2} {tsw1} {0.9 + x1*vfs/2} {tsw1 + 1n} {0.9 + x2*vfs/2}
@@ -24,7 +24,11 @@ rinn sinn inn 1k
 
 .include dut.inc
 
-.options method=gear
+* Only the recorded nodes are kept, to hold memory near 100 MB.
+.save v(sphi1) v(sen) v(sinp) v(sinn) v(srefp) v(srefn) v(bs) v(chclk) v(chrst_n)
+.save v(xdut.cha) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcmo)
+
+.options method=gear klu
 .tran 2n {tstop}
 .control
 set num_threads=1

@@ -11,25 +11,27 @@ tupchop integ1 gain step at a chopper transition
 .include sources.inc
 .param step = 0.3
 
-.param t40 = {tdel + 41*tper}
-.param t52 = {tdel + 53*tper}
-.param t53 = {tdel + 54*tper}
-.param tstop = {tdel + 59*tper}
+.param t20 = {tdel + 21*tper}
+.param t32 = {tdel + 33*tper}
+.param t33 = {tdel + 34*tper}
+.param tstop = {tdel + 39*tper}
 
-* C1 bottom plates, one phi1 high at cycle 40, one low at 52 and 53
-vbp sbotp 0 pwl(0 0.9 {t40 - 5n} 0.9 {t40 - 4n} {0.9 + step} {t40 + tper/2 - 5n} {0.9 + step}
-+ {t40 + tper/2 - 4n} 0.9 {t52 - 5n} 0.9 {t52 - 4n} {0.9 - step} {t53 + tper/2 - 5n} {0.9 - step}
-+ {t53 + tper/2 - 4n} 0.9)
-vbn sbotn 0 pwl(0 0.9 {t40 - 5n} 0.9 {t40 - 4n} {0.9 - step} {t40 + tper/2 - 5n} {0.9 - step}
-+ {t40 + tper/2 - 4n} 0.9 {t52 - 5n} 0.9 {t52 - 4n} {0.9 + step} {t53 + tper/2 - 5n} {0.9 + step}
-+ {t53 + tper/2 - 4n} 0.9)
+* C1 bottom plates, one step up in cycle 20 and two down in cycles 32 and 33
+vbp sbotp 0 pwl(0 0.9 {t20 - 5n} 0.9 {t20 - 4n} {0.9 + step} {t20 + tper/2 - 5n} {0.9 + step}
++ {t20 + tper/2 - 4n} 0.9 {t32 - 5n} 0.9 {t32 - 4n} {0.9 - step} {t32 + tper/2 - 5n} {0.9 - step}
++ {t32 + tper/2 - 4n} 0.9 {t33 - 5n} 0.9 {t33 - 4n} {0.9 - step} {t33 + tper/2 - 5n} {0.9 - step}
++ {t33 + tper/2 - 4n} 0.9)
+vbn sbotn 0 pwl(0 0.9 {t20 - 5n} 0.9 {t20 - 4n} {0.9 - step} {t20 + tper/2 - 5n} {0.9 - step}
++ {t20 + tper/2 - 4n} 0.9 {t32 - 5n} 0.9 {t32 - 4n} {0.9 + step} {t32 + tper/2 - 5n} {0.9 + step}
++ {t32 + tper/2 - 4n} 0.9 {t33 - 5n} 0.9 {t33 - 4n} {0.9 + step} {t33 + tper/2 - 5n} {0.9 + step}
++ {t33 + tper/2 - 4n} 0.9)
 rbp sbotp botp 1k
 rbn sbotn botn 1k
 
-* chopper state: crossed after cycles 44 and 56, straight again after 48
-vch ch 0 pwl(0 {vdd} {tdel + 45*tper - 7n} {vdd} {tdel + 45*tper - 6.8n} 0
-+ {tdel + 49*tper - 7n} 0 {tdel + 49*tper - 6.8n} {vdd}
-+ {tdel + 57*tper - 7n} {vdd} {tdel + 57*tper - 6.8n} 0)
+* chopper state: crossed after cycles 24 and 36, straight again after 28
+vch ch 0 pwl(0 {vdd} {tdel + 25*tper - 7n} {vdd} {tdel + 25*tper - 6.8n} 0
++ {tdel + 29*tper - 7n} 0 {tdel + 29*tper - 6.8n} {vdd}
++ {tdel + 37*tper - 7n} {vdd} {tdel + 37*tper - 6.8n} 0)
 
 xbias vdd vss en speed ib1 ib2 vcmi vcmo vddl bias
 xclk vdd vss en phi1 phi2 ch p1 p1b p1d p1db p2 p2b p2d p2db clkc chclk chrst_n
@@ -43,15 +45,24 @@ cl1n v1n 0 0.7p
 * OTA2 input diode on ib2
 xmd2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-.options method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18
+.options method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9
 .tran 0.5n {tstop}
-.meas tran va_before find v(v1p,v1n) at={tdel + 45*tper + twide - 1n}
-.meas tran va_after  find v(v1p,v1n) at={tdel + 46*tper + twide - 1n}
-.meas tran vb_before find v(v1p,v1n) at={tdel + 57*tper + twide - 1n}
-.meas tran vb_after  find v(v1p,v1n) at={tdel + 58*tper + twide - 1n}
-.meas tran delta param='(va_after - vb_after)/(va_before - vb_before) - 1'
+.csparam tper={tper}
+.csparam twide={twide}
+.csparam tdel={tdel}
 .control
 set num_threads=1
 run
+let v1 = v(v1p) - v(v1n)
+let end_a = tdel + 25 * tper + twide - 1n
+let end_b = tdel + 26 * tper + twide - 1n
+let end_c = tdel + 37 * tper + twide - 1n
+let end_d = tdel + 38 * tper + twide - 1n
+meas tran va_before find v1 at=$&end_a
+meas tran va_after  find v1 at=$&end_b
+meas tran vb_before find v1 at=$&end_c
+meas tran vb_after  find v1 at=$&end_d
+let delta = (va_after - vb_after) / (va_before - vb_before) - 1
+echo "delta = $&delta"
 .endc
 .end

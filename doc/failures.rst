@@ -33,3 +33,70 @@ Each entry is a failure met while designing, with its cause and the fix.
 1.4 Slow common-mode levels
    5 pF of decoupling on a 188 kohm divider took 4.9 us to settle to 1 mV at
    ss. 3 pF on a 142 kohm divider settles in 2.6 us, at 3 uA more.
+
+2 OTAs
+======
+
+2.1 Model bin abort in OTA2
+   One OTA2 device width fell into a model bin whose saturation-velocity
+   parameter check stops ngspice at one corner. The device was resized into
+   a bin that holds at every corner.
+
+2.2 OTA2 cascode starved at ss
+   At ss and -40 C the fold current left the NMOS cascodes too little
+   headroom, and OTA2's gain collapsed. The cascode bias diodes and fold
+   currents were resized for ss.
+
+2.3 OTA1 phase margin in phi1
+   The input chopper's switch capacitance on the summing nodes lowered the
+   feedback factor's pole and cost phase margin in phi1. The input chopper
+   was made smaller, as its on-resistance allows (about 1 kohm at ss), and
+   phi1 now has 74 degrees at ss.
+
+2.4 Output chopper resistance
+   The output chopper had 2.2 kohm of on-resistance, which put a pole with
+   the load inside the loop. The switches were widened to under 460 ohm over
+   the output range at ss.
+
+2.5 Common-mode offset from the CMFB sink ratio
+   The CMFB-controlled sink did not carry its share of the fold current at
+   the nominal output level, so the output common mode sat tens of millivolts
+   from VCMO. The sink ratio now matches the fold current.
+
+2.6 Loop gain overstated by an L/C break
+   Breaking the loop with a large inductor and capacitor ignored the loading
+   of the summing node and overstated the loop gain. The loop bench now
+   injects voltage and current at the break and combines both.
+
+3 Clock generator and benches
+=============================
+
+3.1 Run time of the modulator deck
+   The first modulator deck took about 12 s per clock cycle, so its 513
+   cycles needed over 100 minutes. Three changes bring it near 3 s per
+   cycle: the clock drivers are single sized transistor pairs in place of
+   multi-finger library inverters, which removed about 250 devices, the
+   global reltol of 1e-4 was moved into the decks that resolve microvolts,
+   and the deck keeps only the recorded nodes and uses the KLU solver. The
+   settling before the windows went from 48 and 40 cycles to 24 and 8.
+
+3.2 Multi-finger devices in bad model bins
+   The first single-pair drivers used nf equal to the library cell's finger
+   count. With W = 5.2 um and nf = 8 the nfet_01v8 model stops with a
+   negative mobility, and other widths fail at ss or ff with nf = 2 to 6.
+   The drivers use one finger, which passes at every corner.
+
+3.3 Time step collapse at a clock edge
+   The transition deck stopped at the first phi1 edge with a time step of
+   1e-21 s. Its charge tolerance of 1e-18 C could not be met on nodes left
+   floating in power-down. The deck keeps reltol 1e-6 with the default
+   charge tolerance. The clkgen deck met the same failure with a 10 ps
+   print step and runs with 20 ps.
+
+3.4 Chopper stuck at mid-rail
+   A copy of the modulator deck, run by hand outside its sign-off folder,
+   pointed d_cosim at a file that was not the compiled chopper logic.
+   ngspice only warned of a port count mismatch and ran with ch at mid-rail,
+   which held both chopper phases off. The sign-off decks reach the logic
+   through $ROOT, and the modulator deck counts chopper transitions (row
+   chop_count), so such a run fails.

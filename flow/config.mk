@@ -21,3 +21,6 @@ export SLOW_LIB_FILES  = $(HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES  = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
+
+# The SDC holds its period in a Tcl variable, which the flow does not read.
+export ABC_CLOCK_PERIOD_IN_PS = 244140

@@ -40,34 +40,16 @@ C {devices/lab_pin.sym} 60 150 0 1 {name=l27 sig_type=std_logic lab=n2}
 C {sky130_stdcells/inv_2.sym} 200 -150 0 0 {name=xd11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 160 -150 0 0 {name=l28 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 240 -150 0 1 {name=l29 sig_type=std_logic lab=d1_1}
-C {sky130_stdcells/inv_4.sym} 350 -150 0 0 {name=xd12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 310 -150 0 0 {name=l30 sig_type=std_logic lab=d1_1}
-C {devices/lab_pin.sym} 390 -150 0 1 {name=l31 sig_type=std_logic lab=d1_2}
-C {sky130_stdcells/inv_12.sym} 500 -150 0 0 {name=xd13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 460 -150 0 0 {name=l32 sig_type=std_logic lab=d1_2}
-C {devices/lab_pin.sym} 540 -150 0 1 {name=l33 sig_type=std_logic lab=p1}
 C {sky130_stdcells/inv_2.sym} 350 -50 0 0 {name=xd14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 310 -50 0 0 {name=l34 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 390 -50 0 1 {name=l35 sig_type=std_logic lab=d1_4}
-C {sky130_stdcells/inv_12.sym} 500 -50 0 0 {name=xd15 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 460 -50 0 0 {name=l36 sig_type=std_logic lab=d1_4}
-C {devices/lab_pin.sym} 540 -50 0 1 {name=l37 sig_type=std_logic lab=p1b}
 T {0.3 pF per line, 3 and 2 stages} 160 0 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_2.sym} 200 150 0 0 {name=xd21 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 160 150 0 0 {name=l38 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 240 150 0 1 {name=l39 sig_type=std_logic lab=d2_1}
-C {sky130_stdcells/inv_4.sym} 350 150 0 0 {name=xd22 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 310 150 0 0 {name=l40 sig_type=std_logic lab=d2_1}
-C {devices/lab_pin.sym} 390 150 0 1 {name=l41 sig_type=std_logic lab=d2_2}
-C {sky130_stdcells/inv_12.sym} 500 150 0 0 {name=xd23 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 460 150 0 0 {name=l42 sig_type=std_logic lab=d2_2}
-C {devices/lab_pin.sym} 540 150 0 1 {name=l43 sig_type=std_logic lab=p2}
 C {sky130_stdcells/inv_2.sym} 350 250 0 0 {name=xd24 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 310 250 0 0 {name=l44 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 390 250 0 1 {name=l45 sig_type=std_logic lab=d2_4}
-C {sky130_stdcells/inv_12.sym} 500 250 0 0 {name=xd25 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 460 250 0 0 {name=l46 sig_type=std_logic lab=d2_4}
-C {devices/lab_pin.sym} 540 250 0 1 {name=l47 sig_type=std_logic lab=p2b}
 T {delayed phases} 800 -260 0 0 0.4 0.4 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 850 -150 0 0 {name=xdly10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 810 -150 0 0 {name=l48 sig_type=std_logic lab=n1}
@@ -85,34 +67,16 @@ C {devices/lab_pin.sym} 1040 150 0 1 {name=l55 sig_type=std_logic lab=n2d}
 C {sky130_stdcells/inv_2.sym} 1250 -150 0 0 {name=xd31 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1210 -150 0 0 {name=l56 sig_type=std_logic lab=n1d}
 C {devices/lab_pin.sym} 1290 -150 0 1 {name=l57 sig_type=std_logic lab=d3_1}
-C {sky130_stdcells/inv_4.sym} 1400 -150 0 0 {name=xd32 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1360 -150 0 0 {name=l58 sig_type=std_logic lab=d3_1}
-C {devices/lab_pin.sym} 1440 -150 0 1 {name=l59 sig_type=std_logic lab=d3_2}
-C {sky130_stdcells/inv_8.sym} 1550 -150 0 0 {name=xd33 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1510 -150 0 0 {name=l60 sig_type=std_logic lab=d3_2}
-C {devices/lab_pin.sym} 1590 -150 0 1 {name=l61 sig_type=std_logic lab=p1d}
 C {sky130_stdcells/inv_2.sym} 1400 -50 0 0 {name=xd34 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1360 -50 0 0 {name=l62 sig_type=std_logic lab=n1d}
 C {devices/lab_pin.sym} 1440 -50 0 1 {name=l63 sig_type=std_logic lab=d3_4}
-C {sky130_stdcells/inv_8.sym} 1550 -50 0 0 {name=xd35 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1510 -50 0 0 {name=l64 sig_type=std_logic lab=d3_4}
-C {devices/lab_pin.sym} 1590 -50 0 1 {name=l65 sig_type=std_logic lab=p1db}
 T {0.2 pF per line} 1210 0 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_2.sym} 1250 150 0 0 {name=xd41 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1210 150 0 0 {name=l66 sig_type=std_logic lab=n2d}
 C {devices/lab_pin.sym} 1290 150 0 1 {name=l67 sig_type=std_logic lab=d4_1}
-C {sky130_stdcells/inv_4.sym} 1400 150 0 0 {name=xd42 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1360 150 0 0 {name=l68 sig_type=std_logic lab=d4_1}
-C {devices/lab_pin.sym} 1440 150 0 1 {name=l69 sig_type=std_logic lab=d4_2}
-C {sky130_stdcells/inv_8.sym} 1550 150 0 0 {name=xd43 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1510 150 0 0 {name=l70 sig_type=std_logic lab=d4_2}
-C {devices/lab_pin.sym} 1590 150 0 1 {name=l71 sig_type=std_logic lab=p2d}
 C {sky130_stdcells/inv_2.sym} 1400 250 0 0 {name=xd44 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1360 250 0 0 {name=l72 sig_type=std_logic lab=n2d}
 C {devices/lab_pin.sym} 1440 250 0 1 {name=l73 sig_type=std_logic lab=d4_4}
-C {sky130_stdcells/inv_8.sym} 1550 250 0 0 {name=xd45 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1510 250 0 0 {name=l74 sig_type=std_logic lab=d4_4}
-C {devices/lab_pin.sym} 1590 250 0 1 {name=l75 sig_type=std_logic lab=p2db}
 T {comparator clock, chopper clock and reset} 0 400 0 0 0.4 0.4 {}
 C {sky130_stdcells/and2_2.sym} 100 500 0 0 {name=xclkc VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 40 480 0 0 {name=l76 sig_type=std_logic lab=en}
@@ -167,15 +131,9 @@ C {devices/lab_pin.sym} 1490 550 0 1 {name=l106 sig_type=std_logic lab=ca_1}
 C {sky130_stdcells/inv_2.sym} 1600 550 0 0 {name=xca2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1560 550 0 0 {name=l107 sig_type=std_logic lab=ca_1}
 C {devices/lab_pin.sym} 1640 550 0 1 {name=l108 sig_type=std_logic lab=ca_2}
-C {sky130_stdcells/inv_6.sym} 1750 550 0 0 {name=xca3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1710 550 0 0 {name=l109 sig_type=std_logic lab=ca_2}
-C {devices/lab_pin.sym} 1790 550 0 1 {name=l110 sig_type=std_logic lab=cha}
 C {sky130_stdcells/inv_1.sym} 1600 650 0 0 {name=xca4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1560 650 0 0 {name=l111 sig_type=std_logic lab=sa_n}
 C {devices/lab_pin.sym} 1640 650 0 1 {name=l112 sig_type=std_logic lab=ca_4}
-C {sky130_stdcells/inv_6.sym} 1750 650 0 0 {name=xca5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1710 650 0 0 {name=l113 sig_type=std_logic lab=ca_4}
-C {devices/lab_pin.sym} 1790 650 0 1 {name=l114 sig_type=std_logic lab=chab}
 T {0.15 pF per line} 1410 700 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} 1450 850 0 0 {name=xcb1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1410 850 0 0 {name=l115 sig_type=std_logic lab=sb_n}
@@ -183,15 +141,9 @@ C {devices/lab_pin.sym} 1490 850 0 1 {name=l116 sig_type=std_logic lab=cb_1}
 C {sky130_stdcells/inv_2.sym} 1600 850 0 0 {name=xcb2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1560 850 0 0 {name=l117 sig_type=std_logic lab=cb_1}
 C {devices/lab_pin.sym} 1640 850 0 1 {name=l118 sig_type=std_logic lab=cb_2}
-C {sky130_stdcells/inv_6.sym} 1750 850 0 0 {name=xcb3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1710 850 0 0 {name=l119 sig_type=std_logic lab=cb_2}
-C {devices/lab_pin.sym} 1790 850 0 1 {name=l120 sig_type=std_logic lab=chb}
 C {sky130_stdcells/inv_1.sym} 1600 950 0 0 {name=xcb4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1560 950 0 0 {name=l121 sig_type=std_logic lab=sb_n}
 C {devices/lab_pin.sym} 1640 950 0 1 {name=l122 sig_type=std_logic lab=cb_4}
-C {sky130_stdcells/inv_6.sym} 1750 950 0 0 {name=xcb5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1710 950 0 0 {name=l123 sig_type=std_logic lab=cb_4}
-C {devices/lab_pin.sym} 1790 950 0 1 {name=l124 sig_type=std_logic lab=chbb}
 C {sky130_stdcells/nor2b_1.sym} 1900 600 0 0 {name=xoffa VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1840 580 0 0 {name=l125 sig_type=std_logic lab=cha}
 C {devices/lab_pin.sym} 1840 620 0 0 {name=l126 sig_type=std_logic lab=chab}
@@ -202,3 +154,595 @@ C {devices/lab_pin.sym} 1840 880 0 0 {name=l128 sig_type=std_logic lab=chb}
 C {devices/lab_pin.sym} 1840 920 0 0 {name=l129 sig_type=std_logic lab=chbb}
 C {devices/lab_pin.sym} 1960 900 0 1 {name=l130 sig_type=std_logic lab=offb}
 T {crossed fully off} 1840 950 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -140 0 0 {name=MD12N
+L=0.15
+W=2.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2980 -140 0 0 {name=l901 sig_type=std_logic lab=d1_1}
+C {devices/lab_pin.sym} 3020 -170 0 1 {name=l902 sig_type=std_logic lab=d1_2}
+C {devices/lab_pin.sym} 3020 -110 0 1 {name=l903 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 -140 0 1 {name=l904 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3000 -260 0 0 {name=MD12P
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2980 -260 0 0 {name=l905 sig_type=std_logic lab=d1_1}
+C {devices/lab_pin.sym} 3020 -290 0 1 {name=l906 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 -230 0 1 {name=l907 sig_type=std_logic lab=d1_2}
+C {devices/lab_pin.sym} 3020 -260 0 1 {name=l908 sig_type=std_logic lab=vdd}
+T {xd12: 4x unit inverter as one pair, one finger to keep in the good model bins} 2940 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -140 0 0 {name=MD13N
+L=0.15
+W=7.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3280 -140 0 0 {name=l909 sig_type=std_logic lab=d1_2}
+C {devices/lab_pin.sym} 3320 -170 0 1 {name=l910 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 3320 -110 0 1 {name=l911 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3320 -140 0 1 {name=l912 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3300 -260 0 0 {name=MD13P
+L=0.15
+W=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3280 -260 0 0 {name=l913 sig_type=std_logic lab=d1_2}
+C {devices/lab_pin.sym} 3320 -290 0 1 {name=l914 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3320 -230 0 1 {name=l915 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 3320 -260 0 1 {name=l916 sig_type=std_logic lab=vdd}
+T {xd13: 12x unit inverter as one pair, one finger to keep in the good model bins} 3240 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -140 0 0 {name=MD15N
+L=0.15
+W=7.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3580 -140 0 0 {name=l917 sig_type=std_logic lab=d1_4}
+C {devices/lab_pin.sym} 3620 -170 0 1 {name=l918 sig_type=std_logic lab=p1b}
+C {devices/lab_pin.sym} 3620 -110 0 1 {name=l919 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 -140 0 1 {name=l920 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3600 -260 0 0 {name=MD15P
+L=0.15
+W=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3580 -260 0 0 {name=l921 sig_type=std_logic lab=d1_4}
+C {devices/lab_pin.sym} 3620 -290 0 1 {name=l922 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3620 -230 0 1 {name=l923 sig_type=std_logic lab=p1b}
+C {devices/lab_pin.sym} 3620 -260 0 1 {name=l924 sig_type=std_logic lab=vdd}
+T {xd15: 12x unit inverter as one pair, one finger to keep in the good model bins} 3540 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -140 0 0 {name=MD22N
+L=0.15
+W=2.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3880 -140 0 0 {name=l925 sig_type=std_logic lab=d2_1}
+C {devices/lab_pin.sym} 3920 -170 0 1 {name=l926 sig_type=std_logic lab=d2_2}
+C {devices/lab_pin.sym} 3920 -110 0 1 {name=l927 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3920 -140 0 1 {name=l928 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3900 -260 0 0 {name=MD22P
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3880 -260 0 0 {name=l929 sig_type=std_logic lab=d2_1}
+C {devices/lab_pin.sym} 3920 -290 0 1 {name=l930 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3920 -230 0 1 {name=l931 sig_type=std_logic lab=d2_2}
+C {devices/lab_pin.sym} 3920 -260 0 1 {name=l932 sig_type=std_logic lab=vdd}
+T {xd22: 4x unit inverter as one pair, one finger to keep in the good model bins} 3840 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -140 0 0 {name=MD23N
+L=0.15
+W=7.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4180 -140 0 0 {name=l933 sig_type=std_logic lab=d2_2}
+C {devices/lab_pin.sym} 4220 -170 0 1 {name=l934 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 4220 -110 0 1 {name=l935 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4220 -140 0 1 {name=l936 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4200 -260 0 0 {name=MD23P
+L=0.15
+W=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4180 -260 0 0 {name=l937 sig_type=std_logic lab=d2_2}
+C {devices/lab_pin.sym} 4220 -290 0 1 {name=l938 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4220 -230 0 1 {name=l939 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 4220 -260 0 1 {name=l940 sig_type=std_logic lab=vdd}
+T {xd23: 12x unit inverter as one pair, one finger to keep in the good model bins} 4140 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 -140 0 0 {name=MD25N
+L=0.15
+W=7.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4480 -140 0 0 {name=l941 sig_type=std_logic lab=d2_4}
+C {devices/lab_pin.sym} 4520 -170 0 1 {name=l942 sig_type=std_logic lab=p2b}
+C {devices/lab_pin.sym} 4520 -110 0 1 {name=l943 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4520 -140 0 1 {name=l944 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4500 -260 0 0 {name=MD25P
+L=0.15
+W=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4480 -260 0 0 {name=l945 sig_type=std_logic lab=d2_4}
+C {devices/lab_pin.sym} 4520 -290 0 1 {name=l946 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4520 -230 0 1 {name=l947 sig_type=std_logic lab=p2b}
+C {devices/lab_pin.sym} 4520 -260 0 1 {name=l948 sig_type=std_logic lab=vdd}
+T {xd25: 12x unit inverter as one pair, one finger to keep in the good model bins} 4440 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 160 0 0 {name=MD32N
+L=0.15
+W=2.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2980 160 0 0 {name=l949 sig_type=std_logic lab=d3_1}
+C {devices/lab_pin.sym} 3020 130 0 1 {name=l950 sig_type=std_logic lab=d3_2}
+C {devices/lab_pin.sym} 3020 190 0 1 {name=l951 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 160 0 1 {name=l952 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3000 40 0 0 {name=MD32P
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2980 40 0 0 {name=l953 sig_type=std_logic lab=d3_1}
+C {devices/lab_pin.sym} 3020 10 0 1 {name=l954 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 70 0 1 {name=l955 sig_type=std_logic lab=d3_2}
+C {devices/lab_pin.sym} 3020 40 0 1 {name=l956 sig_type=std_logic lab=vdd}
+T {xd32: 4x unit inverter as one pair, one finger to keep in the good model bins} 2940 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 160 0 0 {name=MD33N
+L=0.15
+W=5.2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3280 160 0 0 {name=l957 sig_type=std_logic lab=d3_2}
+C {devices/lab_pin.sym} 3320 130 0 1 {name=l958 sig_type=std_logic lab=p1d}
+C {devices/lab_pin.sym} 3320 190 0 1 {name=l959 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3320 160 0 1 {name=l960 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3300 40 0 0 {name=MD33P
+L=0.15
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3280 40 0 0 {name=l961 sig_type=std_logic lab=d3_2}
+C {devices/lab_pin.sym} 3320 10 0 1 {name=l962 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3320 70 0 1 {name=l963 sig_type=std_logic lab=p1d}
+C {devices/lab_pin.sym} 3320 40 0 1 {name=l964 sig_type=std_logic lab=vdd}
+T {xd33: 8x unit inverter as one pair, one finger to keep in the good model bins} 3240 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 160 0 0 {name=MD35N
+L=0.15
+W=5.2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3580 160 0 0 {name=l965 sig_type=std_logic lab=d3_4}
+C {devices/lab_pin.sym} 3620 130 0 1 {name=l966 sig_type=std_logic lab=p1db}
+C {devices/lab_pin.sym} 3620 190 0 1 {name=l967 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 160 0 1 {name=l968 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3600 40 0 0 {name=MD35P
+L=0.15
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3580 40 0 0 {name=l969 sig_type=std_logic lab=d3_4}
+C {devices/lab_pin.sym} 3620 10 0 1 {name=l970 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3620 70 0 1 {name=l971 sig_type=std_logic lab=p1db}
+C {devices/lab_pin.sym} 3620 40 0 1 {name=l972 sig_type=std_logic lab=vdd}
+T {xd35: 8x unit inverter as one pair, one finger to keep in the good model bins} 3540 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 160 0 0 {name=MD42N
+L=0.15
+W=2.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3880 160 0 0 {name=l973 sig_type=std_logic lab=d4_1}
+C {devices/lab_pin.sym} 3920 130 0 1 {name=l974 sig_type=std_logic lab=d4_2}
+C {devices/lab_pin.sym} 3920 190 0 1 {name=l975 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3920 160 0 1 {name=l976 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3900 40 0 0 {name=MD42P
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3880 40 0 0 {name=l977 sig_type=std_logic lab=d4_1}
+C {devices/lab_pin.sym} 3920 10 0 1 {name=l978 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3920 70 0 1 {name=l979 sig_type=std_logic lab=d4_2}
+C {devices/lab_pin.sym} 3920 40 0 1 {name=l980 sig_type=std_logic lab=vdd}
+T {xd42: 4x unit inverter as one pair, one finger to keep in the good model bins} 3840 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 160 0 0 {name=MD43N
+L=0.15
+W=5.2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4180 160 0 0 {name=l981 sig_type=std_logic lab=d4_2}
+C {devices/lab_pin.sym} 4220 130 0 1 {name=l982 sig_type=std_logic lab=p2d}
+C {devices/lab_pin.sym} 4220 190 0 1 {name=l983 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4220 160 0 1 {name=l984 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4200 40 0 0 {name=MD43P
+L=0.15
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4180 40 0 0 {name=l985 sig_type=std_logic lab=d4_2}
+C {devices/lab_pin.sym} 4220 10 0 1 {name=l986 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4220 70 0 1 {name=l987 sig_type=std_logic lab=p2d}
+C {devices/lab_pin.sym} 4220 40 0 1 {name=l988 sig_type=std_logic lab=vdd}
+T {xd43: 8x unit inverter as one pair, one finger to keep in the good model bins} 4140 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 160 0 0 {name=MD45N
+L=0.15
+W=5.2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4480 160 0 0 {name=l989 sig_type=std_logic lab=d4_4}
+C {devices/lab_pin.sym} 4520 130 0 1 {name=l990 sig_type=std_logic lab=p2db}
+C {devices/lab_pin.sym} 4520 190 0 1 {name=l991 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4520 160 0 1 {name=l992 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4500 40 0 0 {name=MD45P
+L=0.15
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4480 40 0 0 {name=l993 sig_type=std_logic lab=d4_4}
+C {devices/lab_pin.sym} 4520 10 0 1 {name=l994 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4520 70 0 1 {name=l995 sig_type=std_logic lab=p2db}
+C {devices/lab_pin.sym} 4520 40 0 1 {name=l996 sig_type=std_logic lab=vdd}
+T {xd45: 8x unit inverter as one pair, one finger to keep in the good model bins} 4440 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 460 0 0 {name=MCA3N
+L=0.15
+W=3.9
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2980 460 0 0 {name=l997 sig_type=std_logic lab=ca_2}
+C {devices/lab_pin.sym} 3020 430 0 1 {name=l998 sig_type=std_logic lab=cha}
+C {devices/lab_pin.sym} 3020 490 0 1 {name=l999 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 460 0 1 {name=l1000 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3000 340 0 0 {name=MCA3P
+L=0.15
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2980 340 0 0 {name=l1001 sig_type=std_logic lab=ca_2}
+C {devices/lab_pin.sym} 3020 310 0 1 {name=l1002 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 370 0 1 {name=l1003 sig_type=std_logic lab=cha}
+C {devices/lab_pin.sym} 3020 340 0 1 {name=l1004 sig_type=std_logic lab=vdd}
+T {xca3: 6x unit inverter as one pair, one finger to keep in the good model bins} 2940 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 460 0 0 {name=MCA5N
+L=0.15
+W=3.9
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3280 460 0 0 {name=l1005 sig_type=std_logic lab=ca_4}
+C {devices/lab_pin.sym} 3320 430 0 1 {name=l1006 sig_type=std_logic lab=chab}
+C {devices/lab_pin.sym} 3320 490 0 1 {name=l1007 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3320 460 0 1 {name=l1008 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3300 340 0 0 {name=MCA5P
+L=0.15
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3280 340 0 0 {name=l1009 sig_type=std_logic lab=ca_4}
+C {devices/lab_pin.sym} 3320 310 0 1 {name=l1010 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3320 370 0 1 {name=l1011 sig_type=std_logic lab=chab}
+C {devices/lab_pin.sym} 3320 340 0 1 {name=l1012 sig_type=std_logic lab=vdd}
+T {xca5: 6x unit inverter as one pair, one finger to keep in the good model bins} 3240 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 460 0 0 {name=MCB3N
+L=0.15
+W=3.9
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3580 460 0 0 {name=l1013 sig_type=std_logic lab=cb_2}
+C {devices/lab_pin.sym} 3620 430 0 1 {name=l1014 sig_type=std_logic lab=chb}
+C {devices/lab_pin.sym} 3620 490 0 1 {name=l1015 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 460 0 1 {name=l1016 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3600 340 0 0 {name=MCB3P
+L=0.15
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3580 340 0 0 {name=l1017 sig_type=std_logic lab=cb_2}
+C {devices/lab_pin.sym} 3620 310 0 1 {name=l1018 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3620 370 0 1 {name=l1019 sig_type=std_logic lab=chb}
+C {devices/lab_pin.sym} 3620 340 0 1 {name=l1020 sig_type=std_logic lab=vdd}
+T {xcb3: 6x unit inverter as one pair, one finger to keep in the good model bins} 3540 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 460 0 0 {name=MCB5N
+L=0.15
+W=3.9
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3880 460 0 0 {name=l1021 sig_type=std_logic lab=cb_4}
+C {devices/lab_pin.sym} 3920 430 0 1 {name=l1022 sig_type=std_logic lab=chbb}
+C {devices/lab_pin.sym} 3920 490 0 1 {name=l1023 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3920 460 0 1 {name=l1024 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3900 340 0 0 {name=MCB5P
+L=0.15
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3880 340 0 0 {name=l1025 sig_type=std_logic lab=cb_4}
+C {devices/lab_pin.sym} 3920 310 0 1 {name=l1026 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3920 370 0 1 {name=l1027 sig_type=std_logic lab=chbb}
+C {devices/lab_pin.sym} 3920 340 0 1 {name=l1028 sig_type=std_logic lab=vdd}
+T {xcb5: 6x unit inverter as one pair, one finger to keep in the good model bins} 3840 510 0 0 0.2 0.2 {}
