@@ -3,13 +3,13 @@ tupchop integ1 residual offset
 * offset.sp  integ1 drift at zero input, unchopped then chopped
 * ---------------------------------------------------------------------------
 * The chopper logic is held in reset (ch = 1, straight) for the unchopped
-* window, cycles 40 to 56, then released so that a block starts at cycle 66.
-* The chopped window is cycles 66 to 130.
+* window, cycles 12 to 24. Its release in cycle 26 starts the first block at
+* cycle 28, and the chopped window is cycles 28 to 92.
 
 .param vdd=1.8 speed=1
 .include sources.inc
-.param trel  = {tdel + 61*tper + 50n}
-.param tstop = {tdel + 132*tper}
+.param trel  = {tdel + 27*tper + 50n}
+.param tstop = {tdel + 94*tper}
 
 * zero input on C1's bottom plates
 vbot sbot 0 0.9
@@ -31,7 +31,7 @@ cl1p v1p 0 0.7p
 cl1n v1n 0 0.7p
 xmd2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-.options method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8
+.options method=gear
 .tran 1n {tstop}
 .control
 set num_threads=1

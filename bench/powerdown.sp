@@ -20,15 +20,23 @@ rinn sinn inn 1k
 
 .options method=gear
 .tran 2n {tstop}
-.meas tran ipd_avg avg i(vdd) from={tdel + 10*tper} to={tdel + 14*tper}
-.meas tran ipd_na  param='-ipd_avg*1e9'
-.meas tran d_level  find v(xdut.d)  at={tstop}
-.meas tran db_level find v(xdut.db) at={tstop}
+.csparam tdel_c = {tdel}
+.csparam tper_c = {tper}
 .control
 set num_threads=1
 run
+let from = tdel_c + 10 * tper_c
+let to = tdel_c + 14 * tper_c
+meas tran ipd_avg avg i(vdd) from=$&from to=$&to
+let ipd_na = -ipd_avg * 1e9
+echo "ipd_na = $&ipd_na"
+
+* latch outputs at the end of the run
 let low = 0.1 * vdd_c
 let high = 0.9 * vdd_c
+let last = length(time) - 1
+let d_level = v(xdut.d)[last]
+let db_level = v(xdut.db)[last]
 let mid = (d_level gt low & d_level lt high) + (db_level gt low & db_level lt high)
 echo "latch_midrail = $&mid"
 .endc

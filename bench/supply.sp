@@ -17,10 +17,15 @@ rinn sinn inn 1k
 
 .options method=gear
 .tran 2n {tstop}
-.meas tran idd_avg avg i(vdd) from={tdel + 49*tper} to={tdel + 65*tper}
-.meas tran idd_ua  param='-idd_avg*1e6'
+.csparam tdel_c = {tdel}
+.csparam tper_c = {tper}
 .control
 set num_threads=1
 run
+let from = tdel_c + 49 * tper_c
+let to = tdel_c + 65 * tper_c
+meas tran idd_avg avg i(vdd) from=$&from to=$&to
+let idd_ua = -idd_avg * 1e6
+echo "idd_ua = $&idd_ua"
 .endc
 .end

@@ -66,8 +66,8 @@ run that covers it. A run listed in ``signoff/pending`` is not built yet.
    * - 6
      - The modulator deck measured during start-up and read 2 to 6.5% FS off.
      - serious
-     - Every deck starts with en low for one cycle and measures after 48
-       settling cycles.
+     - Every deck starts with en low for one cycle, and the modulator deck
+       measures after 24 settling cycles.
      - ``modulator`` prints density_error_from0_pct beside the row's figure.
    * - 7
      - In power-down the SR latch sits at its metastable point and draws 20
@@ -80,14 +80,17 @@ run that covers it. A run listed in ``signoff/pending`` is not built yet.
      - moderate
      - chrst_n held low for two chclk cycles after en rises, every deck
        starts with en low, and the modulator deck counts transitions.
-     - ``modulator`` row chop_count; the swapped d_cosim fault is pending.
+     - ``modulator`` row chop_count; the swapped d_cosim fault stops the
+       chopper in the ``clkgen`` deck, which then prints no margin (row
+       chop_margin).
    * - 9
      - Interphase timing checked with no logic delay.
      - moderate
      - The clock bridge into chopgen carries the slow corner's clock-to-output
        delay (0.91 ns) at every corner.
      - ``clkgen`` prints the chopper settling margin before phi1 (row
-       chop_margin); the flow's output delay on ch is pending with the flow.
+       chop_margin); ``chopflow`` holds ch to 3 ns after chclk at the slow
+       and fast corners with a 5% derate.
    * - 10
      - CI time left out the fault reruns.
      - moderate

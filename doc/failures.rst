@@ -76,15 +76,15 @@ Each entry is a failure met while designing, with its cause and the fix.
    cycles needed over 100 minutes. Three changes bring it near 3 s per
    cycle: the clock drivers are single sized transistor pairs in place of
    multi-finger library inverters, which removed about 250 devices, the
-   global reltol of 1e-4 was moved into the decks that resolve microvolts,
+   global reltol of 1e-4 was moved into the transition and loop decks,
    and the deck keeps only the recorded nodes and uses the KLU solver. The
    settling before the windows went from 48 and 40 cycles to 24 and 8.
 
 3.2 Multi-finger devices in bad model bins
    The first single-pair drivers used nf equal to the library cell's finger
-   count. With W = 5.2 um and nf = 8 the nfet_01v8 model stops with a
-   negative mobility, and other widths fail at ss or ff with nf = 2 to 6.
-   The drivers use one finger, which passes at every corner.
+   count. With W = 5.2 um and nf = 8 the nfet_01v8 model stopped the
+   modulator run with a negative mobility. The drivers use one finger, and
+   every leaf passes the model's parameter check at tt, ss and ff.
 
 3.3 Time step collapse at a clock edge
    The transition deck stopped at the first phi1 edge with a time step of
@@ -100,3 +100,34 @@ Each entry is a failure met while designing, with its cause and the fix.
    which held both chopper phases off. The sign-off decks reach the logic
    through $ROOT, and the modulator deck counts chopper transitions (row
    chop_count), so such a run fails.
+
+3.5 Wake-up read through the chopper step
+   The wake-up deck first read the output common modes just before phi1
+   rises, which is also just after the chopper switches. Each transition
+   steps v1's common mode by up to 17 mV at that instant, and the step is
+   gone by the end of phi1 (1.4 mV peak to peak there, modulator run at tt).
+   The deck read 26.9 us at ss although the levels had settled. It now reads
+   them just before phi1 falls, where the adder and C3 sample v1 and v2.
+
+3.6 Decks that ran twice
+   The supply, powerdown and transition decks measured with .meas cards
+   beside a .control block that also ran the analysis. ngspice then ran the
+   circuit a second time, d_cosim could not restart its Icarus run, and the
+   second pass gave no figures and doubled the run time. Every deck now
+   measures inside its .control block after a single run.
+
+3.7 Offset deck run time
+   The offset deck took 18 minutes per run with reltol 1e-5, too long for
+   30 mismatch samples. Its windows now start at cycle 12, and one mismatch
+   sample (seed 7) gave a residual of 22.60 uV at reltol 1e-4 and 22.50 uV
+   at the default 1e-3, in 379 s and 194 s. The deck runs at the default
+   tolerances.
+
+3.8 Invalid model bins at ss, -40 C
+   The power-down current read 233 nA at ss against 0.7 nA at tt. It flowed
+   in clkgen's dlygate4sd3 delay cells, whose 0.42/0.5 um hvt PMOS falls in a
+   model bin with negative Pclm and Dsub at ss and -40 C. The kit's ngspice
+   start-up file skips the parameter check, so the run went on with that
+   bin. The delay cells are now clkdlybuf4s50, of the same delay, and the
+   current is 0.35 nA at ss. A check of every leaf with the parameter check
+   on found one more such device, OTA2's 1/6 um vbcp diode, now 0.84/5 um.

@@ -13,8 +13,8 @@ from meas import waves
 
 COLUMNS = ["time", "phi1", "en", "v1d", "cha"]
 B1 = 0.5
-UNCHOPPED = (40, 56)
-CHOPPED = (66, 130)
+UNCHOPPED = (12, 24)
+CHOPPED = (28, 92)
 
 
 def ideal_drift(du, ch, b=B1):

@@ -33,8 +33,11 @@ def analyse(path):
     t_en = waves.crossings(table["time"], table["en"], vdd / 2)
     if len(t_en) != 1:
         raise waves.WaveError(f"en rises {len(t_en)} times")
-    starts = waves.crossings(table["time"], table["phi1"], vdd / 2)
-    at = starts[starts > t_en[0]] - 1e-9
+    # Read each level just before phi1 falls, where the adder and C3 take v1
+    # and v2. The chopper switches just before phi1 rises, and its
+    # common-mode step on v1 is gone by the end of phi1.
+    ends = waves.crossings(table["time"], table["phi1"], vdd / 2, rising=False)
+    at = ends[ends > t_en[0]] - 1e-9
     signals = {name: waves.sample(table["time"], table[name], at) for name in ("ib1", "ib2", "vcmi", "vcmo")}
     signals["v1cm"] = waves.sample(table["time"], table["v1sum"], at) / 2
     signals["v2cm"] = waves.sample(table["time"], table["v2sum"], at) / 2

@@ -7,7 +7,10 @@ import pytest
 from meas import chopseq, offset_post, waves
 
 
-def chopped_run(off, residual, b=0.5, cycles=140, release=61):
+RELEASE = offset_post.CHOPPED[0] - 5
+
+
+def chopped_run(off, residual, b=0.5, cycles=offset_post.CHOPPED[1] + 10, release=RELEASE):
     """End-of-phi1 samples of an integrator with a chopped offset and a fixed one."""
     ch = np.ones(cycles, dtype=int)
     seq = 2 * chopseq.sequence(cycles - release) - 1
@@ -37,6 +40,6 @@ def test_ideal_drift_of_one_flip():
 
 
 def test_misaligned_window_fails():
-    v, ch = chopped_run(5e-3, 0.0, release=62)
+    v, ch = chopped_run(5e-3, 0.0, release=RELEASE + 1)
     with pytest.raises(waves.WaveError):
         offset_post.offsets(v, ch)

@@ -51,17 +51,18 @@ C {sky130_stdcells/inv_2.sym} 350 250 0 0 {name=xd24 VGND=vss VNB=vss VPB=vdd VP
 C {devices/lab_pin.sym} 310 250 0 0 {name=l44 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 390 250 0 1 {name=l45 sig_type=std_logic lab=d2_4}
 T {delayed phases} 800 -260 0 0 0.4 0.4 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 850 -150 0 0 {name=xdly10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {clkdlybuf4s50, not dlygate4sd3: the latter's 0.42/0.5 hvt PMOS model bin is invalid at ss, -40 C} 790 -230 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 850 -150 0 0 {name=xdly10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 810 -150 0 0 {name=l48 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 890 -150 0 1 {name=l49 sig_type=std_logic lab=n1d0}
 T {about 1.2 ns at tt on both edges} 790 -100 0 0 0.25 0.25 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 850 150 0 0 {name=xdly20 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 850 150 0 0 {name=xdly20 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 810 150 0 0 {name=l50 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 890 150 0 1 {name=l51 sig_type=std_logic lab=n2d0}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1000 -150 0 0 {name=xdly11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 1000 -150 0 0 {name=xdly11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 960 -150 0 0 {name=l52 sig_type=std_logic lab=n1d0}
 C {devices/lab_pin.sym} 1040 -150 0 1 {name=l53 sig_type=std_logic lab=n1d}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1000 150 0 0 {name=xdly21 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 1000 150 0 0 {name=xdly21 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 960 150 0 0 {name=l54 sig_type=std_logic lab=n2d0}
 C {devices/lab_pin.sym} 1040 150 0 1 {name=l55 sig_type=std_logic lab=n2d}
 C {sky130_stdcells/inv_2.sym} 1250 -150 0 0 {name=xd31 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
@@ -83,7 +84,7 @@ C {devices/lab_pin.sym} 40 480 0 0 {name=l76 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 40 520 0 0 {name=l77 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 160 500 0 1 {name=l78 sig_type=std_logic lab=clkc}
 T {strobe after p1 falls} 40 550 0 0 0.25 0.25 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 100 800 0 0 {name=xend VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 100 800 0 0 {name=xend VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 60 800 0 0 {name=l79 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 140 800 0 1 {name=l80 sig_type=std_logic lab=en_d}
 T {first chclk edge after the flops leave reset} 40 850 0 0 0.25 0.25 {}

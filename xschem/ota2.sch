@@ -116,8 +116,8 @@ C {lab_pin.sym} 400 330 0 0 {name=l23 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 440 330 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {quarter unit for vbcp} 470 368 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 460 0 0 {name=Mbcpd
-W=1
-L=6
+W=0.84
+L=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -130,7 +130,7 @@ C {lab_pin.sym} 440 430 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 490 0 1 {name=l26 sig_type=std_logic lab=vbcp}
 C {lab_pin.sym} 400 460 0 0 {name=l27 sig_type=std_logic lab=vbcp}
 C {lab_pin.sym} 440 460 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {long diode: vbcp about 0.34 V} 470 498 0 0 0.2 0.2 {}
+T {long diode: vbcp about 0.34 V; 0.84/5, as 6 um long falls in a bad ss bin} 470 498 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 590 0 0 {name=Mbcni
 W=0.5
 L=1

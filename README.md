@@ -31,6 +31,13 @@ bench through ngspice's d_cosim with Icarus.
 
 ## Results
 
+The table gives the rows of the specification and the project's own rows as
+they stand on the schematic, from `signoff sim` runs of each bench at the
+corners shown (tt: 1.8 V, 27 C; ss: 1.7 V, -40 C; ff: 1.9 V, 85 C). No block
+is drawn yet, so no figure comes from an extracted layout, and the rows that
+the specification holds on extracted integ1 are met here on its schematic
+only. The model rows are not built yet (see `signoff/pending`).
+
 RESULTS_TABLE
 
 ## Use
@@ -42,12 +49,15 @@ Two commands do all the work on a fresh machine of this kind:
 | `make`       | netlists the leaf cells, compiles chopgen, and runs the modulator at the typical corner in both speeds |
 | `make check` | runs the tests and `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the Python packages, calls `make check`, and prints
-`signoff/pending`.
+`.ci/run` installs jq and the Python packages, calls `make check`, and prints
+`signoff/pending`. A whole run takes about 45 minutes on 8 cores, most of it
+in the modulator decks (about 25 minutes each) and the 30 mismatch samples of
+the offset deck (about 3 minutes each).
 
 The project needs these tools from the machine: ngspice 45 with d_cosim and
-Icarus (`iverilog`, `vvp`), xschem with the sky130A PDK in `$PDK_ROOT`, Python
-3.11 with numpy and pytest, and `signoff`, the project's sign-off command.
+Icarus (`iverilog`, `vvp`), xschem with the sky130A PDK in `$PDK_ROOT`,
+OpenROAD-flow-scripts in `$FLOW_HOME` for the chopper logic, Python 3.11 with
+numpy and pytest, and `signoff`, the project's sign-off command.
 `signoff run` prints one verdict as its last line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
@@ -57,7 +67,8 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 |-----------|----------|
 | `xschem`  | leaf schematics: ota1, ota2, comp, dac, bias, clkgen |
 | `spice`   | integ1, integ2, tupchop |
-| `rtl`     | chopgen.sv |
+| `rtl`     | chopgen.sv and its self-checking testbench |
+| `flow`    | chopgen through the stock OpenROAD flow, and its timing script |
 | `bench`   | ngspice decks, one per bench, and their shared includes |
 | `meas`    | Python measurement code used by the benches |
 | `signoff` | configuration, the copied limits, the pending list |
