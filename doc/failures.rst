@@ -131,3 +131,17 @@ Each entry is a failure met while designing, with its cause and the fix.
    bin. The delay cells are now clkdlybuf4s50, of the same delay, and the
    current is 0.35 nA at ss. A check of every leaf with the parameter check
    on found one more such device, OTA2's 1/6 um vbcp diode, now 0.84/5 um.
+
+4 Offset under mismatch
+=======================
+
+4.1 Raw and residual offset over 30 samples (attempt 1)
+   The offset deck's 30 mismatch samples at tt gave a raw OTA1 offset of
+   sigma 1.97 mV (3 sigma -6.24 to 5.56 mV, against 5 mV) and a chopped
+   residual of sigma 72.6 uV (3 sigma -223.6 to 211.8 uV, against 200 uV).
+   The input pair was sized for 3.5 mV at 3 sigma by hand, without the fold
+   current sources and the CMFB devices, which add their own mismatch. The
+   residual does not follow the raw offset (correlation -0.02). Charge
+   injected by switches outside the chopper, such as C1's top-plate
+   switches, is never chopped and is the suspect, but no run has separated
+   it yet. Both rows are listed as unmet.
