@@ -41,8 +41,14 @@ def chopper_count(table, vdd, t_stop):
     release = waves.crossings(time, table["chrst_n"], vdd / 2)
     if len(release) != 1:
         raise waves.WaveError(f"chrst_n rises {len(release)} times")
+    # chrst_n rises just after the chclk edge that releases it, and a coarse
+    # record can put both crossings at one instant. Count edges from a
+    # quarter period after the release, so that edge is never counted.
     edges = waves.crossings(time, table["chclk"], vdd / 2)
-    edges = edges[(edges > release[0]) & (edges < t_stop - 20e-9)]
+    if len(edges) < 3:
+        raise waves.WaveError(f"chclk rises {len(edges)} times")
+    quarter = float(np.median(np.diff(edges))) / 4
+    edges = edges[(edges > release[0] + quarter) & (edges < t_stop - 20e-9)]
     expected = chopseq.transitions(np.concatenate([[1], chopseq.sequence(len(edges))]))
     seen = 0
     for rising in (True, False):

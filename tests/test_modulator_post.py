@@ -16,7 +16,7 @@ VDD = 1.8
 INPUTS = (0.70, 0.13, -0.37)
 
 
-def write_record(path, inputs=INPUTS, swap_logic=False, v1_gain=1.0, step=2e-9):
+def write_record(path, inputs=INPUTS, swap_logic=False, v1_gain=1.0, step=2e-9, release_delay=0.5e-9):
     """A record shaped like the deck's, from the loop equations and the chopper reference."""
     cycles = 427
     time = np.arange(0, DELAY + (cycles + 1.2) * PERIOD, step)
@@ -46,9 +46,10 @@ def write_record(path, inputs=INPUTS, swap_logic=False, v1_gain=1.0, step=2e-9):
 
     edges = start + 0.95 * PERIOD
     chclk = np.where((phase > 0.55) & (phase < 0.95) & (time > t_en), 0.0, VDD) * (time > t_en)
-    release = edges[1] + 0.5e-9
-    chrst_n = np.where(time > release, VDD, 0.0)
-    after = edges[edges > release]
+    release = edges[1] + release_delay
+    chrst_n = VDD * np.clip((time - release) / 2e-9 + 0.5, 0.0, 1.0)
+    # the chopper starts at the edge after the one that releases chrst_n
+    after = edges[2:]
     seq = chopseq.sequence(len(after))
     if swap_logic:
         seq[:] = 1
@@ -74,6 +75,12 @@ def test_ideal_loop_reads_its_inputs(tmp_path):
     assert figures["density_error_pct"] < 0.3
     assert figures["chop_count_error"] == 0
     assert figures["ct_rate"] == pytest.approx(0.375, abs=0.05)
+
+
+@pytest.mark.parametrize("release_delay", [-1.5e-9, 1e-15, 0.4e-9, 1.9e-9])
+def test_release_on_a_coarse_record_is_not_an_edge(tmp_path, release_delay):
+    write_record(tmp_path / "modulator.dat", release_delay=release_delay)
+    assert modulator_post.analyse(tmp_path / "modulator.dat")["chop_count_error"] == 0
 
 
 def test_swing_is_per_side(tmp_path):

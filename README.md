@@ -31,12 +31,13 @@ bench through ngspice's d_cosim with Icarus.
 
 ## Results
 
-The table gives the rows of the specification and the project's own rows as
-they stand on the schematic, from `signoff sim` runs of each bench at the
-corners shown (tt: 1.8 V, 27 C; ss: 1.7 V, -40 C; ff: 1.9 V, 85 C). No block
-is drawn yet, so no figure comes from an extracted layout, and the rows that
-the specification holds on extracted integ1 are met here on its schematic
-only. The model rows are not built yet (see `signoff/pending`).
+The table below gives the rows of the specification and the project's own
+rows as `signoff run` (run by `make check`) measured them on the schematic at
+the corners shown (tt: 1.8 V, 27 C; ss: 1.7 V, -40 C; ff: 1.9 V, 85 C). No
+block is drawn yet, so no figure comes from an extracted layout, and the
+rows that the specification holds on extracted integ1 are judged here on its
+schematic only. The model rows are not built yet, and every unmet row is
+listed in `signoff/pending`.
 
 RESULTS_TABLE
 
