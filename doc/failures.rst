@@ -145,3 +145,11 @@ Each entry is a failure met while designing, with its cause and the fix.
    injected by switches outside the chopper, such as C1's top-plate
    switches, is never chopped and is the suspect, but no run has separated
    it yet. Both rows are listed as unmet.
+
+3.9 Chopper count off by one at tt
+   With the new delay cells the tt modulator run read one transition fewer
+   than the seed gives. chrst_n rises 0.4 ns after the chclk edge that
+   releases it, and on the 2 ns grid of the recorded table both crossings
+   fell 15 fs apart, so the releasing edge was counted as the first edge of
+   the sequence. The count now starts a quarter period after the release,
+   and a test puts the release crossing 1.5 ns before that edge.

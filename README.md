@@ -36,10 +36,38 @@ rows as `signoff run` (run by `make check`) measured them on the schematic at
 the corners shown (tt: 1.8 V, 27 C; ss: 1.7 V, -40 C; ff: 1.9 V, 85 C). No
 block is drawn yet, so no figure comes from an extracted layout, and the
 rows that the specification holds on extracted integ1 are judged here on its
-schematic only. The model rows are not built yet, and every unmet row is
-listed in `signoff/pending`.
+schematic only. The chopgen rows come from the RTL in Icarus and the
+chopflow rows from the routed logic, timed at the slow and fast library
+corners. The model rows are not built yet, and every unmet row is listed in
+`signoff/pending`.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Worst case | Where | Bench | Status |
+|---|---|---|---|---|---|---|
+| sndr | model SNDR at -6 dBFS, fast mode | >= 80 dB | not built |  | model | pending |
+| offset | residual offset, chopped, 3 sigma | +/-200 uV | -223.6 to 211.8 uV | tt, 30 samples | offset | missed, listed |
+| offset_raw | OTA1 unchopped offset, 3 sigma (own) | +/-5 mV | -6.24 to 5.56 mV | tt, 30 samples | offset | missed, listed |
+| pm_ota1 | OTA1 phase margin, both speeds | >= 60 deg | 80.4 deg | ss, fast mode | loop | met |
+| pm_ota2 | OTA2 phase margin, both speeds | >= 60 deg | 70.5 deg | ss, slow mode | loop | met |
+| cm_ota1 | OTA1 common-mode loop margin | >= 45 deg | 73.7 deg | tt, slow mode | loop | met |
+| cm_ota2 | OTA2 common-mode loop margin | >= 45 deg | 75.1 deg | tt, fast mode | loop | met |
+| wakeup | wake-up, fast mode | <= 10 us | 6.21 us | ss | wakeup | met |
+| idd | supply current, fast mode | <= 300 uA | 234.9 uA | tt | supply | met |
+| ipd | power-down current | <= 200 nA | 6.92 nA | ff | powerdown | met |
+| delta | transition gain error | +/-0.01 | -2.30e-4 | ss | transition | met |
+| flicker | flicker residual, estimate from .noise | stretch | 5.39 uV | ff | flicker | printed |
+| function_tt | density error, both speeds | <= 1 % FS | 0.048 % FS | tt, both speeds | modulator | met |
+| function | density error, fast mode | <= 1 % FS | 0.077 % FS | ss | modulator | met |
+| startup | bias start-up | <= 5 us | 0.293 us | ss | startup | met |
+| chop_count | chopper transitions less the seed's (own) | 0 | 0 (166 seen) | tt, ss, ff | modulator | met |
+| v1_swing | v1 peak per side (own) | <= 0.40 V | 0.359 V | tt | modulator | met |
+| v2_swing | v2 peak per side (own) | <= 0.40 V | 0.315 V | ss | modulator | met |
+| latch_levels | latch outputs at mid-rail in power-down (own) | 0 | 0 | tt, ss, ff | powerdown | met |
+| chop_margin | chopper settled before phi1 (own) | >= 2 ns | 3.78 ns | ss | clkgen | met |
+| chopgen_bench | chopgen self-check failures | 0 | 0 | RTL | chopgen | met |
+| chopgen_reset | unknown outputs after reset | 0 | 0 | RTL | chopgen | met |
+| chopflow_* | flow violations, setup and hold slack | 0, >= 0, >= 0 | 0, 0.660 ns, 0.141 ns | slow and fast | chopflow | met |
+| agreement | model against transistors | <= 2 % FS | not built |  | agreement | pending |
+| offset_path_*, ct_rate | model offset path and ct | +/-0.5 dB, 0 | not built |  | modelcheck | pending |
 
 ## Use
 
@@ -51,7 +79,7 @@ Two commands do all the work on a fresh machine of this kind:
 | `make check` | runs the tests and `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs jq and the Python packages, calls `make check`, and prints
-`signoff/pending`. A whole run takes about 45 minutes on 8 cores, most of it
+`signoff/pending`. A whole run takes about 50 minutes on 8 cores, most of it
 in the modulator decks (about 25 minutes each) and the 30 mismatch samples of
 the offset deck (about 3 minutes each).
 
