@@ -13,6 +13,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
 again later against the specification. Each finding below was shown with a
 failing case. The table gives the case, its severity, the fix, and the test or
 run that covers it. A run listed in ``signoff/pending`` is not built yet.
+The figures in the failing cases are the reviewers' hand calculations on the
+plan, not simulations.
 
 .. list-table::
    :header-rows: 1
@@ -123,9 +125,10 @@ entered here as they stood against the plan.
        v1 = 0.675 V and v2 = 0.045 V the loop orbits for ever with v1 at
        1.125 V. A -6 dBFS sine diverges in the loop equations.
      - serious
-     - Adder weights 1 : 4 : 4, which give NTF = (1 - z^-1)^2. The loop
-       equations then give 85.0 dB at -6 dBFS with v1 within 0.79 V and v2
-       within 0.71 V differential.
+     - Adder weights 1 : 4 : 4, which give NTF = (1 - z^-1)^2. In
+       ``tests/test_loop_equations.py`` the loop equations fall to idle from
+       the same start, and a half-scale sine keeps v1 under 0.80 V and v2
+       under 0.75 V differential with SNDR above 80 dB.
      - ``tests/test_loop_equations.py``; ``modulator`` swing rows.
    * - 13
      - The sndr row reads a corner without mismatch, so a 12 mV offset passes

@@ -6,7 +6,11 @@
 tupchop design failures
 =========================
 
-Each entry is a failure met while designing, with its cause and the fix.
+Each entry is a failure met while designing, with its cause and the fix. Every
+figure is from the schematic. Entries in sections 1 and 2 come from block
+runs made while the bias and OTAs were sized, which are not kept, and from
+the ``startup`` and ``loop`` benches where those are named. Entries in
+sections 3 and 4 name the deck and corner of their runs.
 
 1 Bias
 ======
@@ -17,7 +21,7 @@ Each entry is a failure met while designing, with its cause and the fix.
    the core still runs at nanoamperes. Start-up from en took 7.9 us at tt, and
    a supply ramp never started the core. The start-up now charges a kick node
    that holds its charge through that gap and is cleared once the core runs.
-   Start-up is 0.13 to 0.29 us over the corners (``startup`` bench).
+   Start-up is 0.13 to 0.29 us over tt, ss and ff (``startup`` bench).
 
 1.2 False settling tail from trapezoidal integration
    The trapezoidal method left a slowly decaying 2% error in the sensed bias
@@ -72,7 +76,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 =============================
 
 3.1 Run time of the modulator deck
-   The first modulator deck took about 12 s per clock cycle, so its 513
+   The first modulator deck took about 12 s per clock cycle at tt, so its 513
    cycles needed over 100 minutes. Three changes bring it near 3 s per
    cycle: the clock drivers are single sized transistor pairs in place of
    multi-finger library inverters, which removed about 250 devices, the
@@ -106,7 +110,7 @@ Each entry is a failure met while designing, with its cause and the fix.
    rises, which is also just after the chopper switches. Each transition
    steps v1's common mode by up to 17 mV at that instant, and the step is
    gone by the end of phi1 (1.4 mV peak to peak there, modulator run at tt).
-   The deck read 26.9 us at ss although the levels had settled. It now reads
+   The ``wakeup`` deck read 26.9 us at ss although the levels had settled. It now reads
    them just before phi1 falls, where the adder and C3 sample v1 and v2.
 
 3.6 Decks that ran twice
@@ -119,24 +123,24 @@ Each entry is a failure met while designing, with its cause and the fix.
 3.7 Offset deck run time
    The offset deck took 18 minutes per run with reltol 1e-5, too long for
    30 mismatch samples. Its windows now start at cycle 12, and one mismatch
-   sample (seed 7) gave a residual of 22.60 uV at reltol 1e-4 and 22.50 uV
+   sample at tt (seed 7) gave a residual of 22.60 uV at reltol 1e-4 and 22.50 uV
    at the default 1e-3, in 379 s and 194 s. The deck runs at the default
    tolerances.
 
 3.8 Invalid model bins at ss, -40 C
-   The power-down current read 233 nA at ss against 0.7 nA at tt. It flowed
+   The ``powerdown`` deck read 233 nA at ss against 0.7 nA at tt. It flowed
    in clkgen's dlygate4sd3 delay cells, whose 0.42/0.5 um hvt PMOS falls in a
    model bin with negative Pclm and Dsub at ss and -40 C. The kit's ngspice
    start-up file skips the parameter check, so the run went on with that
    bin. The delay cells are now clkdlybuf4s50, of the same delay, and the
-   current is 0.35 nA at ss. A check of every leaf with the parameter check
+   ``powerdown`` reads 0.35 nA at ss. A check of every leaf with the parameter check
    on found one more such device, OTA2's 1/6 um vbcp diode, now 0.84/5 um.
 
 4 Offset under mismatch
 =======================
 
 4.1 Raw and residual offset over 30 samples (attempt 1)
-   The offset deck's 30 mismatch samples at tt gave a raw OTA1 offset of
+   The ``offset`` deck's 30 mismatch samples at tt, in the sign-off run, gave a raw OTA1 offset of
    sigma 1.97 mV (3 sigma -6.24 to 5.56 mV, against 5 mV) and a chopped
    residual of sigma 72.6 uV (3 sigma -223.6 to 211.8 uV, against 200 uV).
    The input pair was sized for 3.5 mV at 3 sigma by hand, without the fold

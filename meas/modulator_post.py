@@ -36,7 +36,7 @@ def window_inputs(table, at, first, last):
     return float(x.mean() / ref.mean())
 
 
-def chopper_count(table, vdd, t_stop):
+def chopper_count(table, vdd, period, t_stop):
     time = table["time"]
     release = waves.crossings(time, table["chrst_n"], vdd / 2)
     if len(release) != 1:
@@ -45,10 +45,9 @@ def chopper_count(table, vdd, t_stop):
     # record can put both crossings at one instant. Count edges from a
     # quarter period after the release, so that edge is never counted.
     edges = waves.crossings(time, table["chclk"], vdd / 2)
-    if len(edges) < 3:
-        raise waves.WaveError(f"chclk rises {len(edges)} times")
-    quarter = float(np.median(np.diff(edges))) / 4
-    edges = edges[(edges > release[0] + quarter) & (edges < t_stop - 20e-9)]
+    edges = edges[(edges > release[0] + period / 4) & (edges < t_stop - 20e-9)]
+    if len(edges) < 2:
+        raise waves.WaveError(f"chclk rises {len(edges)} times after the release")
     expected = chopseq.transitions(np.concatenate([[1], chopseq.sequence(len(edges))]))
     seen = 0
     for rising in (True, False):
@@ -88,7 +87,7 @@ def analyse(path):
                  for side in ("p", "n")]
         figures[f"{name}_peak_v"] = float(max(np.abs(side).max() for side in sides))
 
-    seen, expected, edges = chopper_count(table, vdd, table["time"][-1])
+    seen, expected, edges = chopper_count(table, vdd, period, table["time"][-1])
     figures["chop_transitions"] = seen
     figures["chop_count_error"] = seen - expected
     figures["ct_rate"] = seen / max(edges, 1)
