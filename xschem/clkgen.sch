@@ -191,7 +191,7 @@ C {devices/lab_pin.sym} 2980 -260 0 0 {name=l905 sig_type=std_logic lab=d1_1}
 C {devices/lab_pin.sym} 3020 -290 0 1 {name=l906 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3020 -230 0 1 {name=l907 sig_type=std_logic lab=d1_2}
 C {devices/lab_pin.sym} 3020 -260 0 1 {name=l908 sig_type=std_logic lab=vdd}
-T {xd12: 4x unit inverter as one pair, one finger to keep in the good model bins} 2940 -90 0 0 0.2 0.2 {}
+T {clock drivers: each N-unit library inverter is one nfet/pfet pair of N x 0.65 and N x 1.0 um, one finger, to keep in the good model bins and cut the device count} 2940 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 -140 0 0 {name=MD13N
 L=0.15
 W=7.8
@@ -228,7 +228,6 @@ C {devices/lab_pin.sym} 3280 -260 0 0 {name=l913 sig_type=std_logic lab=d1_2}
 C {devices/lab_pin.sym} 3320 -290 0 1 {name=l914 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3320 -230 0 1 {name=l915 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 3320 -260 0 1 {name=l916 sig_type=std_logic lab=vdd}
-T {xd13: 12x unit inverter as one pair, one finger to keep in the good model bins} 3240 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 -140 0 0 {name=MD15N
 L=0.15
 W=7.8
@@ -265,7 +264,6 @@ C {devices/lab_pin.sym} 3580 -260 0 0 {name=l921 sig_type=std_logic lab=d1_4}
 C {devices/lab_pin.sym} 3620 -290 0 1 {name=l922 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3620 -230 0 1 {name=l923 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 3620 -260 0 1 {name=l924 sig_type=std_logic lab=vdd}
-T {xd15: 12x unit inverter as one pair, one finger to keep in the good model bins} 3540 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 -140 0 0 {name=MD22N
 L=0.15
 W=2.6
@@ -302,7 +300,6 @@ C {devices/lab_pin.sym} 3880 -260 0 0 {name=l929 sig_type=std_logic lab=d2_1}
 C {devices/lab_pin.sym} 3920 -290 0 1 {name=l930 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3920 -230 0 1 {name=l931 sig_type=std_logic lab=d2_2}
 C {devices/lab_pin.sym} 3920 -260 0 1 {name=l932 sig_type=std_logic lab=vdd}
-T {xd22: 4x unit inverter as one pair, one finger to keep in the good model bins} 3840 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 -140 0 0 {name=MD23N
 L=0.15
 W=7.8
@@ -339,7 +336,6 @@ C {devices/lab_pin.sym} 4180 -260 0 0 {name=l937 sig_type=std_logic lab=d2_2}
 C {devices/lab_pin.sym} 4220 -290 0 1 {name=l938 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4220 -230 0 1 {name=l939 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 4220 -260 0 1 {name=l940 sig_type=std_logic lab=vdd}
-T {xd23: 12x unit inverter as one pair, one finger to keep in the good model bins} 4140 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4500 -140 0 0 {name=MD25N
 L=0.15
 W=7.8
@@ -376,7 +372,6 @@ C {devices/lab_pin.sym} 4480 -260 0 0 {name=l945 sig_type=std_logic lab=d2_4}
 C {devices/lab_pin.sym} 4520 -290 0 1 {name=l946 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4520 -230 0 1 {name=l947 sig_type=std_logic lab=p2b}
 C {devices/lab_pin.sym} 4520 -260 0 1 {name=l948 sig_type=std_logic lab=vdd}
-T {xd25: 12x unit inverter as one pair, one finger to keep in the good model bins} 4440 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 160 0 0 {name=MD32N
 L=0.15
 W=2.6
@@ -413,7 +408,6 @@ C {devices/lab_pin.sym} 2980 40 0 0 {name=l953 sig_type=std_logic lab=d3_1}
 C {devices/lab_pin.sym} 3020 10 0 1 {name=l954 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3020 70 0 1 {name=l955 sig_type=std_logic lab=d3_2}
 C {devices/lab_pin.sym} 3020 40 0 1 {name=l956 sig_type=std_logic lab=vdd}
-T {xd32: 4x unit inverter as one pair, one finger to keep in the good model bins} 2940 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 160 0 0 {name=MD33N
 L=0.15
 W=5.2
@@ -450,7 +444,6 @@ C {devices/lab_pin.sym} 3280 40 0 0 {name=l961 sig_type=std_logic lab=d3_2}
 C {devices/lab_pin.sym} 3320 10 0 1 {name=l962 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3320 70 0 1 {name=l963 sig_type=std_logic lab=p1d}
 C {devices/lab_pin.sym} 3320 40 0 1 {name=l964 sig_type=std_logic lab=vdd}
-T {xd33: 8x unit inverter as one pair, one finger to keep in the good model bins} 3240 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 160 0 0 {name=MD35N
 L=0.15
 W=5.2
@@ -487,7 +480,6 @@ C {devices/lab_pin.sym} 3580 40 0 0 {name=l969 sig_type=std_logic lab=d3_4}
 C {devices/lab_pin.sym} 3620 10 0 1 {name=l970 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3620 70 0 1 {name=l971 sig_type=std_logic lab=p1db}
 C {devices/lab_pin.sym} 3620 40 0 1 {name=l972 sig_type=std_logic lab=vdd}
-T {xd35: 8x unit inverter as one pair, one finger to keep in the good model bins} 3540 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 160 0 0 {name=MD42N
 L=0.15
 W=2.6
@@ -524,7 +516,6 @@ C {devices/lab_pin.sym} 3880 40 0 0 {name=l977 sig_type=std_logic lab=d4_1}
 C {devices/lab_pin.sym} 3920 10 0 1 {name=l978 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3920 70 0 1 {name=l979 sig_type=std_logic lab=d4_2}
 C {devices/lab_pin.sym} 3920 40 0 1 {name=l980 sig_type=std_logic lab=vdd}
-T {xd42: 4x unit inverter as one pair, one finger to keep in the good model bins} 3840 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 160 0 0 {name=MD43N
 L=0.15
 W=5.2
@@ -561,7 +552,6 @@ C {devices/lab_pin.sym} 4180 40 0 0 {name=l985 sig_type=std_logic lab=d4_2}
 C {devices/lab_pin.sym} 4220 10 0 1 {name=l986 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4220 70 0 1 {name=l987 sig_type=std_logic lab=p2d}
 C {devices/lab_pin.sym} 4220 40 0 1 {name=l988 sig_type=std_logic lab=vdd}
-T {xd43: 8x unit inverter as one pair, one finger to keep in the good model bins} 4140 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4500 160 0 0 {name=MD45N
 L=0.15
 W=5.2
@@ -598,7 +588,6 @@ C {devices/lab_pin.sym} 4480 40 0 0 {name=l993 sig_type=std_logic lab=d4_4}
 C {devices/lab_pin.sym} 4520 10 0 1 {name=l994 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4520 70 0 1 {name=l995 sig_type=std_logic lab=p2db}
 C {devices/lab_pin.sym} 4520 40 0 1 {name=l996 sig_type=std_logic lab=vdd}
-T {xd45: 8x unit inverter as one pair, one finger to keep in the good model bins} 4440 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 460 0 0 {name=MCA3N
 L=0.15
 W=3.9
@@ -635,7 +624,6 @@ C {devices/lab_pin.sym} 2980 340 0 0 {name=l1001 sig_type=std_logic lab=ca_2}
 C {devices/lab_pin.sym} 3020 310 0 1 {name=l1002 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3020 370 0 1 {name=l1003 sig_type=std_logic lab=cha}
 C {devices/lab_pin.sym} 3020 340 0 1 {name=l1004 sig_type=std_logic lab=vdd}
-T {xca3: 6x unit inverter as one pair, one finger to keep in the good model bins} 2940 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 460 0 0 {name=MCA5N
 L=0.15
 W=3.9
@@ -672,7 +660,6 @@ C {devices/lab_pin.sym} 3280 340 0 0 {name=l1009 sig_type=std_logic lab=ca_4}
 C {devices/lab_pin.sym} 3320 310 0 1 {name=l1010 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3320 370 0 1 {name=l1011 sig_type=std_logic lab=chab}
 C {devices/lab_pin.sym} 3320 340 0 1 {name=l1012 sig_type=std_logic lab=vdd}
-T {xca5: 6x unit inverter as one pair, one finger to keep in the good model bins} 3240 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 460 0 0 {name=MCB3N
 L=0.15
 W=3.9
@@ -709,7 +696,6 @@ C {devices/lab_pin.sym} 3580 340 0 0 {name=l1017 sig_type=std_logic lab=cb_2}
 C {devices/lab_pin.sym} 3620 310 0 1 {name=l1018 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3620 370 0 1 {name=l1019 sig_type=std_logic lab=chb}
 C {devices/lab_pin.sym} 3620 340 0 1 {name=l1020 sig_type=std_logic lab=vdd}
-T {xcb3: 6x unit inverter as one pair, one finger to keep in the good model bins} 3540 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 460 0 0 {name=MCB5N
 L=0.15
 W=3.9
@@ -746,4 +732,3 @@ C {devices/lab_pin.sym} 3880 340 0 0 {name=l1025 sig_type=std_logic lab=cb_4}
 C {devices/lab_pin.sym} 3920 310 0 1 {name=l1026 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3920 370 0 1 {name=l1027 sig_type=std_logic lab=chbb}
 C {devices/lab_pin.sym} 3920 340 0 1 {name=l1028 sig_type=std_logic lab=vdd}
-T {xcb5: 6x unit inverter as one pair, one finger to keep in the good model bins} 3840 510 0 0 0.2 0.2 {}
