@@ -2,8 +2,10 @@
 * integ1.sp  first integrator, chopped OTA1 with C1 and C2
 * ---------------------------------------------------------------------------
 * C1 and C2 are built from one 1 pF unit (2 and 4 units) so that b1 = 1/2 is a
-* unit ratio. fbp/fbn are C2's output plates; the level above ties them to
-* v1p/v1n, and the loop bench breaks the feedback there.
+* unit ratio. The summing nodes sit on the top plates of C1 and C2, so no
+* bottom-plate area or wire under it couples into them. fbp/fbn are C2's
+* bottom plates; the level above ties them to v1p/v1n, and the loop bench
+* breaks the feedback there.
 
 .subckt integ1 vdd vss en ib botp botn v1p v1n fbp fbn vcmi vcmo p1 p1b p2 p2b
 + cha chab chb chbb
@@ -22,14 +24,14 @@ xc1n2 topn botn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * ---------------------------------------------------------------------------
 * C2, 4 x 1 pF per side
 * ---------------------------------------------------------------------------
-xc2p1 fbp sump sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc2p2 fbp sump sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc2p3 fbp sump sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc2p4 fbp sump sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc2n1 fbn sumn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc2n2 fbn sumn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc2n3 fbn sumn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc2n4 fbn sumn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc2p1 sump fbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc2p2 sump fbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc2p3 sump fbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc2p4 sump fbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc2n1 sumn fbn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc2n2 sumn fbn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc2n3 sumn fbn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xc2n4 sumn fbn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ---------------------------------------------------------------------------
 * top-plate switches, lvt TGs at VCMI
