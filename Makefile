@@ -53,3 +53,21 @@ build/netlist/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# crossings of the specification's ranges, outside CI (make -j2 crossings)
+# ---------------------------------------------------------------------------
+CROSS_BENCHES := bins startup clkgen powerdown wakeup transition loop
+CROSS_CORNERS := ss_hot_low ff_hot_low ff_cold_high tt_rc_low ss_rc_low ff_rc_high
+CROSS_LOGS    := $(foreach c,$(CROSS_CORNERS),$(CROSS_BENCHES:%=build/crossings/%.$(c).log))
+
+.PHONY: crossings
+crossings: $(CROSS_LOGS)
+	grep -h "^row" $(CROSS_LOGS)
+
+# one configuration per corner, so that parallel runs get folders of their own
+build/crossings/%.log: bench/crossings.toml signoff/tupchop.toml | netlist rtl
+	@mkdir -p $(@D)
+	cp $< build/cross_$(lastword $(subst ., ,$*)).toml
+	signoff sim build/cross_$(lastword $(subst ., ,$*)).toml $(firstword $(subst ., ,$*)) \
+	  --corner $(lastword $(subst ., ,$*)) > $@ 2>&1 || true

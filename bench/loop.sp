@@ -5,13 +5,16 @@ tupchop OTA1 and OTA2 loop stability in the integrators
 * The Castello CMFB leaves its control node on capacitors only, so no DC
 * operating point exists with the phases held. The deck therefore clocks the
 * integrators until the CMFB has converged, then holds phi2 and later phi1
-* and injects short pulses: a series voltage and a shunt current at the fb
-* break of each integrator (differential loop gain, post script), and a
-* charge into both outputs (common-mode overshoot).
+* and injects short pulses, each a series voltage and then a shunt current:
+* at the fb break of each integrator (differential loop) and between each
+* CMFB node and its sink gates (common-mode loop).
+*
+* meas.loop_bench runs this deck. It moves the sink gates of both OTAs onto
+* a net of their own in a copy of the netlist and fills in the marked names
+* of the two sides of that break.
 
 .param vdd=1.8 speed=1
-.include ../spice/integ1.sp
-.include ../spice/integ2.sp
+.include @ROOT@/spice/integ2.sp
 
 .param tper  = {speed > 0.5 ? 244.140625n : 976.5625n}
 .param twide = {tper/2 - 12n}
@@ -20,10 +23,12 @@ tupchop OTA1 and OTA2 loop stability in the integrators
 .param tclk  = {ten + 20n}
 .param ncyc  = {speed > 0.5 ? 36 : 24}
 .param thold = {tclk + (ncyc - 1)*tper + tper/2 + 5n}
-.param tswap = {thold + 1.5u*scale}
-.param tstop = {tswap + 1.5u*scale}
-.param tv2 = {thold + 0.3u*scale}  ti2 = {thold + 0.7u*scale}  tc2 = {thold + 1.1u*scale}
-.param tv1 = {tswap + 0.3u*scale}  ti1 = {tswap + 0.7u*scale}  tc1 = {tswap + 1.1u*scale}
+.param tswap = {thold + 1.9u*scale}
+.param tstop = {tswap + 1.9u*scale}
+.param tv2 = {thold + 0.3u*scale}  ti2 = {thold + 0.7u*scale}
+.param tw2 = {thold + 1.1u*scale}  tj2 = {thold + 1.5u*scale}
+.param tv1 = {tswap + 0.3u*scale}  ti1 = {tswap + 0.7u*scale}
+.param tw1 = {tswap + 1.1u*scale}  tj1 = {tswap + 1.5u*scale}
 .param tpulse = {1n*scale}
 
 * ---------------------------------------------------------------------------
@@ -64,16 +69,12 @@ xint1 vdd vss en ib1 botp botn v1p v1n f1p f1n vcmi vcmo p1 p1b p2 p2b
 xint2 vdd vss en ib2 v1p v1n v2p v2n f2p f2n vcmi vcmo p1 p1b p1 p1b
 + p2 p2b p2 p2b integ2
 
-* adder inputs load v1 and v2 in phi1 only
-.model sadd sw vt={vdd/2} vh=0.1 ron=1 roff=1e12
-sa1p v1p a1p p1 0 sadd
-sa1n v1n a1n p1 0 sadd
-sa2p v2p a2p p1 0 sadd
-sa2n v2n a2n p1 0 sadd
-ca1p a1p 0 0.2p
-ca1n a1n 0 0.2p
-ca2p a2p 0 0.1p
-ca2n a2n 0 0.1p
+* comparator adder on v1 and v2, input at mid-scale, clock held low
+xcomp vdd vss en xmid xmid v1p v1n v2p v2n vcmo p1 p1b p2 p2b clkc d db bs
++ comp
+vxm   sxmid 0 0.9
+rxm   sxmid xmid 1k
+vclkc clkc 0 0
 
 * ---------------------------------------------------------------------------
 * injections: 1 ns triangles (4 ns in slow mode)
@@ -83,8 +84,10 @@ vexv exv 0 pwl(0 0 {tv2} 0 {tv2 + tpulse} 1 {tv2 + 2*tpulse} 0
 .param ipk = {10/scale}
 vexi exi 0 pwl(0 0 {ti2} 0 {ti2 + tpulse} {ipk} {ti2 + 2*tpulse} 0
 + {ti1} 0 {ti1 + tpulse} {ipk} {ti1 + 2*tpulse} 0)
-vexc exc 0 pwl(0 0 {tc2} 0 {tc2 + tpulse} {ipk} {tc2 + 2*tpulse} 0
-+ {tc1} 0 {tc1 + tpulse} {ipk} {tc1 + 2*tpulse} 0)
+vexw exw 0 pwl(0 0 {tw2} 0 {tw2 + tpulse} 1 {tw2 + 2*tpulse} 0
++ {tw1} 0 {tw1 + tpulse} 1 {tw1 + 2*tpulse} 0)
+vexj exj 0 pwl(0 0 {tj2} 0 {tj2 + tpulse} {ipk} {tj2 + 2*tpulse} 0
++ {tj1} 0 {tj1 + tpulse} {ipk} {tj1 + 2*tpulse} 0)
 
 * series voltage, 10 mV differential peak
 e1p f1p v1p exv 0 5m
@@ -98,11 +101,16 @@ g1n f1n 0 exi 0 1u
 g2p 0 f2p exi 0 0.25u
 g2n f2n 0 exi 0 0.25u
 
-* common-mode charge into both outputs
-gc1p 0 v1p exc 0 1u
-gc1n 0 v1n exc 0 1u
-gc2p 0 v2p exc 0 0.25u
-gc2n 0 v2n exc 0 0.25u
+* common-mode loops: 5 mV series, and shunt current in tenths of a uA into
+* the sink gates, whose node sees only about 0.2 pF
+ec1 c1g c1s exw 0 5m
+ec2 c2g c2s exw 0 5m
+gc1 0 c1g exj 0 50n
+gc2 0 c2g exj 0 50n
+vc1s @CM1_SENSE@ c1s 0
+vc1g c1g @CM1_GATE@ 0
+vc2s @CM2_SENSE@ c2s 0
+vc2g c2g @CM2_GATE@ 0
 
 .options method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13
 .tran {0.1n*scale} {tstop} {thold} {0.2n*scale}
@@ -110,20 +118,28 @@ gc2n 0 v2n exc 0 0.25u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(p1) v(exv) v(exi) v(exc) v(v1p) v(v1n) v(f1p) v(f1n) v(v2p) v(v2n) v(f2p) v(f2n) i(e1p) i(e1n) i(e2p) i(e2n)
+save v(p1) v(exv) v(exi) v(exw) v(exj) v(v1p) v(v1n) v(f1p) v(f1n) v(v2p) v(v2n) v(f2p) v(f2n)
++ i(e1p) i(e1n) i(e2p) i(e2n) v(c1s) v(c1g) v(c2s) v(c2g) i(ec1) i(ec2)
 run
 let vy1 = v(v1p) - v(v1n)
 let vx1 = v(f1p) - v(f1n)
 let iy1 = (i(e1n) - i(e1p))/2
 let ix1 = iy1 + v(exi)*1u
-let cm1 = (v(v1p) + v(v1n))/2
+let cy1 = v(c1s)
+let cx1 = v(c1g)
+let jy1 = -i(ec1)
+let jx1 = jy1 + v(exj)*50n
 let vy2 = v(v2p) - v(v2n)
 let vx2 = v(f2p) - v(f2n)
 let iy2 = (i(e2n) - i(e2p))/2
 let ix2 = iy2 + v(exi)*0.25u
-let cm2 = (v(v2p) + v(v2n))/2
+let cy2 = v(c2s)
+let cx2 = v(c2g)
+let jy2 = -i(ec2)
+let jx2 = jy2 + v(exj)*50n
 let ph1 = v(p1)
-linearize ph1 exv exi exc vy1 vx1 iy1 ix1 cm1 vy2 vx2 iy2 ix2 cm2
-wrdata loop.dat ph1 exv exi exc vy1 vx1 iy1 ix1 cm1 vy2 vx2 iy2 ix2 cm2
+linearize ph1 exv exi exw exj vy1 vx1 iy1 ix1 cy1 cx1 jy1 jx1 vy2 vx2 iy2 ix2 cy2 cx2 jy2 jx2
+wrdata loop.dat ph1 exv exi exw exj vy1 vx1 iy1 ix1 cy1 cx1 jy1 jx1
++ vy2 vx2 iy2 ix2 cy2 cx2 jy2 jx2
 .endc
 .end

@@ -4,8 +4,14 @@ tupchop integ1 gain step at a chopper transition
 * ---------------------------------------------------------------------------
 * v1 is set to about +0.3 V and then -0.3 V by single-cycle steps of C1's
 * bottom plates, and the chopper is flipped from straight to crossed at each
-* level. The offset and injection steps are common to both flips, so
-* delta = (va_after - vb_after) / (va_before - vb_before) - 1.
+* level, just before phi1 of cycles 25 and 37. v1 is read at the end of
+* phi1 in the cycles around each flip. The offset and injection steps are
+* common to both flips and drop out of the differences, and the leakage of
+* one cycle without a flip is divided out, so that
+*   delta = gain straight / gain crossed - 1
+*         = leak / flip - 1,  leak = (a24 - b36)/(a23 - b35),
+*                             flip = (a25 - b37)/(a24 - b36).
+* A capacitance Ca from op to sump reads delta = 2 Ca / C2.
 
 .param vdd=1.8 speed=1
 .include sources.inc
@@ -39,30 +45,44 @@ xclk vdd vss en phi1 phi2 ch p1 p1b p1d p1db p2 p2b p2d p2db clkc chclk chrst_n
 xint1 vdd vss en ib1 botp botn v1p v1n v1p v1n vcmi vcmo p1 p1b p2 p2b
 + cha chab chb chbb integ1
 
-* next-stage load on v1: C3 and the adder
-cl1p v1p 0 0.7p
-cl1n v1n 0 0.7p
-* OTA2 input diode on ib2
-xmd2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* next stage on v1: integ2 and the comparator's adder
+xint2 vdd vss en ib2 v1p v1n v2p v2n v2p v2n vcmi vcmo p1 p1b p1d p1db
++ p2 p2b p2d p2db integ2
+xcomp vdd vss en xmid xmid v1p v1n v2p v2n vcmo p1 p1b p2 p2b clkc d db bs
++ comp
+vxm sxmid 0 0.9
+rxm sxmid xmid 1k
+.include ../spice/integ2.sp
 
-.options method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9
-.tran 0.5n {tstop}
+* reltol 1e-4 resolves delta to 1e-6. It read -1.3233e-4 where 1e-6 read
+* -1.3266e-4 on an earlier form of this deck, in a third of the time.
+.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
+.tran 1n {tstop}
 .csparam tper={tper}
 .csparam twide={twide}
 .csparam tdel={tdel}
 .control
 set num_threads=1
+save v(v1p) v(v1n)
 run
 let v1 = v(v1p) - v(v1n)
-let end_a = tdel + 25 * tper + twide - 1n
-let end_b = tdel + 26 * tper + twide - 1n
-let end_c = tdel + 37 * tper + twide - 1n
-let end_d = tdel + 38 * tper + twide - 1n
-meas tran va_before find v1 at=$&end_a
-meas tran va_after  find v1 at=$&end_b
-meas tran vb_before find v1 at=$&end_c
-meas tran vb_after  find v1 at=$&end_d
-let delta = (va_after - vb_after) / (va_before - vb_before) - 1
+let t_a23 = tdel + 23 * tper + twide - 1n
+let t_a24 = tdel + 24 * tper + twide - 1n
+let t_a25 = tdel + 25 * tper + twide - 1n
+let t_b35 = tdel + 35 * tper + twide - 1n
+let t_b36 = tdel + 36 * tper + twide - 1n
+let t_b37 = tdel + 37 * tper + twide - 1n
+meas tran a23 find v1 at=$&t_a23
+meas tran a24 find v1 at=$&t_a24
+meas tran a25 find v1 at=$&t_a25
+meas tran b35 find v1 at=$&t_b35
+meas tran b36 find v1 at=$&t_b36
+meas tran b37 find v1 at=$&t_b37
+let leak = (a24 - b36) / (a23 - b35)
+let flip = (a25 - b37) / (a24 - b36)
+let delta = leak / flip - 1
+let leak_per_cycle = 1 - leak
+echo "leak_per_cycle = $&leak_per_cycle"
 echo "delta = $&delta"
 .endc
 .end

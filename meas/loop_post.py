@@ -10,8 +10,9 @@ import numpy as np
 from meas import stability, waves
 from meas.waves import WaveError
 
-COLUMNS = ["time", "ph1", "exv", "exi", "exc", "vy1", "vx1", "iy1", "ix1", "cm1",
-           "vy2", "vx2", "iy2", "ix2", "cm2"]
+COLUMNS = ["time", "ph1", "exv", "exi", "exw", "exj",
+           "vy1", "vx1", "iy1", "ix1", "cy1", "cx1", "jy1", "jx1",
+           "vy2", "vx2", "iy2", "ix2", "cy2", "cx2", "jy2", "jx2"]
 
 
 def read_records(path):
@@ -41,28 +42,33 @@ def window(record, name, start, length, lead):
     return values[lead:] - np.mean(values[:lead])
 
 
+def margin(record, names, voltage_start, current_start, length, lead, dt):
+    """Crossover and phase margin from one voltage and one current injection."""
+    records = [window(record, name, start, length, lead)
+               for name, start in zip(names, (voltage_start, voltage_start, current_start, current_start))]
+    freq, gain = stability.loop_gain(*records, dt)
+    return stability.phase_margin(freq, gain)
+
+
 def figures(record):
     time = record["time"]
     dt = float(np.median(np.diff(time)))
-    voltage, current, charge = (onsets(record, name) for name in ("exv", "exi", "exc"))
+    pulses = {name: onsets(record, name) for name in ("exv", "exi", "exw", "exj")}
     result = {}
     for config in ("phi2", "phi1"):
-        if config not in voltage or config not in current or config not in charge:
+        if any(config not in starts for starts in pulses.values()):
             raise WaveError(f"{config}: an injection is missing")
-        length = int(0.9 * (current[config] - voltage[config]))
+        length = int(0.9 * (pulses["exi"][config] - pulses["exv"][config]))
         lead = length // 20
         for ota in ("1", "2"):
-            records = [window(record, name + ota, start, length, lead)
-                       for name, start in (("vy", voltage[config]), ("vx", voltage[config]),
-                                           ("iy", current[config]), ("ix", current[config]))]
-            freq, gain = stability.loop_gain(*records, dt)
-            fc, pm = stability.phase_margin(freq, gain)
+            fc, pm = margin(record, [n + ota for n in ("vy", "vx", "iy", "ix")],
+                            pulses["exv"][config], pulses["exi"][config], length, lead, dt)
             result[f"ota{ota}_fc_{config}_mhz"] = fc / 1e6
             result[f"ota{ota}_pm_{config}_deg"] = pm
-            cm = window(record, "cm" + ota, charge[config], length, lead)
-            overshoot = stability.impulse_overshoot(cm)
-            result[f"ota{ota}_cm_overshoot_{config}"] = overshoot
-            result[f"ota{ota}_cm_pm_{config}_deg"] = stability.pm_from_overshoot(overshoot)
+            fc, pm = margin(record, [n + ota for n in ("cy", "cx", "jy", "jx")],
+                            pulses["exw"][config], pulses["exj"][config], length, lead, dt)
+            result[f"ota{ota}_cm_fc_{config}_mhz"] = fc / 1e6
+            result[f"ota{ota}_cm_pm_{config}_deg"] = pm
     for ota in ("1", "2"):
         result[f"ota{ota}_pm_deg"] = min(result[f"ota{ota}_pm_{c}_deg"] for c in ("phi2", "phi1"))
         result[f"ota{ota}_cm_pm_deg"] = min(result[f"ota{ota}_cm_pm_{c}_deg"] for c in ("phi2", "phi1"))

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# stability.py  phase margin from transient loop responses
+# stability.py  phase margin from injected loop responses
 # ---------------------------------------------------------------------------
 import math
 
@@ -8,56 +8,6 @@ import numpy as np
 
 class StabilityError(ValueError):
     pass
-
-
-def zeta_from_overshoot(overshoot_fraction):
-    """Damping of a second-order system with this fractional overshoot."""
-    try:
-        value = float(overshoot_fraction)
-    except (TypeError, ValueError) as error:
-        raise StabilityError(f"overshoot fraction {overshoot_fraction!r} is not a number") from error
-    if not math.isfinite(value) or value < 0 or value >= 1:
-        raise StabilityError(f"overshoot fraction {overshoot_fraction!r} outside [0, 1)")
-    if value == 0:
-        return 1.0
-    log = math.log(value)
-    return -log / math.sqrt(math.pi ** 2 + log ** 2)
-
-
-def pm_from_zeta(zeta):
-    """Phase margin in degrees of the loop wn^2 / (s (s + 2 zeta wn))."""
-    if not math.isfinite(zeta) or zeta <= 0:
-        raise StabilityError(f"damping {zeta!r} is not positive")
-    crossover = math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)
-    return math.degrees(math.atan2(2 * zeta, crossover))
-
-
-def pm_from_overshoot(overshoot_fraction):
-    """Phase margin in degrees from the overshoot of a second-order response.
-
-    No overshoot reads as zeta = 1 (76.3 deg), a lower bound for any
-    better-damped loop.
-    """
-    return pm_from_zeta(zeta_from_overshoot(overshoot_fraction))
-
-
-def impulse_overshoot(response):
-    """Opposite-sign excursion after the peak, as a fraction of the peak.
-
-    The response is a deviation from its baseline after a short charge
-    injection. For a damped pair this is the decay over half a period, the
-    same number as the step overshoot; a peak that is not a stationary point
-    makes it larger, so the margin read from it errs low.
-    """
-    x = np.asarray(response, dtype=float)
-    if x.ndim != 1 or x.size < 8 or not np.all(np.isfinite(x)):
-        raise StabilityError("response is empty or not finite")
-    peak = int(np.argmax(np.abs(x)))
-    height = x[peak]
-    if height == 0:
-        raise StabilityError("response has no excursion")
-    after = -np.sign(height) * x[peak:]
-    return max(0.0, float(after.max()) / abs(height))
 
 
 def spectrum(signal, dt, pad=4):
@@ -72,7 +22,7 @@ def loop_gain(vy, vx, iy, ix, dt):
     vy, vx: voltages on the driving and driven sides during the voltage
     injection; iy, ix: currents from the driving side and into the driven
     side during the current injection. Each is a deviation from its baseline
-    and decays inside the record.
+    and settles inside the record.
     """
     arrays = [np.asarray(a, dtype=float) for a in (vy, vx, iy, ix)]
     size = arrays[0].size
@@ -80,6 +30,10 @@ def loop_gain(vy, vx, iy, ix, dt):
         raise StabilityError("records are short or of unequal length")
     if not all(np.all(np.isfinite(a)) for a in arrays):
         raise StabilityError("records are not finite")
+    # Difference every record first. The ratios below are unchanged, and a
+    # response that settles to a new level (charge left on a floating CMFB
+    # node) then decays inside the window as the transform needs.
+    arrays = [np.diff(a, prepend=0.0) for a in arrays]
     freq, fvy = spectrum(arrays[0], dt)
     _, fvx = spectrum(arrays[1], dt)
     _, fiy = spectrum(arrays[2], dt)

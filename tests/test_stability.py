@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_stability.py  phase margin from overshoot and from injections
+# test_stability.py  phase margin from double injection
 # ---------------------------------------------------------------------------
 import math
 
@@ -7,54 +7,6 @@ import numpy as np
 import pytest
 
 from meas import stability
-
-
-def second_order_pm(zeta):
-    """Margin of wn^2 / (s (s + 2 zeta wn)) found numerically, wn = 1."""
-    w = np.logspace(-3, 2, 200001)
-    loop = 1 / (1j * w * (1j * w + 2 * zeta))
-    k = np.argmin(np.abs(np.abs(loop) - 1))
-    return 180 + math.degrees(np.angle(loop[k]))
-
-
-# ---------------------------------------------------------------------------
-# overshoot
-# ---------------------------------------------------------------------------
-def test_known_answer_zeta_0p6():
-    overshoot = math.exp(-math.pi * 0.6 / math.sqrt(1 - 0.36))
-    assert overshoot == pytest.approx(0.0948, abs=1e-4)
-    assert stability.pm_from_overshoot(overshoot) == pytest.approx(second_order_pm(0.6), abs=0.05)
-    assert stability.pm_from_overshoot(overshoot) == pytest.approx(59.2, abs=0.1)
-
-
-def test_tight_enough_for_factor_two():
-    pm = stability.pm_from_overshoot(0.163)
-    assert pm == pytest.approx(second_order_pm(0.5), abs=0.2)
-    assert stability.pm_from_overshoot(2 * 0.163) < pm - 10
-    assert stability.pm_from_overshoot(0.163 / 2) > pm + 5
-    assert stability.pm_from_overshoot(0.0) == pytest.approx(76.35, abs=0.05)
-
-
-@pytest.mark.parametrize("bad", [-0.05, 1.0, 1.3, float("nan"), "garbled", None])
-def test_bad_overshoot_raises(bad):
-    with pytest.raises(stability.StabilityError):
-        stability.pm_from_overshoot(bad)
-
-
-def test_impulse_overshoot_of_damped_pair():
-    zeta, wn = 0.45, 2 * math.pi * 10e6
-    t = np.arange(0, 2e-6, 0.1e-9)
-    wd = wn * math.sqrt(1 - zeta ** 2)
-    phase = math.atan2(zeta, math.sqrt(1 - zeta ** 2))
-    x = -3e-3 * np.exp(-zeta * wn * t) * np.sin(wd * t + phase)
-    x[0] = 0.0
-    ratio = stability.impulse_overshoot(x)
-    expected = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
-    assert ratio == pytest.approx(expected, rel=0.01)
-    with pytest.raises(stability.StabilityError):
-        stability.impulse_overshoot(np.zeros(100))
-    with pytest.raises(stability.StabilityError):
-        stability.impulse_overshoot([1.0, float("nan")] * 10)
 
 
 # ---------------------------------------------------------------------------
