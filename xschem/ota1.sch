@@ -263,9 +263,9 @@ C {lab_pin.sym} 1240 -60 0 0 {name=l59 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1280 -60 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {10 units: >= 70 uA at ss} 1310 -22 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 70 0 0 {name=Min1
-W=24
+W=48
 L=0.6
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -277,11 +277,11 @@ C {lab_pin.sym} 1280 40 0 1 {name=l61 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 1280 100 0 1 {name=l62 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1240 70 0 0 {name=l63 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1280 70 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {WL 14.4: offset, weak inversion} 1310 108 0 0 0.2 0.2 {}
+T {WL 28.8: offset, weak inversion} 1310 108 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 200 0 0 {name=Min2
-W=24
+W=48
 L=0.6
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -293,11 +293,11 @@ C {lab_pin.sym} 1280 170 0 1 {name=l65 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 1280 230 0 1 {name=l66 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1240 200 0 0 {name=l67 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1280 200 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {WL 14.4: offset, weak inversion} 1310 238 0 0 0.2 0.2 {}
+T {WL 28.8: offset, weak inversion} 1310 238 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 330 0 0 {name=Mtop1
-W=66
-L=1
-nf=6
+W=110
+L=1.5
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -309,11 +309,11 @@ C {lab_pin.sym} 1280 300 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 360 0 1 {name=l70 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 1240 330 0 0 {name=l71 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1280 330 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {77 uA, long for matching} 1310 368 0 0 0.2 0.2 {}
+T {77 uA, WL 165 for offset} 1310 368 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 460 0 0 {name=Mtop2
-W=66
-L=1
-nf=6
+W=110
+L=1.5
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -325,7 +325,7 @@ C {lab_pin.sym} 1280 430 0 1 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 490 0 1 {name=l74 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 1240 460 0 0 {name=l75 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1280 460 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {77 uA, long for matching} 1310 498 0 0 0.2 0.2 {}
+T {77 uA, WL 165 for offset} 1310 498 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 590 0 0 {name=Mpc1
 W=16
 L=0.5
@@ -389,9 +389,9 @@ C {lab_pin.sym} 1280 1010 0 1 {name=l90 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1240 980 0 0 {name=l91 sig_type=std_logic lab=vbcn}
 C {lab_pin.sym} 1280 980 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1110 0 0 {name=Msink1
-W=11
-L=1
-nf=2
+W=22
+L=3
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -403,11 +403,11 @@ C {lab_pin.sym} 1280 1080 0 1 {name=l93 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1280 1140 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 1110 0 0 {name=l95 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1280 1110 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {2.75 units, CMFB gate} 1310 1148 0 0 0.2 0.2 {}
+T {31 uA at the ib gate, WL 66 for offset} 1310 1148 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1240 0 0 {name=Msink2
-W=11
-L=1
-nf=2
+W=22
+L=3
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -419,7 +419,7 @@ C {lab_pin.sym} 1280 1210 0 1 {name=l97 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1280 1270 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 1240 0 0 {name=l99 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1280 1240 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {2.75 units, CMFB gate} 1310 1278 0 0 0.2 0.2 {}
+T {31 uA at the ib gate, WL 66 for offset} 1310 1278 0 0 0.2 0.2 {}
 T {switched-capacitor CMFB} 1640 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -60 0 0 {name=Ccp model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1680 -90 0 0 {name=l101 sig_type=std_logic lab=op}
