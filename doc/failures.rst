@@ -136,6 +136,45 @@ sections 3 and 4 name the deck and corner of their runs.
    ``powerdown`` reads 0.35 nA at ss. A check of every leaf with the parameter check
    on found one more such device, OTA2's 1/6 um vbcp diode, now 0.84/5 um.
 
+3.9 Chopper count off by one at tt
+   With the new delay cells the tt modulator run read one transition fewer
+   than the seed gives. chrst_n rises 0.4 ns after the chclk edge that
+   releases it, and on the 2 ns grid of the recorded table both crossings
+   fell 15 fs apart, so the releasing edge was counted as the first edge of
+   the sequence. The count now starts a quarter period after the release,
+   and a test puts the release crossing 1.5 ns before that edge.
+
+3.10 Transition deck read one cycle of leakage
+   The first transition deck read v1 at the end of phi1 in the cycle that
+   starts just after the chopper flip and again one cycle later, so both
+   readings lay after the flip, and its figure (-1.3e-4 at tt, -2.3e-4 at
+   ss) was the integrator's leakage over one phi2. A run at tt with 1 fF
+   added from op to sump and its mirror from on to sumn moved that figure by
+   2e-7. The deck now reads v1 in the cycle before each flip and in the
+   cycle after it, and divides out the leakage of the cycle before. On the
+   schematic at tt (``transition`` run of this section, reltol 1e-4) the
+   mirrored 1 fF pair moves delta from -4.691e-3 to -4.133e-3, that is by
+   5.6e-4 against 2 Ca / C2 = 5e-4, and 1 fF from op to sump alone moves it
+   by 2.8e-4, half as much, because the differential gain follows the mean
+   of the two halves. The leakage reads 1.25e-4 per cycle.
+
+3.11 Transition deck run time
+   At reltol 1e-6 and a 0.5 ns step the transition deck took 15 minutes at
+   tt. The same deck at reltol 1e-4 and a 1 ns step read -1.3233e-4 where
+   the tight run read -1.3266e-4, in 4.7 minutes, and a 2 ns step changed
+   nothing. The deck runs at reltol 1e-4.
+
+3.12 Common-mode margin read from overshoot
+   The loop deck turned the overshoot of a common-mode charge injection into
+   a margin through a second-order model, which reads 76.35 deg whenever the
+   response does not overshoot. The loop bench now moves the CMFB sink gates
+   of OTA1 and OTA2 onto a net of their own in a copy of the netlist and
+   injects a series voltage and a shunt current there, as at the
+   differential break. At tt in fast mode it reads 97.5 deg for OTA1 and
+   91.6 deg for OTA2 (``loop`` run at tt, schematic). A charge left on the
+   floating CMFB node made the records settle to a new level rather than
+   decay, so every record is differenced before its transform.
+
 4 Offset under mismatch
 =======================
 
@@ -150,10 +189,26 @@ sections 3 and 4 name the deck and corner of their runs.
    switches, is never chopped and is the suspect, but no run has separated
    it yet. Both rows are listed as unmet.
 
-3.9 Chopper count off by one at tt
-   With the new delay cells the tt modulator run read one transition fewer
-   than the seed gives. chrst_n rises 0.4 ns after the chclk edge that
-   releases it, and on the 2 ns grid of the recorded table both crossings
-   fell 15 fs apart, so the releasing edge was counted as the first edge of
-   the sequence. The count now starts a quarter period after the release,
-   and a test puts the release crossing 1.5 ns before that edge.
+5 Transition gain step
+======================
+
+5.1 Level-dependent charge at the chopper transition (attempt 1, analysis)
+   Read across the flip, the schematic's delta is -4.69e-3 at tt
+   (``transition`` at tt, schematic), nine times the design target of
+   5e-4 and about half of the specification's 0.01. It is not a
+   capacitance across C2. At +0.3 V the p-side charge on C2 grows by
+   5.2 fC at the flip while the n side keeps its own, and at -0.3 V the
+   sides swap. The recorded waveforms show why. cha drives the input and
+   the output chopper alike, so both break together. The output switches
+   (18/0.15 and 36/0.35 um lvt) dump channel charge that depends on the
+   output level, v1 floats in the dead time and is kicked by about 0.1 V,
+   and C2 carries the kick to the summing nodes while the input switches
+   are still closing off. The input gates (about 0.3 pF each) are left
+   holding sump and sumn at voltages that differ by about 20 mV in
+   proportion to v1, and after the flip each gate joins the other summing
+   node, so a charge in proportion to v1 crosses between the halves. The
+   fix is a chopper driver that opens the input chopper before the output
+   chopper's kick reaches the summing nodes and closes it after the output
+   has settled, which needs separate input and output chopper phases from
+   clkgen. It is not built yet, and integ1's own delta row is listed as
+   unmet.
