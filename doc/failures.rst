@@ -189,6 +189,46 @@ sections 3 and 4 name the deck and corner of their runs.
    switches, is never chopped and is the suspect, but no run has separated
    it yet. Both rows are listed as unmet.
 
+4.2 Fold sources and CMFB sinks resized (raw offset, attempt 2)
+   At the tt operating point the fold sources had nearly the input pair's
+   transconductance (0.76 against 0.77 mS) and the sinks half of it, so
+   with the pair's own 1.25 mV the expected sigma was 1.74 mV. The pair is
+   now 48/0.6 um, the fold sources 110/1.5 um at the same current and the
+   sinks 22/3 um, which carry the fold current at the ib gate voltage so the
+   CMFB level is unchanged. The expected sigma is 1.08 mV. The unchopped
+   window of the ``offset`` deck (cycles 12 to 24), run alone at tt over seeds 1 to 10 of the sign-off draw, gave a
+   sigma of 0.76 mV, 3 sigma -2.26 to 2.28 mV (schematic). Seed 1 reads
+   the same 1.289 mV as the whole deck. The ``loop`` bench at ss gives pm_ota1 68.2 degrees
+   (fast, phi1) and 78.1 degrees (slow), and cm_ota1 74.2 degrees.
+
+4.3 Residual offset not yet separated (attempt 2 not made)
+   Runs with the mismatch confined to one group of devices are prepared
+   with copies of the kit's device subcircuits whose mismatch switch is on,
+   while the deck's global switch is off, so that only the chosen
+   instances draw a threshold shift. No such run has been made yet, and
+   the residual row still stands at attempt 1. An estimate of the
+   injection spread points at C1's top-plate switches, whose 8/0.35 um
+   pfet_01v8_lvt devices carry about four times the random charge of the
+   4/0.15 um nfet_01v8_lvt devices.
+
+4.4 Offset deck tolerance
+   A run of the deck with ngspice's trtol left at 7 for the XSPICE logic
+   (set xtrtol) took a third less CPU, but moved the residual of seed 1 at
+   tt, with the resized OTA1, from -36.6 to -49.5 uV, so the deck keeps the
+   default of 1.
+
+4.5 Offset deck loads and length (not adopted)
+   A version of the deck loaded v1 with integ2 and comp in place of the
+   ideal 0.7 pF capacitors, so that C3 and the adder's inputs load v1
+   through their own switches in phi1 only. The drift per cycle is within 1% of its final value from cycle 10,
+   so the unchopped window is cycles 10 to 22 and the chopped window 24 to
+   88, in 90 cycles in place of 94. One nominal run at tt took 17.5 minutes
+   of CPU against 9.5 minutes for the earlier deck on the same shared
+   machine, so the next stage's devices cost more than the shorter window
+   saves. Over 30 samples that exceeds the CI budget, so the sign-off deck
+   keeps the ideal loads, and the loads of finding 19 stand open for this
+   deck.
+
 5 Transition gain step
 ======================
 
