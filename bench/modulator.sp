@@ -28,10 +28,15 @@ rinn sinn inn 1k
 .save v(sphi1) v(sen) v(sinp) v(sinn) v(srefp) v(srefn) v(bs) v(chclk) v(chrst_n)
 .save v(xdut.cha) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcmo)
 
-.options method=gear klu
-.tran 2n {tstop}
+* ngspice drops trtol from 7 to 1 for the whole circuit once an XSPICE
+* device is present, which doubled the time points at every clock edge.
+* xtrtol keeps the analog default. Bypass skips idle devices, and steps
+* between edges may reach 10 ns.
+.options method=gear klu bypass=1
+.tran 2n {tstop} 0 10n
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
