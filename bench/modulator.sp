@@ -2,7 +2,7 @@ tupchop modulator at three DC inputs
 * ---------------------------------------------------------------------------
 * modulator.sp  whole modulator, bitstream density
 * ---------------------------------------------------------------------------
-* One cycle with en low, 24 settling cycles, then three 128-cycle windows at
+* One cycle with en low, 48 settling cycles, then three 128-cycle windows at
 * +0.70, +0.13 and -0.37 FS, each after 8 cycles at its new input.
 
 .param vdd=1.8 speed=1
@@ -10,9 +10,9 @@ tupchop modulator at three DC inputs
 .param vfs = 0.9
 .include sources.inc
 
-.param tsw1  = {tdel + 152.75*tper}
-.param tsw2  = {tdel + 288.75*tper}
-.param tstop = {tdel + 425.2*tper}
+.param tsw1  = {tdel + 176.75*tper}
+.param tsw2  = {tdel + 312.75*tper}
+.param tstop = {tdel + 449.2*tper}
 
 * stepped DC input
 vinp sinp 0 pwl(0 {0.9 + x1*vfs/2} {tsw1} {0.9 + x1*vfs/2} {tsw1 + 1n} {0.9 + x2*vfs/2}

@@ -69,7 +69,7 @@ plan, not simulations.
      - The modulator deck measured during start-up and read 2 to 6.5% FS off.
      - serious
      - Every deck starts with en low for one cycle, and the modulator deck
-       measures after 24 settling cycles.
+       measures after 48 settling cycles.
      - ``modulator`` prints density_error_from0_pct beside the row's figure.
    * - 7
      - In power-down the SR latch sits at its metastable point and draws 20

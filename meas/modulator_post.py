@@ -10,7 +10,7 @@ from meas import chopseq, density, waves
 
 COLUMNS = ["time", "phi1", "en", "x", "ref", "bs", "cha", "v1p", "v1n",
            "v2p", "v2n", "vcmo", "chclk", "chrst_n"]
-WINDOWS = [(24, 152), (160, 288), (296, 424)]
+WINDOWS = [(48, 176), (184, 312), (320, 448)]
 FIRST_FROM_ZERO = (0, 128)
 
 

@@ -18,14 +18,14 @@ INPUTS = (0.70, 0.13, -0.37)
 
 def write_record(path, inputs=INPUTS, swap_logic=False, v1_gain=1.0, step=2e-9, release_delay=0.5e-9):
     """A record shaped like the deck's, from the loop equations and the chopper reference."""
-    cycles = 427
+    cycles = 451
     time = np.arange(0, DELAY + (cycles + 1.2) * PERIOD, step)
     start = DELAY + (np.arange(cycles) + 1) * PERIOD
     t_en = DELAY + PERIOD
     phase = ((time - DELAY) % PERIOD) / PERIOD
     phi1 = np.where(phase < 0.45, VDD, 0.0)
     en = np.where(time >= t_en - 3e-9, VDD, 0.0)
-    tsw = (DELAY + 152.75 * PERIOD, DELAY + 288.75 * PERIOD)
+    tsw = (DELAY + 176.75 * PERIOD, DELAY + 312.75 * PERIOD)
     x = np.where(time < tsw[0], inputs[0], np.where(time < tsw[1], inputs[1], inputs[2])) * 0.9
 
     v1 = v2 = 0.0
