@@ -84,6 +84,49 @@ sections 3 and 4 name the deck and corner of their runs.
    and the deck keeps only the recorded nodes and uses the KLU solver. The
    settling before the windows went from 48 and 40 cycles to 24 and 8.
 
+3.10 Run time of the modulator deck, second pass
+   By the time the summing nodes moved to the top plates of C2, the deck took
+   about 9 s of CPU per cycle at tt, and ``signoff sim`` stopped both tt
+   runs at the 30-minute time-out. ngspice lowers trtol from 7 to 1 for the
+   whole circuit once an XSPICE device is present, so every clock edge took
+   about twice the time points it needs. The deck now sets xtrtol to 7,
+   bypasses idle devices and allows 10 ns steps between edges. That halves
+   the time points and halves the load time of each iteration, but the cost
+   is still about 3.6 s per cycle, because about 45 points of 20 to 40 ps
+   remain at each of the four phase edges. A trtol of 20, or a charge
+   tolerance of 1e-13 with abstol 1e-10, reaches about 1.3 to 1.9 s per
+   cycle and gives a different bitstream within 30 cycles, so neither is
+   used. The settling before the first window is back to 48 cycles.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Cycles
+        - CPU s per cycle
+        - Density 1, 2, 3
+        - Chopper transitions
+      * - ``modulator`` at tt, fast mode, before (ngspice on the
+          ``signoff sim`` deck)
+        - 425
+        - 8.7
+        - 0.700481, 0.129808, -0.369712
+        - 166
+      * - ``modulator`` at tt, fast mode, after (``signoff sim``)
+        - 425
+        - 3.6
+        - 0.700481, 0.130288, -0.369712
+        - 166
+
+   Both runs still had 24 settling cycles. The figures are from the
+   schematic. The first and third windows read the
+   same bits. In the second window the density moved by 0.048 % FS, which is
+   one step of a 128-cycle triangular window (2/4160), so no smaller change
+   than this exists. The bits agree up to cycle 165, but v1 differs by about
+   4 mV and v2 by up to 150 mV by then, because integrator 2 sums every
+   residual charge error, and the earlier run had a decision only 0.5 mV
+   from the threshold at cycle 142.
+
 3.2 Multi-finger devices in bad model bins
    The first single-pair drivers used nf equal to the library cell's finger
    count. With W = 5.2 um and nf = 8 the nfet_01v8 model stopped the
