@@ -118,7 +118,16 @@ sections 3 and 4 name the deck and corner of their runs.
         - 0.700481, 0.130288, -0.369712
         - 166
 
-   Both runs still had 24 settling cycles. The figures are from the
+   With 48 settling cycles (449 cycles) the deck took 4.9 s per cycle at tt
+   in slow mode (37.9 minutes) and 4.7 s per cycle at ss in fast mode (36.3
+   minutes), so the bench's time-out is 45 minutes. Both met every row, with
+   176 chopper transitions each and no count error, and density errors of
+   0.048 and 0.192 % FS. No run of the earlier deck exists at those two
+   points to compare with. The other decks took, at tt from ``signoff sim``,
+   367.8 s (``clkgen``), 35.6 s (``powerdown``) and 3.7 s (``startup``) of
+   CPU per run.
+
+   The two runs in the table still had 24 settling cycles. The figures are from the
    schematic. The first and third windows read the
    same bits. In the second window the density moved by 0.048 % FS, which is
    one step of a 128-cycle triangular window (2/4160), so no smaller change
