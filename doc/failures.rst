@@ -84,58 +84,6 @@ sections 3 and 4 name the deck and corner of their runs.
    and the deck keeps only the recorded nodes and uses the KLU solver. The
    settling before the windows went from 48 and 40 cycles to 24 and 8.
 
-3.10 Run time of the modulator deck, second pass
-   By the time the summing nodes moved to the top plates of C2, the deck took
-   about 9 s of CPU per cycle at tt, and ``signoff sim`` stopped both tt
-   runs at the 30-minute time-out. ngspice lowers trtol from 7 to 1 for the
-   whole circuit once an XSPICE device is present, so every clock edge took
-   about twice the time points it needs. The deck now sets xtrtol to 7,
-   bypasses idle devices and allows 10 ns steps between edges. That halves
-   the time points and halves the load time of each iteration, but the cost
-   is still about 3.6 s per cycle, because about 45 points of 20 to 40 ps
-   remain at each of the four phase edges. A trtol of 20, or a charge
-   tolerance of 1e-13 with abstol 1e-10, reaches about 1.3 to 1.9 s per
-   cycle and gives a different bitstream within 30 cycles, so neither is
-   used. The settling before the first window is back to 48 cycles.
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Run
-        - Cycles
-        - CPU s per cycle
-        - Density 1, 2, 3
-        - Chopper transitions
-      * - ``modulator`` at tt, fast mode, before (ngspice on the
-          ``signoff sim`` deck)
-        - 425
-        - 8.7
-        - 0.700481, 0.129808, -0.369712
-        - 166
-      * - ``modulator`` at tt, fast mode, after (``signoff sim``)
-        - 425
-        - 3.6
-        - 0.700481, 0.130288, -0.369712
-        - 166
-
-   With 48 settling cycles (449 cycles) the deck took 4.9 s per cycle at tt
-   in slow mode (37.9 minutes) and 4.7 s per cycle at ss in fast mode (36.3
-   minutes), so the bench's time-out is 45 minutes. Both met every row, with
-   176 chopper transitions each and no count error, and density errors of
-   0.048 and 0.192 % FS. No run of the earlier deck exists at those two
-   points to compare with. The other decks took, at tt from ``signoff sim``,
-   367.8 s (``clkgen``), 35.6 s (``powerdown``) and 3.7 s (``startup``) of
-   CPU per run.
-
-   The two runs in the table still had 24 settling cycles. The figures are from the
-   schematic. The first and third windows read the
-   same bits. In the second window the density moved by 0.048 % FS, which is
-   one step of a 128-cycle triangular window (2/4160), so no smaller change
-   than this exists. The bits agree up to cycle 165, but v1 differs by about
-   4 mV and v2 by up to 150 mV by then, because integrator 2 sums every
-   residual charge error, and the earlier run had a decision only 0.5 mV
-   from the threshold at cycle 142.
-
 3.2 Multi-finger devices in bad model bins
    The first single-pair drivers used nf equal to the library cell's finger
    count. With W = 5.2 um and nf = 8 the nfet_01v8 model stopped the
@@ -226,6 +174,58 @@ sections 3 and 4 name the deck and corner of their runs.
    91.6 deg for OTA2 (``loop`` run at tt, schematic). A charge left on the
    floating CMFB node made the records settle to a new level rather than
    decay, so every record is differenced before its transform.
+
+3.13 Run time of the modulator deck, second pass
+   By the time the summing nodes moved to the top plates of C2, the deck took
+   about 9 s of CPU per cycle at tt, and ``signoff sim`` stopped both tt
+   runs at the 30-minute time-out. ngspice lowers trtol from 7 to 1 for the
+   whole circuit once an XSPICE device is present, so every clock edge took
+   about twice the time points it needs. The deck now sets xtrtol to 7,
+   bypasses idle devices and allows 10 ns steps between edges. That halves
+   the time points and halves the load time of each iteration, but the cost
+   is still about 3.6 s per cycle, because about 45 points of 20 to 40 ps
+   remain at each of the four phase edges. A trtol of 20, or a charge
+   tolerance of 1e-13 with abstol 1e-10, reaches about 1.3 to 1.9 s per
+   cycle and gives a different bitstream within 30 cycles, so neither is
+   used. The settling before the first window is back to 48 cycles.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Cycles
+        - CPU s per cycle
+        - Density 1, 2, 3
+        - Chopper transitions
+      * - ``modulator`` at tt, fast mode, before (ngspice on the
+          ``signoff sim`` deck)
+        - 425
+        - 8.7
+        - 0.700481, 0.129808, -0.369712
+        - 166
+      * - ``modulator`` at tt, fast mode, after (``signoff sim``)
+        - 425
+        - 3.6
+        - 0.700481, 0.130288, -0.369712
+        - 166
+
+   With 48 settling cycles (449 cycles) the deck took 4.9 s per cycle at tt
+   in slow mode (37.9 minutes) and 4.7 s per cycle at ss in fast mode (36.3
+   minutes), so the bench's time-out is 45 minutes. Both met every row, with
+   176 chopper transitions each and no count error, and density errors of
+   0.048 and 0.192 % FS. No run of the earlier deck exists at those two
+   points to compare with. The other decks took, at tt from ``signoff sim``,
+   367.8 s (``clkgen``), 35.6 s (``powerdown``) and 3.7 s (``startup``) of
+   CPU per run.
+
+   The two runs in the table still had 24 settling cycles. The figures are from the
+   schematic. The first and third windows read the
+   same bits. In the second window the density moved by 0.048 % FS, which is
+   one step of a 128-cycle triangular window (2/4160), so no smaller change
+   than this exists. The bits agree up to cycle 165, but v1 differs by about
+   4 mV and v2 by up to 150 mV by then, because integrator 2 sums every
+   residual charge error, and the earlier run had a decision only 0.5 mV
+   from the threshold at cycle 142.
 
 4 Offset under mismatch
 =======================
