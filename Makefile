@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES   := ota1 ota2 comp dac bias clkgen
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl modulator check test signoff clean
+.PHONY: all netlist rtl layout modulator check test signoff clean
 
 all: netlist rtl modulator
 
@@ -21,6 +21,17 @@ rtl: build/chopgen.vvp
 build/chopgen.vvp: rtl/chopgen.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# ---------------------------------------------------------------------------
+# integ1 drawn by its Magic script into build/layout
+# ---------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/integ1.mag
+
+build/layout/integ1.mag: layout/integ1.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/integ1_magic.log 2>&1 < /dev/null
+	@grep -q '^DRCCOUNT 0$$' build/integ1_magic.log || { grep 'DRCCOUNT\|CLASH\|rror' build/integ1_magic.log; exit 1; }
 
 # ---------------------------------------------------------------------------
 # modulator at the typical corner, both speeds

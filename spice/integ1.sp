@@ -47,10 +47,4 @@ xsp2p topp p2b sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 p
 xsn2n topn p2  sumn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsn2p topn p2b sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* estimated wire loads
-cwsp sump vss 8f
-cwsn sumn vss 8f
-cwtp topp vss 5f
-cwtn topn vss 5f
-
 .ends integ1

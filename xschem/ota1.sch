@@ -859,27 +859,3 @@ C {lab_pin.sym} 2920 820 0 1 {name=l217 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2920 880 0 1 {name=l218 sig_type=std_logic lab=on}
 C {lab_pin.sym} 2880 850 0 0 {name=l219 sig_type=std_logic lab=chbb}
 C {lab_pin.sym} 2920 850 0 1 {name=l220 sig_type=std_logic lab=vdd}
-C {capa.sym} -300 1900 0 0 {name=Cw1
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"
-lvs_ignore=open}
-C {lab_pin.sym} -300 1870 0 0 {name=l221 sig_type=std_logic lab=op}
-C {lab_pin.sym} -300 1930 0 0 {name=l222 sig_type=std_logic lab=vss}
-C {capa.sym} -150 1900 0 0 {name=Cw2
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"
-lvs_ignore=open}
-C {lab_pin.sym} -150 1870 0 0 {name=l223 sig_type=std_logic lab=on}
-C {lab_pin.sym} -150 1930 0 0 {name=l224 sig_type=std_logic lab=vss}
-C {capa.sym} 0 1900 0 0 {name=Cw3
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"
-lvs_ignore=open}
-C {lab_pin.sym} 0 1870 0 0 {name=l225 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 0 1930 0 0 {name=l226 sig_type=std_logic lab=vss}
