@@ -63,8 +63,9 @@ plan, not simulations.
      - integ1's own configuration holds delta to 3e-4, the layout fault is
        an unshielded crossed overlap of about 2 fF, and the transition bench
        runs with tight tolerances.
-     - ``transition`` (row delta, run with reltol 1e-6). integ1's layout, its
-       configuration and the layout fault are pending.
+     - ``transition`` (row delta, run with reltol 1e-6) on the extracted
+       integ1 in integ1's own configuration, and the planted layout fault
+       ``crossed_overlap`` on that row.
    * - 6
      - The modulator deck measured during start-up and read 2 to 6.5% FS off.
      - serious

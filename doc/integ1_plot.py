@@ -38,10 +38,8 @@ for (layer, datatype), colour, stipple in LAYERS:
     props.frame_color = colour
     props.dither_pattern = stipple
     view.insert_layer(view.end_layers(), props)
-if window:
-    view.zoom_box(db.DBox(*window))
-else:
-    view.zoom_fit()
-box = view.box()
+box = db.DBox(*window) if window else view.cellview(index).cell.dbbox().enlarged(2.0, 2.0)
 height = int(width * box.height() / box.width())
+view.resize(width, height)
+view.zoom_box(box)
 view.save_image(png, width, height)

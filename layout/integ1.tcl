@@ -202,11 +202,18 @@ proc mos_wires {inst key nets side row bb} {
     pin $body $xbody $bodyy down metal2 $row
 }
 
-proc mim_wires {inst top bottom row bb} {
+proc mim_wires {inst top bottom side row bb} {
+    if {$side < 0} {
+        select cell $inst
+        sideways
+        select clear
+        set bb [bbox_um $inst]
+    }
     lassign $bb x0 y0 x1 y1
     set cx [expr {($x0 + $x1) / 2.0}]
-    pin $top    [expr {$cx - 0.6}] [expr {$y0 + 1.0}] down metal4 $row
-    pin $bottom [expr {$x1 - 0.26}] [expr {$y0 + 0.5}] down metal4 $row
+    set xstrip [expr {$side > 0 ? $x1 - 0.26 : $x0 + 0.26}]
+    pin $top    [expr {$cx - $side * 0.6}] [expr {$y0 + 1.0}] down metal4 $row
+    pin $bottom $xstrip [expr {$y0 + 0.5}] down metal4 $row
     lappend ::mimboxes [list $x0 $y0 $x1 $y1]
 }
 
@@ -253,7 +260,7 @@ proc place_row {row ybase centre pairs} {
         set bb [move_to $inst $x $ybase]
         set top [expr {max($top, [lindex $bb 3])}]
         if {[llength $d] == 4} {
-            mim_wires $inst [lindex $d 2] [lindex $d 3] $row $bb
+            mim_wires $inst [lindex $d 2] [lindex $d 3] $side $row $bb
         } else {
             mos_wires $inst [lindex $d 1] [lrange $d 2 5] $side $row $bb
         }
