@@ -7,39 +7,39 @@
 # channels and met5 buses from the MIM arrays.
 
 # ---------------------------------------------------------------------------
-# device sizes: model, total W, L, fingers
+# device sizes: model, total W, L, fingers (as in ota1.sch and integ1.sp)
 # ---------------------------------------------------------------------------
-array set size {
-    in      {nfet_01v8       24    0.6   4}
-    top     {pfet_01v8       66    1     6}
-    sink    {nfet_01v8       11    1     2}
-    tail    {nfet_01v8       40    1     10}
-    pc      {pfet_01v8       16    0.5   2}
-    nc      {nfet_01v8       8     0.5   2}
-    bias    {nfet_01v8       4     1     1}
-    pref    {nfet_01v8       4     1     1}
-    pdio    {pfet_01v8       8     1     1}
-    bcpi    {nfet_01v8       1     1     1}
-    bcpd    {pfet_01v8       1     4     1}
-    bcni    {pfet_01v8       1     1     1}
-    bcnd    {nfet_01v8       0.5   6     1}
-    ien     {pfet_01v8_hvt   0.42  0.15  1}
-    ienb    {nfet_01v8       0.42  0.15  1}
-    offn    {nfet_01v8       0.42  0.15  1}
-    offp    {pfet_01v8       0.42  0.5   1}
-    chin_n  {nfet_01v8_lvt   8     0.15  1}
-    chin_p  {pfet_01v8_lvt   16    0.35  2}
-    chout_n {nfet_01v8_lvt   18    0.15  2}
-    chout_p {pfet_01v8_lvt   36    0.35  4}
-    cms_n   {nfet_01v8_lvt   0.42  0.15  1}
-    cms_p   {pfet_01v8_lvt   0.42  0.35  1}
-    cms_b   {nfet_01v8       0.42  0.15  1}
-    tp_n    {nfet_01v8_lvt   4     0.15  1}
-    tp_p    {pfet_01v8_lvt   8     0.35  1}
-    ccm     {mim             7     7     1}
-    csm     {mim             5     5     1}
-    unit    {mim             22.2  22.2  1}
-}
+proc size {key model w l nf} { set ::size($key) [list $model $w $l $nf] }
+
+size in      nfet_01v8       24    0.6   4    ;# WL 14.4: offset, weak inversion
+size top     pfet_01v8       66    1     6    ;# 77 uA, long for matching
+size sink    nfet_01v8       11    1     2    ;# 2.75 units, CMFB gate
+size tail    nfet_01v8       40    1     10   ;# 10 units: >= 70 uA at ss
+size pc      pfet_01v8       16    0.5   2    ;# 27 uA: fold pole at ss
+size nc      nfet_01v8       8     0.5   2    ;# 27 uA: fold pole at ss
+size bias    nfet_01v8       4     1     1    ;# ib diode, unit 4/1 at 10 uA
+size pref    nfet_01v8       4     1     1    ;# one unit, feeds the vbp diode
+size pdio    pfet_01v8       8     1     1    ;# vbp diode, 10 uA
+size bcpi    nfet_01v8       1     1     1    ;# quarter unit for vbcp
+size bcpd    pfet_01v8       1     4     1    ;# long diode: vbcp about 0.34 V
+size bcni    pfet_01v8       1     1     1    ;# 1/8 of vbp diode
+size bcnd    nfet_01v8       0.5   6     1    ;# long diode: vbcn about 1.07 V
+size ien     pfet_01v8_hvt   0.42  0.15  1    ;# hvt: low leakage in power-down
+size ienb    nfet_01v8       0.42  0.15  1    ;# enable inverter
+size offn    nfet_01v8       0.42  0.15  1    ;# power-down clamps
+size offp    pfet_01v8       0.42  0.5   1    ;# L 0.5: leakage rule
+size chin_n  nfet_01v8_lvt   8     0.15  1    ;# lvt TG, about 1 kohm at 0.94 V, ss
+size chin_p  pfet_01v8_lvt   16    0.35  2
+size chout_n nfet_01v8_lvt   18    0.15  2    ;# < 460 ohm over 0.4-1.3 V at ss
+size chout_p pfet_01v8_lvt   36    0.35  4
+size cms_n   nfet_01v8_lvt   0.42  0.15  1    ;# CMFB switches, minimum size
+size cms_p   pfet_01v8_lvt   0.42  0.35  1
+size cms_b   nfet_01v8       0.42  0.15  1
+size tp_n    nfet_01v8_lvt   4     0.15  1    ;# about 300 ohm at 1.0 V, ss
+size tp_p    pfet_01v8_lvt   8     0.35  1
+size ccm     mim             7     7     1    ;# Cc about 100 fF
+size csm     mim             5     5     1    ;# Cs/Cc about 1/2
+size unit    mim             22.2  22.2  1    ;# 1 pF unit of C1 and C2
 
 # ---------------------------------------------------------------------------
 # drawing rules
