@@ -50,8 +50,9 @@ check: test signoff
 test: netlist rtl
 	python3 -m pytest -q tests
 
-signoff: netlist rtl
+signoff: netlist rtl layout
 	signoff run signoff/tupchop.toml
+	signoff run signoff/integ1.toml
 
 # ---------------------------------------------------------------------------
 # leaf netlists
