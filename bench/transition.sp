@@ -4,7 +4,9 @@ tupchop integ1 gain step at a chopper transition
 * ---------------------------------------------------------------------------
 * v1 is set to about +0.3 V and then -0.3 V by single-cycle steps of C1's
 * bottom plates, and the chopper is flipped from straight to crossed at each
-* level. The offset and injection steps are common to both flips, so
+* level. v1 is read at the end of phi1 in the cycle before each flip and in
+* the cycle after it, so that the step of the feedback charge at the flip
+* itself is seen. The offset and injection steps are common to both flips, so
 * delta = (va_after - vb_after) / (va_before - vb_before) - 1.
 
 .param vdd=1.8 speed=1
@@ -54,9 +56,9 @@ xmd2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 set num_threads=1
 run
 let v1 = v(v1p) - v(v1n)
-let end_a = tdel + 25 * tper + twide - 1n
+let end_a = tdel + 24 * tper + twide - 1n
 let end_b = tdel + 26 * tper + twide - 1n
-let end_c = tdel + 37 * tper + twide - 1n
+let end_c = tdel + 36 * tper + twide - 1n
 let end_d = tdel + 38 * tper + twide - 1n
 meas tran va_before find v1 at=$&end_a
 meas tran va_after  find v1 at=$&end_b
