@@ -52,7 +52,7 @@ set capgap     1.5     ;# added beside a MIM in a row (capm.11)
 set unitgap    2.0     ;# MIM units side by side
 set busgap     6.0     ;# MIM rows with two met5 buses between them
 set rowgap     3.0     ;# MIM rows with column bars only
-set arraygap   7.0     ;# MIM array to the OTA rows
+set arraygap   8.0     ;# MIM array to the OTA rows
 
 # ---------------------------------------------------------------------------
 # painting
@@ -342,11 +342,12 @@ set xmax 0.0
 # ---------------------------------------------------------------------------
 # Chopped nets (gp gn op on) keep a vss track between them and the
 # unchopped pairs (sump sumn, v1p v1n), so every lateral coupling of a
-# chopped track goes to its own pair or to ground.
+# chopped track goes to its own pair or to ground. Pairs that sit side by
+# side are nested (fn op on fp) so that each net has its mirror's neighbour.
 set chnets(0) {vss ib vbcn cmfb enb vbcp vbp}
 set chnets(1) {en enb vbcn cmfb ib xp xn tail vss}
-set chnets(2) {vss gn gp vss on op fn fp vbcn vbp vbcp enb vdd}
-set chnets(3) {vbp vbcp en fn fp op on vss gp gn vss sump sumn vss topp topn vcmi vss vdd}
+set chnets(2) {vss gn gp vss fn op on fp vbcn vbp vbcp enb vdd}
+set chnets(3) {vbp vbcp en fn op on fp vss gp gn vss sump sumn vss topp topn vss vcmi vss vdd}
 set chnets(4) {cha chab chb chbb p1 p1b p2 p2b vss gp gn vss op on vss v1n v1p vss vdd}
 set chnets(5) {v1p v1n vss cha chab chb chbb vss op on vss vdd cbp cbn ctp ctn vcmo ib cmfb vss}
 set chnets(6) {p1 p1b p2 p2b}
@@ -508,6 +509,10 @@ foreach net $right {
 }
 set bandedge [expr {$otaedge + ([llength $left] - 1) * $linkpitch}]
 
+# grounded links at both band ends keep the clock links off the bus entries
+link vss [expr {-$bandedge - 1.0}] $linkchans(vss)
+link vss [expr {$bandedge + 1.0}] $linkchans(vss)
+
 # ===========================================================================
 # C1 and C2 arrays
 # ===========================================================================
@@ -521,8 +526,8 @@ select cell xcunit
 delete
 select clear
 
-set entry_topp [expr {$bandedge + 2.5}]
-set entry_sum  [expr {$bandedge + 4.5}]
+set entry_topp [expr {$bandedge + 3.0}]
+set entry_sum  [expr {$bandedge + 5.0}]
 set arrayin    [expr {$bandedge + $arraygap}]
 
 # rows sit so that the outer vss track of channel 3 crosses the middle of row
