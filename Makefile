@@ -31,7 +31,8 @@ layout: build/layout/integ1.mag
 
 build/layout/integ1.mag: layout/integ1.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/integ1_magic.log 2>&1 < /dev/null
-	@grep -q '^DRCCOUNT 0$$' build/integ1_magic.log || { grep 'DRCCOUNT\|CLASH\|rror' build/integ1_magic.log; exit 1; }
+	@grep -q '^DRCCOUNT 0$$' build/integ1_magic.log || { grep 'DRCCOUNT\|rror' build/integ1_magic.log; exit 1; }
+	@! grep CLASH build/integ1_magic.log
 
 doc/integ1_layout.png: build/layout/integ1.mag doc/integ1_plot.py
 	$(PYTHON_EXE) doc/integ1_plot.py build/layout/integ1.gds $@ 1600

@@ -712,9 +712,8 @@ overlap $m4lines 0.40 0.30 metal4
 # ===========================================================================
 # save, DRC count
 # ===========================================================================
+# INTEG1_DRC_WHY=N lists the first N places of each kind of DRC error
 select top cell
-lassign [box values] ax0 ay0 ax1 ay1
-puts "AREA [expr {($ax1 - $ax0) / 200.0}] x [expr {($ay1 - $ay0) / 200.0}] um"
 writeall force
 gds write integ1.gds
 drc on
