@@ -11,9 +11,9 @@
 # ---------------------------------------------------------------------------
 proc size {key model w l nf} { set ::size($key) [list $model $w $l $nf] }
 
-size in      nfet_01v8       24    0.6   4    ;# WL 14.4: offset, weak inversion
-size top     pfet_01v8       66    1     6    ;# 77 uA, long for matching
-size sink    nfet_01v8       11    1     2    ;# 2.75 units, CMFB gate
+size in      nfet_01v8       48    0.6   8    ;# WL 28.8: offset, weak inversion
+size top     pfet_01v8       110   1.5   10   ;# 77 uA, WL 165 for offset
+size sink    nfet_01v8       22    3     4    ;# 31 uA at the ib gate, WL 66 for offset
 size tail    nfet_01v8       40    1     10   ;# 10 units: >= 70 uA at ss
 size pc      pfet_01v8       16    0.5   2    ;# 27 uA: fold pole at ss
 size nc      nfet_01v8       8     0.5   2    ;# 27 uA: fold pole at ss
