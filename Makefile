@@ -30,6 +30,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 layout: build/layout/integ1.mag
 
 build/layout/integ1.mag: layout/integ1.tcl
+	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/integ1_magic.log 2>&1 < /dev/null
 	@grep -q '^DRCCOUNT 0$$' build/integ1_magic.log || { grep 'DRCCOUNT\|rror' build/integ1_magic.log; exit 1; }
 	@! grep CLASH build/integ1_magic.log
@@ -51,9 +52,13 @@ check: test signoff
 test: netlist rtl
 	python3 -m pytest -q tests
 
+# Both configurations run side by side, and either one failing fails the target.
 signoff: netlist rtl layout
-	signoff run signoff/tupchop.toml
-	signoff run signoff/integ1.toml
+	@mkdir -p build
+	signoff run signoff/integ1.toml > build/integ1_signoff.log 2>&1 & integ1=$$!; \
+	status=0; signoff run signoff/tupchop.toml || status=1; \
+	wait $$integ1 || status=1; \
+	echo; echo "signoff/integ1.toml:"; cat build/integ1_signoff.log; exit $$status
 
 # ---------------------------------------------------------------------------
 # leaf netlists

@@ -60,12 +60,13 @@ plan, not simulations.
        crossing gives 0.01 to 0.13 fF. The transition bench must resolve
        0.3 mV.
      - serious
-     - integ1's own configuration holds delta to 3e-4, the layout fault is
-       an unshielded crossed overlap of about 2 fF, and the transition bench
-       runs with tight tolerances.
-     - ``transition`` (row delta, run with reltol 1e-6) on the extracted
-       integ1 in integ1's own configuration, and the planted layout fault
-       ``crossed_overlap`` on that row.
+     - integ1's own configuration holds delta to 5e-4 (finding 24), the
+       layout fault is an unshielded overlap of about 2 fF from op to sump,
+       and the transition bench reads v1 across the flip and resolves 1e-6.
+     - ``transition`` on the extracted integ1 in integ1's own configuration
+       (rows delta and delta_tt), and the planted layout fault
+       ``crossed_overlap`` on delta_tt. A mirrored 1 fF pair from op to sump
+       and on to sumn reads 5.6e-4 on the schematic (failure note 3.10).
    * - 6
      - The modulator deck measured during start-up and read 2 to 6.5% FS off.
      - serious
@@ -151,3 +152,100 @@ entered here as they stood against the plan.
      - serious
      - C3's bottom plates go to VCMO in phi2.
      - ``wakeup`` (cmfb_us on v2) and ``modulator`` (v2_swing).
+
+4 Review of the first cut, and of the layout and model plan
+===========================================================
+
+The first cut was read as netlists and as waveforms of its sign-off run at
+tt, ss and ff, and the plan for drawing integ1 and for the model was read
+against the specification. The faults found are below, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - OTA1's unchopped offset is 6.24 mV at 3 sigma. The fold sources and
+       CMFB sinks were left out of the pair's sizing.
+     - serious
+     - Input pair 48/0.6 um, fold sources 110/1.5 um, sinks 22/3 um
+       (failure note 4.2).
+     - Row offset_raw over 30 samples.
+   * - 17
+     - The chopped residual offset is 224 uV at 3 sigma and does not follow
+       the raw offset, so it is not the ideal chopped term.
+     - serious
+     - Separate the causes with mismatch confined to one device group, then
+       cut the largest. Prepared, not run (failure note 4.3).
+     - Row offset, listed in ``signoff/pending``.
+   * - 18
+     - The kit's start-up file skips the model parameter check, and a device
+       in an invalid bin ran silently.
+     - serious
+     - The ``bins`` deck runs the whole modulator with the check on and
+       counts the devices it rejects.
+     - Row model_bins at tt, ss and ff; ``tests/test_bins_post.py``.
+   * - 19
+     - offset, transition and loop load v1 with ideal capacitors or
+       switches.
+     - moderate
+     - transition and loop load v1 with integ2 and comp. The offset deck
+       keeps its ideal loads, because the real ones doubled its run time
+       (failure note 4.5).
+     - ``transition`` and ``loop``; offset listed in ``signoff/pending``.
+   * - 20
+     - C2's bottom plate was on the summing node.
+     - moderate
+     - The summing nodes are on the top plates of C1 and C2.
+     - LVS of the drawn integ1 (``signoff/integ1.toml``).
+   * - 21
+     - CI takes 45 minutes, and a modulator run costs about 3 s per cycle.
+     - moderate
+     - xtrtol 7, device bypass and 10 ns steps between edges in the
+       modulator deck (failure note 3.13). The deck costs 3.6 s per cycle
+       with 48 settling cycles restored, so the target of 1 s is not met.
+     - Bench minutes of the whole sign-off run.
+   * - 22
+     - A half-width input chopper switch cannot move the model's SNDR.
+     - serious
+     - The circuit fault is an OTA1 input device with half its fingers, and
+       the model carries inj ct(n).
+     - Listed with the model in ``signoff/pending``.
+   * - 23
+     - Mirror symmetry balances the wrong pair of capacitances.
+     - serious
+     - Chopped tracks (op, on, gp, gn) run between vss shields, apart from
+       the unchopped pairs.
+     - Rows delta and delta_tt of ``signoff/integ1.toml`` and the layout
+       fault.
+   * - 24
+     - The schematic already uses most of the delta target.
+     - serious
+     - Read across the flip, the schematic's step is not a capacitance
+       across C2 but charge that the chopper's common break carries between
+       the halves (failure note 5.1). Separate input and output chopper
+       phases are planned.
+     - Row delta of ``signoff/integ1.toml``, listed in
+       ``signoff/pending``.
+   * - 25
+     - Faults run last on a share of the cores.
+     - moderate
+     - The layout fault aims at delta_tt, held at tt alone.
+     - Bench minutes of the whole sign-off run.
+   * - 26
+     - The agreement row cannot see the chopper terms.
+     - moderate
+     - Own rows on the model's delta and swings.
+     - Listed with the model in ``signoff/pending``.
+   * - 27
+     - cm_ota1 and cm_ota2 read the 76.35 deg floor of the overshoot
+       conversion.
+     - moderate
+     - The loop bench breaks each CMFB loop at its sink gates and injects
+       there (failure note 3.12).
+     - Rows cm_ota1 and cm_ota2.

@@ -62,4 +62,9 @@ def phase_margin(freq, gain):
     weight = l0 / (l0 - l1)
     f_cross = math.exp(math.log(freq[k - 1]) + weight * (math.log(freq[k]) - math.log(freq[k - 1])))
     phase_cross = phase[k - 1] + weight * (phase[k] - phase[k - 1])
+    # A short window can leave the lowest bins a turn off, so the crossover
+    # phase is taken as the lag in [0, 360) deg behind the zero-phase axis.
+    phase_cross = math.fmod(phase_cross, 2 * math.pi)
+    if phase_cross >= 0:
+        phase_cross -= 2 * math.pi
     return f_cross, 180.0 + math.degrees(phase_cross)

@@ -66,3 +66,15 @@ def test_loop_gain_rejects_garbled_records():
         stability.loop_gain([float("nan")] * 100, [0.0] * 100, [0.0] * 100, [0.0] * 100, 1e-10)
     with pytest.raises(stability.StabilityError):
         stability.phase_margin(np.array([1.0, 2.0]), np.array([0.5, 0.2]))
+
+
+def test_margin_ignores_a_turn_in_the_lowest_bins():
+    freq = np.logspace(5, 9, 400)
+    gain = 1e3 / (1 + 1j * freq / 1e5) / (1 + 1j * freq / 3e8)
+    fc, pm = stability.phase_margin(freq, gain)
+    turned = gain * np.exp(2j * np.pi * (freq < 2e5))
+    turned[:3] *= np.exp(1j * 2.5)
+    fc2, pm2 = stability.phase_margin(freq, turned)
+    assert fc2 == pytest.approx(fc)
+    assert pm2 == pytest.approx(pm, abs=0.01)
+    assert 45 < pm < 135
