@@ -31,43 +31,52 @@ bench through ngspice's d_cosim with Icarus.
 
 ## Results
 
-The table below gives the rows of the specification and the project's own
-rows as `signoff run` (run by `make check`) measured them on the schematic at
-the corners shown (tt: 1.8 V, 27 C; ss: 1.7 V, -40 C; ff: 1.9 V, 85 C). No
-block is drawn yet, so no figure comes from an extracted layout, and the
-rows that the specification holds on extracted integ1 are judged here on its
-schematic only. The chopgen rows come from the RTL in Icarus and the
-chopflow rows from the routed logic, timed at the slow and fast library
-corners. The model rows are not built yet, and every unmet row is listed in
-`signoff/pending`.
+The table gives the rows of the specification and the project's own rows
+with the latest figure of each and the run that made it (tt: 1.8 V, 27 C;
+ss: 1.7 V, -40 C; ff: 1.9 V, 85 C). integ1 is drawn (`layout/integ1.tcl`),
+and every bench that instantiates it simulates its extracted netlist
+(capacitance only), so the rows held on integ1 are judged on the extracted
+layout. The other blocks are schematics. Figures marked "earlier landing"
+come from the sign-off run of the previous landing, before OTA1 was resized
+and before the decks changed, and are replaced by the next whole run. The
+model rows are not built, and every unmet row is listed in
+`signoff/pending`. The chopping technique and the layout of integ1 are
+described in `doc/design_review.rst` and `doc/failures.rst`.
 
-| Row | Figure | Limit | Worst case | Where | Bench | Status |
+| Row | Figure | Limit | Worst figure | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| sndr | model SNDR at -6 dBFS, fast mode | >= 80 dB | not built |  | model | pending |
-| offset | residual offset, chopped, 3 sigma | +/-200 uV | -223.6 to 211.8 uV | tt, 30 samples | offset | missed, listed |
-| offset_raw | OTA1 unchopped offset, 3 sigma (own) | +/-5 mV | -6.24 to 5.56 mV | tt, 30 samples | offset | missed, listed |
-| pm_ota1 | OTA1 phase margin, both speeds | >= 60 deg | 80.4 deg | ss, fast mode | loop | met |
-| pm_ota2 | OTA2 phase margin, both speeds | >= 60 deg | 70.5 deg | ss, slow mode | loop | met |
-| cm_ota1 | OTA1 common-mode loop margin | >= 45 deg | 73.7 deg | tt, slow mode | loop | met |
-| cm_ota2 | OTA2 common-mode loop margin | >= 45 deg | 75.1 deg | tt, fast mode | loop | met |
-| wakeup | wake-up, fast mode | <= 10 us | 6.21 us | ss | wakeup | met |
-| idd | supply current, fast mode | <= 300 uA | 234.9 uA | tt | supply | met |
-| ipd | power-down current | <= 200 nA | 6.92 nA | ff | powerdown | met |
-| delta | transition gain error | +/-0.01 | -2.30e-4 | ss | transition | met |
-| flicker | flicker residual, estimate from .noise | stretch | 5.39 uV | ff | flicker | printed |
-| function_tt | density error, both speeds | <= 1 % FS | 0.048 % FS | tt, both speeds | modulator | met |
-| function | density error, fast mode | <= 1 % FS | 0.077 % FS | ss | modulator | met |
-| startup | bias start-up | <= 5 us | 0.293 us | ss | startup | met |
-| chop_count | chopper transitions less the seed's (own) | 0 | 0 (166 seen) | tt, ss, ff | modulator | met |
-| v1_swing | v1 peak per side (own) | <= 0.40 V | 0.359 V | tt | modulator | met |
-| v2_swing | v2 peak per side (own) | <= 0.40 V | 0.315 V | ss | modulator | met |
-| latch_levels | latch outputs at mid-rail in power-down (own) | 0 | 0 | tt, ss, ff | powerdown | met |
-| chop_margin | chopper settled before phi1 (own) | >= 2 ns | 3.78 ns | ss | clkgen | met |
-| chopgen_bench | chopgen self-check failures | 0 | 0 | RTL | chopgen | met |
-| chopgen_reset | unknown outputs after reset | 0 | 0 | RTL | chopgen | met |
-| chopflow_* | flow violations, setup and hold slack | 0, >= 0, >= 0 | 0, 0.660 ns, 0.141 ns | slow and fast | chopflow | met |
-| agreement | model against transistors | <= 2 % FS | not built |  | agreement | pending |
-| offset_path_*, ct_rate | model offset path and ct | +/-0.5 dB, 0 | not built |  | modelcheck | pending |
+| sndr | model SNDR at -6 dBFS, fast mode | >= 80 dB | not built | model | | pending |
+| offset | residual offset, chopped, 3 sigma | +/-200 uV | -223.6 to 211.8 uV | schematic | offset, tt, 30 samples, earlier landing | missed, listed |
+| offset_raw | OTA1 unchopped offset, 3 sigma (own) | +/-5 mV | -2.26 to 2.28 mV (10 samples) | schematic | offset unchopped window, tt, seeds 1 to 10 | judged over 30 samples in the sign-off run |
+| pm_ota1 | OTA1 phase margin, both speeds | >= 60 deg | 77.5 deg at tt, fast mode | extracted | loop, tt | met |
+| pm_ota2 | OTA2 phase margin, both speeds | >= 60 deg | 83.7 deg at tt | schematic | loop, tt | met |
+| cm_ota1 | OTA1 common-mode loop margin, by injection | >= 45 deg | 95.5 deg at tt | extracted | loop, tt | met |
+| cm_ota2 | OTA2 common-mode loop margin, by injection | >= 45 deg | 87.3 deg at tt | schematic | loop, tt | met |
+| wakeup | wake-up, fast mode | <= 10 us | 6.21 us | schematic | wakeup, ss, earlier landing | met |
+| idd | supply current, fast mode | <= 300 uA | 234.9 uA | schematic | supply, tt, earlier landing | met |
+| ipd | power-down current | <= 200 nA | 6.92 nA | schematic | powerdown, ff, earlier landing | met |
+| delta | transition gain step, specification limit | +/-0.01 | -7.98e-3 at ff | schematic | transition, ff | met |
+| delta (integ1) | transition gain step, design target (own) | +/-5e-4 | -5.16e-3 at tt | extracted | transition in signoff/integ1.toml, tt | missed, listed |
+| flicker | flicker residual, estimate from .noise | stretch | 5.39 uV | schematic | flicker, ff, earlier landing | printed |
+| function_tt | density error, both speeds | <= 1 % FS | 0.048 % FS | schematic | modulator, tt, both speeds | met |
+| function | density error, fast mode | <= 1 % FS | 0.192 % FS | schematic | modulator, ss | met |
+| startup | bias start-up | <= 5 us | 0.293 us | schematic | startup, ss, earlier landing | met |
+| model_bins | devices rejected by the parameter check (own) | 0 | 0 | schematic | bins, tt, ss, ff | met |
+| chop_count | chopper transitions less the seed's (own) | 0 | 0 (176 seen) | schematic | modulator, tt and ss | met |
+| v1_swing, v2_swing | v1 and v2 peak per side (own) | <= 0.40 V | 0.377 V | schematic | modulator, tt and ss | met |
+| latch_levels | latch outputs at mid-rail in power-down (own) | 0 | 0 | schematic | powerdown, ff, earlier landing | met |
+| chop_margin | chopper settled before phi1 (own) | >= 2 ns | 3.78 ns | schematic | clkgen, ss, earlier landing | met |
+| chopgen_bench, chopgen_reset | self-check failures, unknowns after reset | 0, 0 | 0, 0 | RTL | chopgen | met |
+| chopflow_* | flow violations, setup and hold slack | 0, >= 0, >= 0 | 0, 0.660 ns, 0.141 ns | routed logic | chopflow, earlier landing | met |
+| integ1 DRC, LVS | KLayout and Magic rules, netgen match | clean | clean | layout | signoff/integ1.toml | met |
+| agreement | model against transistors | <= 2 % FS | not built | model | | pending |
+| offset_path_*, ct_rate | model offset path and ct | +/-0.5 dB, 0 | not built | model | | pending |
+
+The delta rows read the step of v1's gain across a chopper flip, that is
+2 (Cpp - Cpn) / C2 with Cpp and Cpn taken per half. A mirrored 1 fF pair
+from op to sump and from on to sumn reads 5.6e-4 on the schematic, and
+1 fF on one side alone half of that. Crossings of the specification's
+ranges (`make -j2 crossings`, outside CI) are recorded in `doc/crossings.rst`.
 
 ## Use
 
@@ -79,12 +88,16 @@ Two commands do all the work on a fresh machine of this kind:
 | `make check` | runs the tests and `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs jq and the Python packages, calls `make check`, and prints
-`signoff/pending`. A whole run takes about 50 minutes on 8 cores, most of it
-in the modulator decks (about 25 minutes each) and the 30 mismatch samples of
-the offset deck (about 3 minutes each).
+`signoff/pending`. `make check` runs signoff/tupchop.toml and
+signoff/integ1.toml side by side. Most of the time goes to the four
+modulator runs (27 to 38 minutes each, 3.6 to 4.9 s of CPU per clock cycle)
+and the 30 mismatch samples of the offset deck, so the whole run is above
+the 200 CPU-minutes that a 2-core machine allows within CI's limit, which is
+listed in `signoff/pending`.
 
 The project needs these tools from the machine: ngspice 45 with d_cosim and
-Icarus (`iverilog`, `vvp`), xschem with the sky130A PDK in `$PDK_ROOT`,
+Icarus (`iverilog`, `vvp`), xschem and Magic with the sky130A PDK in
+`$PDK_ROOT`, Netgen and KLayout for the drawn integ1,
 OpenROAD-flow-scripts in `$FLOW_HOME` for the chopper logic, Python 3.11 with
 numpy and pytest, and `signoff`, the project's sign-off command.
 `signoff run` prints one verdict as its last line, and only SIGNOFF PASS is
@@ -97,6 +110,7 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 | `xschem`  | leaf schematics: ota1, ota2, comp, dac, bias, clkgen |
 | `spice`   | integ1, integ2, tupchop |
 | `rtl`     | chopgen.sv and its self-checking testbench |
+| `layout`  | Magic Tcl script of integ1 |
 | `flow`    | chopgen through the stock OpenROAD flow, and its timing script |
 | `bench`   | ngspice decks, one per bench, and their shared includes |
 | `meas`    | Python measurement code used by the benches |
