@@ -1,10 +1,6 @@
 # ---------------------------------------------------------------------------
 # loop_post.py  phase margins from the loop bench records
 # ---------------------------------------------------------------------------
-import os
-import pathlib
-import sys
-
 import numpy as np
 
 from meas import stability, waves
@@ -73,19 +69,3 @@ def figures(record):
         result[f"ota{ota}_pm_deg"] = min(result[f"ota{ota}_pm_{c}_deg"] for c in ("phi2", "phi1"))
         result[f"ota{ota}_cm_pm_deg"] = min(result[f"ota{ota}_cm_pm_{c}_deg"] for c in ("phi2", "phi1"))
     return result
-
-
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(read_records(folder / "loop.dat"))
-    except (WaveError, stability.StabilityError) as error:
-        print(f"loop_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
