@@ -33,10 +33,12 @@ bench through ngspice's d_cosim with Icarus.
 
 The table gives the rows of the specification and the project's own rows
 with the latest figure of each and the run that made it (tt: 1.8 V, 27 C;
-ss: 1.7 V, -40 C; ff: 1.9 V, 85 C). integ1 is drawn (`layout/integ1.tcl`),
-and every bench that instantiates it simulates its extracted netlist
-(capacitance only), so the rows held on integ1 are judged on the extracted
-layout. The other blocks are schematics. Figures marked "earlier landing"
+ss: 1.7 V, -40 C; ff: 1.9 V, 85 C). integ1 is drawn (`layout/integ1.tcl`)
+and judged on its extracted netlist (capacitance only) in
+`signoff/integ1.toml`. In `signoff/tupchop.toml` it is still simulated as
+a schematic, because the extracted netlist made the 30 offset samples too
+long for CI, and that is listed in `signoff/pending`. The figures marked
+extracted below come from `signoff sim` runs with the extracted integ1. Figures marked "earlier landing"
 come from the sign-off run of the previous landing, before OTA1 was resized
 and before the decks changed, and are replaced by the next whole run. The
 model rows are not built, and every unmet row is listed in
