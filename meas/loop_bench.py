@@ -63,7 +63,7 @@ def main():
     with open(folder / "ngspice.log", "w") as log:
         run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     log_text = (folder / "ngspice.log").read_text(errors="replace")
-    if run.returncode != 0 or "rror" in log_text and "simulation(s) aborted" in log_text:
+    if run.returncode != 0 or "simulation(s) aborted" in log_text:
         print(f"loop_bench: ngspice failed, see {folder / 'ngspice.log'}", file=sys.stderr)
         return 1
     try:

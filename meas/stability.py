@@ -57,7 +57,6 @@ def phase_margin(freq, gain):
         raise StabilityError("loop gain never crosses unity")
     k = below[0]
     phase = np.unwrap(np.angle(gain[: k + 1]))
-    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
     l0, l1 = np.log(magnitude[k - 1]), np.log(magnitude[k])
     weight = l0 / (l0 - l1)
     f_cross = math.exp(math.log(freq[k - 1]) + weight * (math.log(freq[k]) - math.log(freq[k - 1])))
