@@ -160,7 +160,9 @@ sections 3 and 4 name the deck and corner of their runs.
 
 3.11 Transition deck run time
    At reltol 1e-6 and a 0.5 ns step the transition deck took 15 minutes at
-   tt. The same deck at reltol 1e-4 and a 1 ns step read -1.3233e-4 where
+   tt (``transition`` at tt, schematic, ``signoff sim``). The figures below
+   come from ngspice runs of the deck that run wrote, with only the options
+   changed. The same deck at reltol 1e-4 and a 1 ns step read -1.3233e-4 where
    the tight run read -1.3266e-4, in 4.7 minutes, and a 2 ns step changed
    nothing. The deck runs at reltol 1e-4.
 
