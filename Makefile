@@ -27,13 +27,18 @@ build/chopgen.vvp: rtl/chopgen.sv
 # ---------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-layout: build/layout/integ1.mag
+layout: build/layout/integ1.mag build/extracted/integ1_merged.spice
 
 build/layout/integ1.mag: layout/integ1.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/integ1_magic.log 2>&1 < /dev/null
 	@grep -q '^DRCCOUNT 0$$' build/integ1_magic.log || { grep 'DRCCOUNT\|rror' build/integ1_magic.log; exit 1; }
 	@! grep CLASH build/integ1_magic.log
+
+# signoff's own extraction, with the parallel fingers written once each
+build/extracted/integ1_merged.spice: build/layout/integ1.mag layout/merge_fingers.py
+	signoff extract layout/extract.toml integ1
+	python3 layout/merge_fingers.py build/extracted/integ1.spice $@
 
 doc/integ1_layout.png: build/layout/integ1.mag doc/integ1_plot.py
 	$(PYTHON_EXE) doc/integ1_plot.py build/layout/integ1.gds $@ 1600

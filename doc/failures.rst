@@ -229,6 +229,19 @@ sections 3 and 4 name the deck and corner of their runs.
    residual charge error, and the earlier run had a decision only 0.5 mV
    from the threshold at cycle 142.
 
+3.15 Extracted integ1 run time
+   Simulated from Magic's extraction, one nominal offset run took 331 s of
+   CPU at tt against 234 s from the schematic (``offset`` at tt, no
+   mismatch, one run each on the same machine), and on the loaded machine of
+   an earlier sign-off run each sample took about 14 minutes. Magic writes
+   every finger as its own device, so OTA1 has 134 MOSFETs in place of the
+   schematic's 58 multi-finger ones. ``layout/merge_fingers.py`` writes the
+   parallel fingers of each device once, with m set to their count and
+   drain and source areas summed per net, and the configurations simulate
+   that netlist. The merged run took 260 s and read 21.075 uV residual and
+   -0.00640 mV unchopped, against 21.079 uV and -0.00642 mV from Magic's
+   own netlist (extracted).
+
 4 Offset under mismatch
 =======================
 
@@ -306,3 +319,28 @@ sections 3 and 4 name the deck and corner of their runs.
    has settled, which needs separate input and output chopper phases from
    clkgen. It is not built yet, and integ1's own delta row is listed as
    unmet.
+
+6 Loop scaling
+==============
+
+6.1 v2 beyond the OTA range at +0.7 FS
+   With b1 = b2 = 1/2 and adder weights 1 : 4 : 4, the sign-off run read
+   v2 at 0.470 V per side at tt in fast mode against the 0.40 V that
+   OTA2's folded cascode holds at 1.7 V (``modulator`` at tt, speed=1,
+   schematic). The peak falls in the +0.7 FS window at cycle 120. It is a
+   property of the loop, not of OTA2. At a DC input near +0.7 FS a
+   second-order loop settles into one of several limit cycles, and which
+   one it takes depends on small gain and leakage errors. In the loop
+   equations with 1% gain spread and 0.1% leakage, v2 passed 0.40 V per side
+   in about one run in six and reached 0.61 V, while v1 stayed near its
+   0.36 V. The fix halves v2 alone: b2 = C3/C4 = 1/4 (C3 becomes one
+   0.25 pF unit and C4 four) and the adder weight of v2 doubles to 8 (each
+   v2 unit of the comparator's adder gets MF = 2). The product of b2 and the
+   weight is unchanged, so NTF = (1 - z^-1)^2 and the loop equations give
+   the same bitstream bit for bit. The same run then read v2 at 0.196 V and
+   v1 at 0.358 V per side, with a density error of 0.096 % FS and 176
+   chopper transitions (``modulator`` at tt, speed=1, schematic). C3's
+   kT/C noise doubles in power, but it enters after integrator 1 and is
+   shaped by the loop, so it adds nothing measurable in band.
+   ``tests/test_loop_equations.py`` holds both scalings at the deck's
+   inputs.

@@ -11,20 +11,26 @@
 xota vdd vss en ib sump sumn v2n v2p vcmo p1 p1b p2 p2b ota2
 
 * ---------------------------------------------------------------------------
-* C3 = 0.5 pF and C4 = 2 x 0.5 pF per side
+* C3 = 0.25 pF and C4 = 4 x 0.25 pF per side
 * ---------------------------------------------------------------------------
-xc3p  topp botp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc3n  topn botn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc4p1 fbp  sump sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc4p2 fbp  sump sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc4n1 fbn  sumn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xc4n2 fbn  sumn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+* b2 = 1/4 with an adder weight of 8 keeps NTF = (1 - z^-1)^2 and halves v2,
+* which at +0.7 FS reached 0.47 V per side with b2 = 1/2.
+xc3p  topp botp sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0
+xc3n  topn botn sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0
+xc4p1 fbp  sump sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0
+xc4p2 fbp  sump sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0
+xc4p3 fbp  sump sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0
+xc4p4 fbp  sump sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0
+xc4n1 fbn  sumn sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0
+xc4n2 fbn  sumn sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0
+xc4n3 fbn  sumn sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0
+xc4n4 fbn  sumn sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0
 
 * ---------------------------------------------------------------------------
 * bottom-plate switches, lvt TGs over 0.45 to 1.25 V
 * ---------------------------------------------------------------------------
-* 2/0.15 and 4/0.35: C3 is a quarter of C1, so quarter-size switches keep
-* the same time constant.
+* 2/0.15 and 4/0.35: quarter-size switches for C3 at an eighth of C1
+* settle faster than C1's own.
 xbp1n botp p1d  v1p  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbp1p botp p1db v1p  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbn1n botn p1d  v1n  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

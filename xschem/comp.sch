@@ -24,7 +24,7 @@ C {devices/ipin.sym} -400 220 0 0 {name=p15 lab=clkc}
 C {devices/opin.sym} -400 250 0 0 {name=p16 lab=d}
 C {devices/opin.sym} -400 280 0 0 {name=p17 lab=db}
 C {devices/opin.sym} -400 310 0 0 {name=p18 lab=bs}
-T {adder (Cx : Cv1 : Cv2 = 1 : 4 : 4)} 0 -260 0 0 0.4 0.4 {}
+T {adder (Cx : Cv1 : Cv2 = 1 : 4 : 8)} 0 -260 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MNTXP
 L=0.15
 W=2
@@ -259,16 +259,16 @@ C {devices/lab_pin.sym} 450 350 0 1 {name=l73 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 410 320 0 0 {name=l74 sig_type=std_logic lab=p2b}
 C {devices/lab_pin.sym} 450 290 0 1 {name=l75 sig_type=std_logic lab=b2p}
 C {devices/lab_pin.sym} 450 320 0 1 {name=l76 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 320 0 0 {name=C2P1 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 320 0 0 {name=C2P1 model=cap_mim_m3_1 W=4.8 L=4.8 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 560 290 0 0 {name=l77 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 560 350 0 0 {name=l78 sig_type=std_logic lab=b2p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 630 320 0 0 {name=C2P2 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 630 320 0 0 {name=C2P2 model=cap_mim_m3_1 W=4.8 L=4.8 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 630 290 0 0 {name=l79 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 630 350 0 0 {name=l80 sig_type=std_logic lab=b2p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 320 0 0 {name=C2P3 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 320 0 0 {name=C2P3 model=cap_mim_m3_1 W=4.8 L=4.8 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 700 290 0 0 {name=l81 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 700 350 0 0 {name=l82 sig_type=std_logic lab=b2p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 770 320 0 0 {name=C2P4 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 770 320 0 0 {name=C2P4 model=cap_mim_m3_1 W=4.8 L=4.8 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 770 290 0 0 {name=l83 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 770 350 0 0 {name=l84 sig_type=std_logic lab=b2p}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 580 0 0 {name=MNRTP
@@ -563,16 +563,16 @@ C {devices/lab_pin.sym} 1350 350 0 1 {name=l157 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1310 320 0 0 {name=l158 sig_type=std_logic lab=p2b}
 C {devices/lab_pin.sym} 1350 290 0 1 {name=l159 sig_type=std_logic lab=b2n}
 C {devices/lab_pin.sym} 1350 320 0 1 {name=l160 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 320 0 0 {name=C2N1 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 320 0 0 {name=C2N1 model=cap_mim_m3_1 W=4.8 L=4.8 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 290 0 0 {name=l161 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 1460 350 0 0 {name=l162 sig_type=std_logic lab=b2n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1530 320 0 0 {name=C2N2 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1530 320 0 0 {name=C2N2 model=cap_mim_m3_1 W=4.8 L=4.8 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1530 290 0 0 {name=l163 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 1530 350 0 0 {name=l164 sig_type=std_logic lab=b2n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 320 0 0 {name=C2N3 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 320 0 0 {name=C2N3 model=cap_mim_m3_1 W=4.8 L=4.8 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 290 0 0 {name=l165 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 1600 350 0 0 {name=l166 sig_type=std_logic lab=b2n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1670 320 0 0 {name=C2N4 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1670 320 0 0 {name=C2N4 model=cap_mim_m3_1 W=4.8 L=4.8 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1670 290 0 0 {name=l167 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 1670 350 0 0 {name=l168 sig_type=std_logic lab=b2n}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 580 0 0 {name=MNRTN

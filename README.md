@@ -16,15 +16,15 @@ phi2.
  inn-+--[dac]--C1--+   |                |            |   C4   |
   (1 kohm)  |      '---C2 (crossed)-----'            '--------'
             |          integ1                          integ2
-            '---------- x ---+---- 4 v1 ----+---- 4 v2 ----'
+            '---------- x ---+---- 4 v1 ----+---- 8 v2 ----'
                              '--[adder]--[comp]--D--> bs, dac
  phi1 phi2 en speed --> [clkgen] --> phases, comparator clock, chclk --> [chopgen] --> ch
                         [bias]   --> currents x1 or x1/4, VCMI, VCMO, logic rail
 ```
 
-The input is fed forward to the quantizer (q = x + 4 v1 + 4 v2, with
-b1 = C1/C2 = b2 = C3/C4 = 1/2), so NTF = (1 - z^-1)^2 and the integrators carry
-only shaped quantization error. The leaf cells are xschem schematics in
+The input is fed forward to the quantizer (q = x + 4 v1 + 8 v2, with
+b1 = C1/C2 = 1/2 and b2 = C3/C4 = 1/4), so NTF = (1 - z^-1)^2 and the
+integrators carry only shaped quantization error. The leaf cells are xschem schematics in
 `xschem/`, the integrators and the top level are SPICE in `spice/`, and the
 chopper generator is SystemVerilog in `rtl/`, simulated inside every transistor
 bench through ngspice's d_cosim with Icarus.
