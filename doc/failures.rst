@@ -229,6 +229,122 @@ sections 3 and 4 name the deck and corner of their runs.
    residual charge error, and the earlier run had a decision only 0.5 mV
    from the threshold at cycle 142.
 
+3.14 Run time of the modulator deck, third pass
+   A profile of the deck at tt in fast mode (ngspice on the ``signoff sim``
+   deck, schematic) gives 266 time points per cycle, of which about 215 lie
+   at the four phase edges. A quarter of all points are rejected on
+   truncation error and each point takes 4.6 Newton iterations. None reaches
+   the iteration limit, since itl4 of 20 and 50 gave the same counts. The
+   short steps follow the logic stages that switch in turn after each edge,
+   namely the nand, inverter and clkdlybuf4s50 chains and drivers in clkgen,
+   comp's latch and its set-reset gates and the DAC select gates. The
+   breakpoints at the ends of the 1 ns source ramps add about four points
+   each. A trtol in .options has no effect, because xtrtol overrides it.
+
+   The densities of the present deck are fixed by its own numerics only to
+   one step of the 128-cycle window. The same deck at xtrtol 1, ngspice's
+   own value with XSPICE devices, reads one step higher in the first window
+   and one step lower in the third. Its bits part from cycle 35 onwards,
+   where the present deck decides with 1.4 mV of margin. The smallest
+   margin of the present deck is 0.3 mV at cycle 407 (estimated from v1, v2
+   and the input with comp's capacitor weights), so any setting that moves
+   the trajectory by a fraction of a millivolt moves a density by a step.
+   The v2 peak of 0.470 V comes from one excursion at cycles 118 to 122 of
+   the first window, which no other run in the table below repeats. Over
+   these runs the v1 peak ranges from 0.331 to 0.554 V and the v2 peak from
+   0.296 to 0.544 V, so both swing rows read one trajectory of many.
+
+   The table lists the present deck and the settings tried on it, all at
+   tt in fast mode over 449 cycles. The CPU times are from ngspice on the
+   ``signoff sim`` deck with one setting changed, on a shared machine, and
+   the present deck took 10.5 minutes (1.4 s per cycle) in its own
+   ``signoff sim`` run when the machine was quieter.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - CPU s per cycle
+        - Density 1, 2, 3
+        - v1 and v2 peak (V)
+        - Chopper transitions
+      * - gear, xtrtol 7, bypass (present deck, ``modulator`` at tt,
+          ``signoff sim``)
+        - 1.81
+        - 0.699519, 0.129808, -0.370192
+        - 0.365, 0.470
+        - 176
+      * - xtrtol 1
+        - 2.95
+        - 0.700481, 0.129808, -0.370673
+        - 0.331, 0.323
+        - 176
+      * - xtrtol 10
+        - 1.36
+        - 0.699519, 0.129327, -0.369231
+        - 0.554, 0.544
+        - 176
+      * - trapezoidal method
+        - 0.91
+        - 0.700481, 0.129808, -0.369712
+        - 0.348, 0.296
+        - 176
+      * - chgtol 1e-13
+        - 0.80
+        - 0.700481, 0.130288, -0.371154
+        - 0.457, 0.326
+        - 176
+
+   Both fast settings part from the Gear runs at start-up, while vcmo is
+   still near 0.89 V. In cycle 1 comp sees +23 mV between tp and tn when
+   clkc rises. The Gear runs resolve outa low, as they should, but the
+   trapezoidal run resolves outb low and rings by 2 mV on the latch nodes.
+   chgtol 1e-13 parts from them one cycle later and raises the v1 peak to
+   0.457 V, over the row's 0.40 V. A maxord of 3 gave no fewer points. ngspice could
+   not resume a stopped run with the d_cosim logic, so a change of
+   tolerance after start-up was not possible either. The deck keeps its
+   settings, and no setting was found that meets 1 s per cycle with the
+   densities unchanged.
+
+   The offset deck had no maximum step, so ngspice held every step to the
+   1 ns print step, and 227 of its 668 points per cycle were such steps. It
+   now allows 10 ns steps, uses KLU and keeps only the recorded nodes. The
+   table below compares the first three mismatch samples at tt. The figures
+   after the change are from ``offset`` at tt with three samples (``signoff
+   sim``, schematic), and ngspice on the same decks read the same. The
+   figures before and every CPU time are from ngspice on the ``signoff sim``
+   decks.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Seed
+        - CPU s per cycle, before and after
+        - Unchopped (mV), before and after
+        - Residual (uV), before and after
+      * - 1
+        - 2.51, 1.76
+        - 1.28672, 1.28657
+        - -34.933, -35.578
+      * - 2
+        - 2.68, 1.94
+        - -0.82322, -0.82259
+        - 32.588, 32.850
+      * - 3
+        - 2.33, 1.69
+        - 0.66618, 0.66640
+        - -39.808, -39.767
+
+   Bypass is left off in this deck. On seed 1 it moved the residual from
+   -34.9 to +0.2 uV and the unchopped offset by 0.04 mV. The deck keeps its
+   94 cycles. In seed 1 the drift per cycle, which the unchopped window
+   averages to 643.4 uV, reads 671.4 uV in cycle 8, 647.0 uV in cycle 10 and
+   641.9 uV in cycle 12. A window from cycle 10 reads 0.0003, 0.0032 and
+   0.0001 mV from the present one over seeds 1 to 3, and one from cycle 8
+   up to 0.0062 mV, so the unchopped window could start two cycles earlier.
+   That saves 2% of the run, and the shift of the chopped window that would
+   go with it has not been run against the residual, so it is not made.
+
 4 Offset under mismatch
 =======================
 
