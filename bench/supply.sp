@@ -15,12 +15,17 @@ rinn sinn inn 1k
 
 .include dut.inc
 
-.options method=gear
-.tran 2n {tstop}
+* Settings of the modulator deck: xtrtol keeps the analog trtol with the
+* XSPICE logic present, idle devices are bypassed, and steps between edges
+* may reach 10 ns.
+.save i(vdd)
+.options method=gear klu bypass=1
+.tran 2n {tstop} 0 10n
 .csparam tdel_c = {tdel}
 .csparam tper_c = {tper}
 .control
 set num_threads=1
+set xtrtol=7
 run
 let from = tdel_c + 49 * tper_c
 let to = tdel_c + 65 * tper_c

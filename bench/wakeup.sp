@@ -16,10 +16,16 @@ rinn sinn inn 1k
 
 .include dut.inc
 
-.options method=gear
-.tran 2n {tstop}
+* Settings of the modulator deck: xtrtol keeps the analog trtol with the
+* XSPICE logic present, idle devices are bypassed, and steps between edges
+* may reach 10 ns.
+.save v(sphi1) v(sen) v(xdut.ib1) v(xdut.ib2) v(xdut.vcmi) v(xdut.vcmo)
++ v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+.options method=gear klu bypass=1
+.tran 2n {tstop} 0 10n
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run

@@ -357,6 +357,17 @@ sections 3 and 4 name the deck and corner of their runs.
    -0.00640 mV unchopped, against 21.079 uV and -0.00642 mV from Magic's
    own netlist (extracted).
 
+3.16 Supply and wake-up deck run times
+   The supply and wake-up decks simulate the whole modulator and had kept
+   ngspice's defaults. With the modulator deck's settings (xtrtol 7, bypass,
+   KLU, 10 ns steps between edges and only the recorded nodes saved) the
+   supply deck took 111 s of CPU at tt against 421 s and read 234.44 uA
+   against 234.64 uA, and the wake-up deck took 203 s at ss against 866 s
+   and read 7.191 us against 7.435 us (``supply`` at tt and ``wakeup`` at
+   ss, ``signoff sim``, schematic but for the extracted integ1). The
+   wake-up figure is read at the end of each cycle, so the two runs differ
+   by one 244 ns cycle.
+
 4 Offset under mismatch
 =======================
 
