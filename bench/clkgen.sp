@@ -29,7 +29,7 @@ rphi2 phi2_src phi2 1k
 * clkgen and its loads
 * ---------------------------------------------------------------------
 xdut vdd vss en phi1 phi2 ch p1 p1b p1d p1db p2 p2b p2d p2db clkc chclk chrst_n
-+ cha chab chb chbb clkgen
++ chia chiab chib chibb choa choab chob chobb clkgen
 cp1    p1    0 300f
 cp1b   p1b   0 300f
 cp2    p2    0 300f
@@ -40,10 +40,15 @@ cp2d   p2d   0 200f
 cp2db  p2db  0 200f
 cclkc  clkc  0 30f
 cchclk chclk 0 20f
-ccha   cha   0 150f
-cchab  chab  0 150f
-cchb   chb   0 150f
-cchbb  chbb  0 150f
+* chopper lines: gate charge of ota1's switches over 1.8 V, plus 50 fF of wire
+cchia  chia  0 60f
+cchiab chiab 0 90f
+cchib  chib  0 60f
+cchibb chibb 0 90f
+cchoa  choa  0 90f
+cchoab choab 0 120f
+cchob  chob  0 90f
+cchobb chobb 0 120f
 
 .options method=gear
 .csparam vdd={vdd}
@@ -60,8 +65,10 @@ let high = 0.9 * vdd
 let half = 0.5 * vdd
 
 * in transition: any chopper gate between 10% and 90%
-let moving = (v(cha) gt low) * (v(cha) lt high) + (v(chab) gt low) * (v(chab) lt high)
-let moving = moving + (v(chb) gt low) * (v(chb) lt high) + (v(chbb) gt low) * (v(chbb) lt high)
+let moving = (v(chia) gt low) * (v(chia) lt high) + (v(chiab) gt low) * (v(chiab) lt high)
+let moving = moving + (v(chib) gt low) * (v(chib) lt high) + (v(chibb) gt low) * (v(chibb) lt high)
+let moving = moving + (v(choa) gt low) * (v(choa) lt high) + (v(choab) gt low) * (v(choab) lt high)
+let moving = moving + (v(chob) gt low) * (v(chob) lt high) + (v(chobb) gt low) * (v(chobb) lt high)
 
 * interphase windows after en: phi2 falls, phi1 rises
 let margin = 1

@@ -27,7 +27,8 @@ xmd2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 * input at VCMI
 vin inp vcmi dc 0 ac 1
 vinn inn vcmi 0
-xota vdd vss en ib1 inp inn outp outn vcmo p1 p1b p2 p2b cha chab chb chbb ota1
+xota vdd vss en ib1 inp inn outp outn vcmo p1 p1b p2 p2b cha chab chb chbb
++ cha chab chb chbb ota1
 cl1p outp 0 1.5p
 cl1n outn 0 1.5p
 

@@ -50,7 +50,7 @@ bp2  p2  0 v = time < thold ? v(ck2) : {vdd}*min(1, max(0, 1 - (time - tswap)/1n
 bp1b p1b 0 v = {vdd} - v(p1)
 bp2b p2b 0 v = {vdd} - v(p2)
 
-* chopper straight once enabled
+* both choppers straight once enabled
 vcha  cha  0 pwl(0 0 {ten - 1n} 0 {ten} {vdd})
 vchab chab 0 pwl(0 {vdd} {ten - 1n} {vdd} {ten} 0)
 vchb  chb  0 0
@@ -65,7 +65,7 @@ rbotn bot botn 1.3k
 * integrators, feedback broken at fb
 * ---------------------------------------------------------------------------
 xint1 vdd vss en ib1 botp botn v1p v1n f1p f1n vcmi vcmo p1 p1b p2 p2b
-+ cha chab chb chbb integ1
++ cha chab chb chbb cha chab chb chbb integ1
 xint2 vdd vss en ib2 v1p v1n v2p v2n f2p f2n vcmi vcmo p1 p1b p1 p1b
 + p2 p2b p2 p2b integ2
 

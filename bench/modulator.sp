@@ -26,7 +26,7 @@ rinn sinn inn 1k
 
 * Only the recorded nodes are kept, to hold memory near 100 MB.
 .save v(sphi1) v(sen) v(sinp) v(sinn) v(srefp) v(srefn) v(bs) v(chclk) v(chrst_n)
-.save v(xdut.cha) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcmo)
+.save v(xdut.choa) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcmo)
 
 * ngspice drops trtol from 7 to 1 for the whole circuit once an XSPICE
 * device is present, which doubled the time points at every clock edge.
@@ -42,7 +42,7 @@ set wr_vecnames
 run
 linearize
 wrdata modulator.dat v(sphi1) v(sen) v(sinp)-v(sinn) v(srefp)-v(srefn) v(bs)
-+ v(xdut.cha) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcmo)
++ v(xdut.choa) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vcmo)
 + v(chclk) v(chrst_n)
 .endc
 .end

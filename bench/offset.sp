@@ -22,9 +22,9 @@ vrst chrst_n 0 pwl(0 0 {trel} 0 {trel + 1n} {vdd})
 
 xbias vdd vss en speed ib1 ib2 vcmi vcmo vddl bias
 xclk vdd vss en phi1 phi2 ch p1 p1b p1d p1db p2 p2b p2d p2db clkc chclk chrst_int
-+ cha chab chb chbb clkgen
++ chia chiab chib chibb choa choab chob chobb clkgen
 xint1 vdd vss en ib1 botp botn v1p v1n v1p v1n vcmi vcmo p1 p1b p2 p2b
-+ cha chab chb chbb integ1
++ chia chiab chib chibb choa choab chob chobb integ1
 
 * next-stage load on v1: C3 and the adder
 cl1p v1p 0 0.7p
@@ -39,6 +39,6 @@ set wr_singlescale
 set wr_vecnames
 run
 linearize
-wrdata offset.dat v(sphi1) v(sen) v(v1p)-v(v1n) v(cha)
+wrdata offset.dat v(sphi1) v(sen) v(v1p)-v(v1n) v(choa)
 .endc
 .end

@@ -41,9 +41,9 @@ vch ch 0 pwl(0 {vdd} {tdel + 25*tper - 7n} {vdd} {tdel + 25*tper - 6.8n} 0
 
 xbias vdd vss en speed ib1 ib2 vcmi vcmo vddl bias
 xclk vdd vss en phi1 phi2 ch p1 p1b p1d p1db p2 p2b p2d p2db clkc chclk chrst_n
-+ cha chab chb chbb clkgen
++ chia chiab chib chibb choa choab chob chobb clkgen
 xint1 vdd vss en ib1 botp botn v1p v1n v1p v1n vcmi vcmo p1 p1b p2 p2b
-+ cha chab chb chbb integ1
++ chia chiab chib chibb choa choab chob chobb integ1
 
 * next stage on v1: integ2 and the comparator's adder
 xint2 vdd vss en ib2 v1p v1n v2p v2n v2p v2n vcmi vcmo p1 p1b p1d p1db

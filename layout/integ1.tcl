@@ -306,7 +306,12 @@ proc reach {chan net x {dir down}} {
     return [expr {$dir eq "down" ? [tcl::mathfunc::max {*}$ys] : [tcl::mathfunc::min {*}$ys]}]
 }
 
+# A net in one channel only runs its track out to the band, with no met4.
 proc link {net x chans} {
+    if {[llength $chans] == 1} {
+        reach [lindex $chans 0] $net $x
+        return
+    }
     set ys {}
     foreach c $chans {
         reach $c $net $x
@@ -348,8 +353,8 @@ set chnets(0) {vss ib vbcn cmfb enb vbcp vbp}
 set chnets(1) {en enb vbcn cmfb ib xp xn tail vss}
 set chnets(2) {vss gn gp vss fn op on fp vbcn vbp vbcp enb vdd}
 set chnets(3) {vbp vbcp en fn op on fp vss gp gn vss sump sumn vss topp topn vss vcmi vss vdd}
-set chnets(4) {cha chab chb chbb p1 p1b p2 p2b vss gp gn vss op on vss v1n v1p vss vdd}
-set chnets(5) {v1p v1n vss cha chab chb chbb vss op on vss vdd cbp cbn ctp ctn vcmo ib cmfb vss}
+set chnets(4) {chia chiab chib chibb p1 p1b p2 p2b vss gp gn vss op on vss v1n v1p vss vdd}
+set chnets(5) {v1p v1n vss choa choab chob chobb vss op on vss vdd cbp cbn ctp ctn vcmo ib cmfb vss}
 set chnets(6) {p1 p1b p2 p2b}
 
 # ---------------------------------------------------------------------------
@@ -392,14 +397,14 @@ set rows(2,pairs) {
 
 # input chopper in the middle, top-plate switches outside
 set rows(3,centre) {
-    {xmia1p chin_p chab sump gp vdd}
-    {xmib2p chin_p chbb sumn gp vdd}
-    {xmib1p chin_p chbb sump gn vdd}
-    {xmia2p chin_p chab sumn gn vdd}
+    {xmia1p chin_p chiab sump gp vdd}
+    {xmib2p chin_p chibb sumn gp vdd}
+    {xmib1p chin_p chibb sump gn vdd}
+    {xmia2p chin_p chiab sumn gn vdd}
 }
 set rows(3,pairs) {
-    {{xmib2n chin_n chb sumn gp vss} {xmib1n chin_n chb sump gn vss}}
-    {{xmia1n chin_n cha sump gp vss} {xmia2n chin_n cha sumn gn vss}}
+    {{xmib2n chin_n chib sumn gp vss} {xmib1n chin_n chib sump gn vss}}
+    {{xmia1n chin_n chia sump gp vss} {xmia2n chin_n chia sumn gn vss}}
     {{xsp2n tp_n p2 sump topp vss}   {xsn2n tp_n p2 sumn topn vss}}
     {{xsp2p tp_p p2b sump topp vdd}  {xsn2p tp_p p2b sumn topn vdd}}
     {{xsp1n tp_n p1 vcmi topp vss}   {xsn1n tp_n p1 vcmi topn vss}}
@@ -408,16 +413,16 @@ set rows(3,pairs) {
 
 # output chopper; each nfet is drawn as two single fingers
 set rows(4,centre) {
-    {xmoa1p chout_p chab op v1n vdd}
-    {xmob1p chout_p chbb op v1p vdd}
-    {xmob2p chout_p chbb on v1n vdd}
-    {xmoa2p chout_p chab on v1p vdd}
+    {xmoa1p chout_p choab op v1n vdd}
+    {xmob1p chout_p chobb op v1p vdd}
+    {xmob2p chout_p chobb on v1n vdd}
+    {xmoa2p chout_p choab on v1p vdd}
 }
 set rows(4,pairs) {
-    {{xmob1na chout_h chb op v1p vss} {xmob2na chout_h chb on v1n vss}}
-    {{xmob1nb chout_h chb op v1p vss} {xmob2nb chout_h chb on v1n vss}}
-    {{xmoa1na chout_h cha op v1n vss} {xmoa2na chout_h cha on v1p vss}}
-    {{xmoa1nb chout_h cha op v1n vss} {xmoa2nb chout_h cha on v1p vss}}
+    {{xmob1na chout_h chob op v1p vss} {xmob2na chout_h chob on v1n vss}}
+    {{xmob1nb chout_h chob op v1p vss} {xmob2nb chout_h chob on v1n vss}}
+    {{xmoa1na chout_h choa op v1n vss} {xmoa2na chout_h choa on v1p vss}}
+    {{xmoa1nb chout_h choa op v1n vss} {xmoa2nb chout_h choa on v1p vss}}
 }
 
 # CMFB, switches in the middle, capacitors outside
@@ -481,9 +486,10 @@ foreach p $pins {
 # links between channels, in bands beside the rows
 # ---------------------------------------------------------------------------
 # Band 0 is next to the rows. A pair's nets take the same band on both sides.
+# The input and output chopper lines share bands, in channels 4 and 5.
 set linkpitch 1.0
-set left  {vss op gp fn v1n vbcn vbcp ib en vdd cha chab p1 p1b}
-set right {vss on gn fp v1p enb vbp cmfb vdd chb chbb p2 p2b}
+set left  {vss op gp fn v1n vbcn vbcp ib en vdd {chia choa} {chiab choab} p1 p1b}
+set right {vss on gn fp v1p enb vbp cmfb vdd {chib chob} {chibb chobb} p2 p2b}
 array set linkchans {
     vss  {0 1 2 3 4 5}    vdd  {2 3 4 5}
     op   {2 3 4 5}        on   {2 3 4 5}
@@ -494,17 +500,18 @@ array set linkchans {
     vbcp {0 2 3}          vbp  {0 2 3}
     ib   {0 1 5}          cmfb {0 1 5}
     en   {1 3}
-    cha  {4 5}  chab {4 5}  chb {4 5}  chbb {4 5}
+    chia {4}    chiab {4}   chib {4}    chibb {4}
+    choa {5}    choab {5}   chob {5}    chobb {5}
     p1   {4 6}  p1b  {4 6}  p2  {4 6}  p2b  {4 6}
 }
 set k 0
-foreach net $left {
-    link $net [expr {-$otaedge - $k * $linkpitch}] $linkchans($net)
+foreach band $left {
+    foreach net $band { link $net [expr {-$otaedge - $k * $linkpitch}] $linkchans($net) }
     incr k
 }
 set k 0
-foreach net $right {
-    link $net [expr {$otaedge + $k * $linkpitch}] $linkchans($net)
+foreach band $right {
+    foreach net $band { link $net [expr {$otaedge + $k * $linkpitch}] $linkchans($net) }
     incr k
 }
 set bandedge [expr {$otaedge + ([llength $left] - 1) * $linkpitch}]
@@ -671,7 +678,8 @@ proc port_label {name layer x0 y0 x1 y1 index} {
 }
 
 set index 1
-foreach net {vdd vss en ib botp botn v1p v1n fbp fbn vcmi vcmo p1 p1b p2 p2b cha chab chb chbb} {
+foreach net {vdd vss en ib botp botn v1p v1n fbp fbn vcmi vcmo p1 p1b p2 p2b
+             chia chiab chib chibb choa choab chob chobb} {
     switch $net {
         botp { port_label botp metal5 [expr {$botx(p) - 0.5}] [expr {$ybot - 0.5}] [expr {$botx(p) + 0.5}] [expr {$ybot + 0.5}] $index }
         botn { port_label botn metal5 [expr {$botx(n) - 0.5}] [expr {$ybot - 0.5}] [expr {$botx(n) + 0.5}] [expr {$ybot + 0.5}] $index }

@@ -8,7 +8,7 @@ import numpy as np
 
 from meas import chopseq, density, waves
 
-COLUMNS = ["time", "phi1", "en", "x", "ref", "bs", "cha", "v1p", "v1n",
+COLUMNS = ["time", "phi1", "en", "x", "ref", "bs", "choa", "v1p", "v1n",
            "v2p", "v2n", "vcmo", "chclk", "chrst_n"]
 WINDOWS = [(48, 176), (184, 312), (320, 448)]
 FIRST_FROM_ZERO = (0, 128)
@@ -51,7 +51,7 @@ def chopper_count(table, vdd, period, t_stop):
     expected = chopseq.transitions(np.concatenate([[1], chopseq.sequence(len(edges))]))
     seen = 0
     for rising in (True, False):
-        flips = waves.crossings(time, table["cha"], vdd / 2, rising)
+        flips = waves.crossings(time, table["choa"], vdd / 2, rising)
         seen += int(np.count_nonzero((flips > release[0]) & (flips < edges[-1] + 15e-9)))
     return seen, expected, len(edges)
 

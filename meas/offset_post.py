@@ -11,7 +11,7 @@ import numpy as np
 
 from meas import waves
 
-COLUMNS = ["time", "phi1", "en", "v1d", "cha"]
+COLUMNS = ["time", "phi1", "en", "v1d", "choa"]
 B1 = 0.5
 UNCHOPPED = (12, 24)
 CHOPPED = (28, 92)
@@ -55,7 +55,7 @@ def analyse(path):
         raise waves.WaveError(f"{len(starts)} cycles after en, {CHOPPED[1] + 1} needed")
     end_phi1 = starts + period / 2 - 13e-9
     v = waves.sample(table["time"], table["v1d"], end_phi1)
-    ch = np.where(waves.sample(table["time"], table["cha"], starts + period / 4) > vdd / 2, 1, -1)
+    ch = np.where(waves.sample(table["time"], table["choa"], starts + period / 4) > vdd / 2, 1, -1)
     if np.any(ch[UNCHOPPED[0]:UNCHOPPED[1] + 1] != 1):
         raise waves.WaveError("the chopper moved in the unchopped window")
     unchopped, residual = offsets(v, ch)

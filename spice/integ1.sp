@@ -8,10 +8,11 @@
 * breaks the feedback there.
 
 .subckt integ1 vdd vss en ib botp botn v1p v1n fbp fbn vcmi vcmo p1 p1b p2 p2b
-+ cha chab chb chbb
++ chia chiab chib chibb choa choab chob chobb
 
 * OTA1, outputs crossed so that v1 integrates x - y
-xota vdd vss en ib sump sumn v1n v1p vcmo p1 p1b p2 p2b cha chab chb chbb ota1
+xota vdd vss en ib sump sumn v1n v1p vcmo p1 p1b p2 p2b chia chiab chib chibb choa choab chob chobb
++ ota1
 
 * ---------------------------------------------------------------------------
 * C1, 2 x 1 pF per side

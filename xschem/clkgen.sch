@@ -23,10 +23,14 @@ C {devices/opin.sym} -400 190 0 0 {name=p14 lab=p2db}
 C {devices/opin.sym} -400 220 0 0 {name=p15 lab=clkc}
 C {devices/opin.sym} -400 250 0 0 {name=p16 lab=chclk}
 C {devices/opin.sym} -400 280 0 0 {name=p17 lab=chrst_n}
-C {devices/opin.sym} -400 310 0 0 {name=p18 lab=cha}
-C {devices/opin.sym} -400 340 0 0 {name=p19 lab=chab}
-C {devices/opin.sym} -400 370 0 0 {name=p20 lab=chb}
-C {devices/opin.sym} -400 400 0 0 {name=p21 lab=chbb}
+C {devices/opin.sym} -400 310 0 0 {name=p18 lab=chia}
+C {devices/opin.sym} -400 340 0 0 {name=p19 lab=chiab}
+C {devices/opin.sym} -400 370 0 0 {name=p20 lab=chib}
+C {devices/opin.sym} -400 400 0 0 {name=p21 lab=chibb}
+C {devices/opin.sym} -400 430 0 0 {name=p22 lab=choa}
+C {devices/opin.sym} -400 460 0 0 {name=p23 lab=choab}
+C {devices/opin.sym} -400 490 0 0 {name=p24 lab=chob}
+C {devices/opin.sym} -400 520 0 0 {name=p25 lab=chobb}
 T {phase inputs and drivers} 0 -260 0 0 0.4 0.4 {}
 C {sky130_stdcells/nand2_1.sym} 0 -150 0 0 {name=xin1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -60 -170 0 0 {name=l22 sig_type=std_logic lab=phi1}
@@ -107,54 +111,72 @@ C {devices/lab_pin.sym} 610 630 0 0 {name=l90 sig_type=std_logic lab=chclk}
 C {devices/lab_pin.sym} 610 650 0 0 {name=l91 sig_type=std_logic lab=rst1}
 C {devices/lab_pin.sym} 610 670 0 0 {name=l92 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 790 630 0 1 {name=l93 sig_type=std_logic lab=chrst_n}
-T {chopper driver, break before make} 1000 400 0 0 0.4 0.4 {}
-T {ch is gated by en in a stack whose nmos en blocks any current while vddl is off.} 1000 430 0 0 0.25 0.25 {}
-T {Each side closes only after the other side's gates are both off.} 1000 450 0 0 0.25 0.25 {}
+T {chopper driver, input chopper open around the output flip} 1000 400 0 0 0.4 0.4 {}
+T {A flip opens the old input side, then the old output side, closes the new output side, then the new input side.} 1000 430 0 0 0.25 0.25 {}
+T {Each step waits for the gates of the one before to pass the logic threshold.} 1000 450 0 0 0.25 0.25 {}
+T {ch enters only stacks whose nmos en blocks, directly or through the off output gates, while vddl is off.} 1000 470 0 0 0.25 0.25 {}
 C {sky130_stdcells/nand2_1.sym} 1050 550 0 0 {name=xchg VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 990 530 0 0 {name=l94 sig_type=std_logic lab=ch}
-C {devices/lab_pin.sym} 990 570 0 0 {name=l95 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1110 550 0 1 {name=l96 sig_type=std_logic lab=chg_n}
-C {sky130_stdcells/nand3_1.sym} 1250 550 0 0 {name=xsa VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1190 510 0 0 {name=l97 sig_type=std_logic lab=ch}
-C {devices/lab_pin.sym} 1190 550 0 0 {name=l98 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1190 590 0 0 {name=l99 sig_type=std_logic lab=offb}
-C {devices/lab_pin.sym} 1310 550 0 1 {name=l100 sig_type=std_logic lab=sa_n}
-T {straight request} 1190 600 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand3_1.sym} 1250 850 0 0 {name=xsb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1190 810 0 0 {name=l101 sig_type=std_logic lab=chg_n}
-C {devices/lab_pin.sym} 1190 850 0 0 {name=l102 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1190 890 0 0 {name=l103 sig_type=std_logic lab=offa}
-C {devices/lab_pin.sym} 1310 850 0 1 {name=l104 sig_type=std_logic lab=sb_n}
-T {crossed request} 1190 900 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_1.sym} 1450 550 0 0 {name=xca1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1410 550 0 0 {name=l105 sig_type=std_logic lab=sa_n}
-C {devices/lab_pin.sym} 1490 550 0 1 {name=l106 sig_type=std_logic lab=ca_1}
-C {sky130_stdcells/inv_2.sym} 1600 550 0 0 {name=xca2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1560 550 0 0 {name=l107 sig_type=std_logic lab=ca_1}
-C {devices/lab_pin.sym} 1640 550 0 1 {name=l108 sig_type=std_logic lab=ca_2}
-C {sky130_stdcells/inv_1.sym} 1600 650 0 0 {name=xca4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1560 650 0 0 {name=l111 sig_type=std_logic lab=sa_n}
-C {devices/lab_pin.sym} 1640 650 0 1 {name=l112 sig_type=std_logic lab=ca_4}
-T {0.15 pF per line} 1410 700 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_1.sym} 1450 850 0 0 {name=xcb1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1410 850 0 0 {name=l115 sig_type=std_logic lab=sb_n}
-C {devices/lab_pin.sym} 1490 850 0 1 {name=l116 sig_type=std_logic lab=cb_1}
-C {sky130_stdcells/inv_2.sym} 1600 850 0 0 {name=xcb2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1560 850 0 0 {name=l117 sig_type=std_logic lab=cb_1}
-C {devices/lab_pin.sym} 1640 850 0 1 {name=l118 sig_type=std_logic lab=cb_2}
-C {sky130_stdcells/inv_1.sym} 1600 950 0 0 {name=xcb4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1560 950 0 0 {name=l121 sig_type=std_logic lab=sb_n}
-C {devices/lab_pin.sym} 1640 950 0 1 {name=l122 sig_type=std_logic lab=cb_4}
-C {sky130_stdcells/nor2b_1.sym} 1900 600 0 0 {name=xoffa VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1840 580 0 0 {name=l125 sig_type=std_logic lab=cha}
-C {devices/lab_pin.sym} 1840 620 0 0 {name=l126 sig_type=std_logic lab=chab}
-C {devices/lab_pin.sym} 1960 600 0 1 {name=l127 sig_type=std_logic lab=offa}
-T {straight fully off} 1840 650 0 0 0.25 0.25 {}
-C {sky130_stdcells/nor2b_1.sym} 1900 900 0 0 {name=xoffb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1840 880 0 0 {name=l128 sig_type=std_logic lab=chb}
-C {devices/lab_pin.sym} 1840 920 0 0 {name=l129 sig_type=std_logic lab=chbb}
-C {devices/lab_pin.sym} 1960 900 0 1 {name=l130 sig_type=std_logic lab=offb}
-T {crossed fully off} 1840 950 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 990 530 0 0 {name=l1101 sig_type=std_logic lab=ch}
+C {devices/lab_pin.sym} 990 570 0 0 {name=l1102 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1110 550 0 1 {name=l1103 sig_type=std_logic lab=chg_n}
+C {sky130_stdcells/nand3b_1.sym} 1250 550 0 0 {name=xia VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1190 510 0 0 {name=l1104 sig_type=std_logic lab=choab}
+C {devices/lab_pin.sym} 1190 550 0 0 {name=l1105 sig_type=std_logic lab=choa}
+C {devices/lab_pin.sym} 1190 590 0 0 {name=l1106 sig_type=std_logic lab=ch}
+C {devices/lab_pin.sym} 1310 550 0 1 {name=l1107 sig_type=std_logic lab=ia_n}
+T {input A: straight, output A on} 1190 600 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand2b_1.sym} 1250 700 0 0 {name=xnia VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1190 680 0 0 {name=l1108 sig_type=std_logic lab=chia}
+C {devices/lab_pin.sym} 1190 720 0 0 {name=l1109 sig_type=std_logic lab=chiab}
+C {devices/lab_pin.sym} 1310 700 0 1 {name=l1110 sig_type=std_logic lab=nia}
+T {input A not off} 1190 730 0 0 0.25 0.25 {}
+C {sky130_stdcells/o21bai_1.sym} 1270 850 0 0 {name=xoa VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1190 810 0 0 {name=l1111 sig_type=std_logic lab=ch}
+C {devices/lab_pin.sym} 1190 850 0 0 {name=l1112 sig_type=std_logic lab=nia}
+C {devices/lab_pin.sym} 1190 890 0 0 {name=l1113 sig_type=std_logic lab=nob}
+C {devices/lab_pin.sym} 1350 850 0 1 {name=l1114 sig_type=std_logic lab=oa_n}
+T {output A: straight or input A not off, output B off} 1190 900 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand3b_1.sym} 1250 1000 0 0 {name=xnoa VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1190 960 0 0 {name=l1115 sig_type=std_logic lab=choa}
+C {devices/lab_pin.sym} 1190 1000 0 0 {name=l1116 sig_type=std_logic lab=choab}
+C {devices/lab_pin.sym} 1190 1040 0 0 {name=l1117 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1310 1000 0 1 {name=l1118 sig_type=std_logic lab=noa}
+T {output A not off, or disabled} 1190 1050 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand3b_1.sym} 1750 550 0 0 {name=xib VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1690 510 0 0 {name=l1119 sig_type=std_logic lab=chobb}
+C {devices/lab_pin.sym} 1690 550 0 0 {name=l1120 sig_type=std_logic lab=chob}
+C {devices/lab_pin.sym} 1690 590 0 0 {name=l1121 sig_type=std_logic lab=chg_n}
+C {devices/lab_pin.sym} 1810 550 0 1 {name=l1122 sig_type=std_logic lab=ib_n}
+T {input B: crossed, output B on} 1690 600 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand2b_1.sym} 1750 700 0 0 {name=xnib VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1690 680 0 0 {name=l1123 sig_type=std_logic lab=chib}
+C {devices/lab_pin.sym} 1690 720 0 0 {name=l1124 sig_type=std_logic lab=chibb}
+C {devices/lab_pin.sym} 1810 700 0 1 {name=l1125 sig_type=std_logic lab=nib}
+T {input B not off} 1690 730 0 0 0.25 0.25 {}
+C {sky130_stdcells/o21bai_1.sym} 1770 850 0 0 {name=xob VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1690 810 0 0 {name=l1126 sig_type=std_logic lab=chg_n}
+C {devices/lab_pin.sym} 1690 850 0 0 {name=l1127 sig_type=std_logic lab=nib}
+C {devices/lab_pin.sym} 1690 890 0 0 {name=l1128 sig_type=std_logic lab=noa}
+C {devices/lab_pin.sym} 1850 850 0 1 {name=l1129 sig_type=std_logic lab=ob_n}
+T {output B: crossed or input B not off, output A off} 1690 900 0 0 0.25 0.25 {}
+C {sky130_stdcells/nand3b_1.sym} 1750 1000 0 0 {name=xnob VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1690 960 0 0 {name=l1130 sig_type=std_logic lab=chob}
+C {devices/lab_pin.sym} 1690 1000 0 0 {name=l1131 sig_type=std_logic lab=chobb}
+C {devices/lab_pin.sym} 1690 1040 0 0 {name=l1132 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1810 1000 0 1 {name=l1133 sig_type=std_logic lab=nob}
+T {output B not off, or disabled} 1690 1050 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} 2250 550 0 0 {name=xia1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2210 550 0 0 {name=l1134 sig_type=std_logic lab=ia_n}
+C {devices/lab_pin.sym} 2290 550 0 1 {name=l1135 sig_type=std_logic lab=ia_1}
+C {sky130_stdcells/inv_1.sym} 2250 650 0 0 {name=xib1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2210 650 0 0 {name=l1136 sig_type=std_logic lab=ib_n}
+C {devices/lab_pin.sym} 2290 650 0 1 {name=l1137 sig_type=std_logic lab=ib_1}
+C {sky130_stdcells/inv_2.sym} 2250 850 0 0 {name=xoa1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2210 850 0 0 {name=l1138 sig_type=std_logic lab=oa_n}
+C {devices/lab_pin.sym} 2290 850 0 1 {name=l1139 sig_type=std_logic lab=oa_1}
+C {sky130_stdcells/inv_2.sym} 2250 950 0 0 {name=xob1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2210 950 0 0 {name=l1140 sig_type=std_logic lab=ob_n}
+C {devices/lab_pin.sym} 2290 950 0 1 {name=l1141 sig_type=std_logic lab=ob_1}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -140 0 0 {name=MD12N
 L=0.15
 W=2.6
@@ -588,7 +610,43 @@ C {devices/lab_pin.sym} 4480 40 0 0 {name=l993 sig_type=std_logic lab=d4_4}
 C {devices/lab_pin.sym} 4520 10 0 1 {name=l994 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4520 70 0 1 {name=l995 sig_type=std_logic lab=p2db}
 C {devices/lab_pin.sym} 4520 40 0 1 {name=l996 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 460 0 0 {name=MCA3N
+C {sky130_fd_pr/nfet_01v8.sym} 3000 460 0 0 {name=MIAN
+L=0.15
+W=2.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2980 460 0 0 {name=l1201 sig_type=std_logic lab=ia_n}
+C {devices/lab_pin.sym} 3020 430 0 1 {name=l1202 sig_type=std_logic lab=chia}
+C {devices/lab_pin.sym} 3020 490 0 1 {name=l1203 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 460 0 1 {name=l1204 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3000 340 0 0 {name=MIAP
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2980 340 0 0 {name=l1205 sig_type=std_logic lab=ia_n}
+C {devices/lab_pin.sym} 3020 310 0 1 {name=l1206 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 370 0 1 {name=l1207 sig_type=std_logic lab=chia}
+C {devices/lab_pin.sym} 3020 340 0 1 {name=l1208 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 460 0 0 {name=MIABN
 L=0.15
 W=3.9
 nf=1
@@ -602,11 +660,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2980 460 0 0 {name=l997 sig_type=std_logic lab=ca_2}
-C {devices/lab_pin.sym} 3020 430 0 1 {name=l998 sig_type=std_logic lab=cha}
-C {devices/lab_pin.sym} 3020 490 0 1 {name=l999 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3020 460 0 1 {name=l1000 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3000 340 0 0 {name=MCA3P
+C {devices/lab_pin.sym} 3280 460 0 0 {name=l1209 sig_type=std_logic lab=ia_1}
+C {devices/lab_pin.sym} 3320 430 0 1 {name=l1210 sig_type=std_logic lab=chiab}
+C {devices/lab_pin.sym} 3320 490 0 1 {name=l1211 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3320 460 0 1 {name=l1212 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3300 340 0 0 {name=MIABP
 L=0.15
 W=6
 nf=1
@@ -620,11 +678,47 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2980 340 0 0 {name=l1001 sig_type=std_logic lab=ca_2}
-C {devices/lab_pin.sym} 3020 310 0 1 {name=l1002 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3020 370 0 1 {name=l1003 sig_type=std_logic lab=cha}
-C {devices/lab_pin.sym} 3020 340 0 1 {name=l1004 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 460 0 0 {name=MCA5N
+C {devices/lab_pin.sym} 3280 340 0 0 {name=l1213 sig_type=std_logic lab=ia_1}
+C {devices/lab_pin.sym} 3320 310 0 1 {name=l1214 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3320 370 0 1 {name=l1215 sig_type=std_logic lab=chiab}
+C {devices/lab_pin.sym} 3320 340 0 1 {name=l1216 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 460 0 0 {name=MIBN
+L=0.15
+W=2.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3580 460 0 0 {name=l1217 sig_type=std_logic lab=ib_n}
+C {devices/lab_pin.sym} 3620 430 0 1 {name=l1218 sig_type=std_logic lab=chib}
+C {devices/lab_pin.sym} 3620 490 0 1 {name=l1219 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 460 0 1 {name=l1220 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3600 340 0 0 {name=MIBP
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3580 340 0 0 {name=l1221 sig_type=std_logic lab=ib_n}
+C {devices/lab_pin.sym} 3620 310 0 1 {name=l1222 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3620 370 0 1 {name=l1223 sig_type=std_logic lab=chib}
+C {devices/lab_pin.sym} 3620 340 0 1 {name=l1224 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 460 0 0 {name=MIBBN
 L=0.15
 W=3.9
 nf=1
@@ -638,11 +732,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3280 460 0 0 {name=l1005 sig_type=std_logic lab=ca_4}
-C {devices/lab_pin.sym} 3320 430 0 1 {name=l1006 sig_type=std_logic lab=chab}
-C {devices/lab_pin.sym} 3320 490 0 1 {name=l1007 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3320 460 0 1 {name=l1008 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3300 340 0 0 {name=MCA5P
+C {devices/lab_pin.sym} 3880 460 0 0 {name=l1225 sig_type=std_logic lab=ib_1}
+C {devices/lab_pin.sym} 3920 430 0 1 {name=l1226 sig_type=std_logic lab=chibb}
+C {devices/lab_pin.sym} 3920 490 0 1 {name=l1227 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3920 460 0 1 {name=l1228 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3900 340 0 0 {name=MIBBP
 L=0.15
 W=6
 nf=1
@@ -656,11 +750,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3280 340 0 0 {name=l1009 sig_type=std_logic lab=ca_4}
-C {devices/lab_pin.sym} 3320 310 0 1 {name=l1010 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3320 370 0 1 {name=l1011 sig_type=std_logic lab=chab}
-C {devices/lab_pin.sym} 3320 340 0 1 {name=l1012 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 460 0 0 {name=MCB3N
+C {devices/lab_pin.sym} 3880 340 0 0 {name=l1229 sig_type=std_logic lab=ib_1}
+C {devices/lab_pin.sym} 3920 310 0 1 {name=l1230 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3920 370 0 1 {name=l1231 sig_type=std_logic lab=chibb}
+C {devices/lab_pin.sym} 3920 340 0 1 {name=l1232 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 460 0 0 {name=MOAN
 L=0.15
 W=3.9
 nf=1
@@ -674,11 +768,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3580 460 0 0 {name=l1013 sig_type=std_logic lab=cb_2}
-C {devices/lab_pin.sym} 3620 430 0 1 {name=l1014 sig_type=std_logic lab=chb}
-C {devices/lab_pin.sym} 3620 490 0 1 {name=l1015 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3620 460 0 1 {name=l1016 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3600 340 0 0 {name=MCB3P
+C {devices/lab_pin.sym} 4180 460 0 0 {name=l1233 sig_type=std_logic lab=oa_n}
+C {devices/lab_pin.sym} 4220 430 0 1 {name=l1234 sig_type=std_logic lab=choa}
+C {devices/lab_pin.sym} 4220 490 0 1 {name=l1235 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4220 460 0 1 {name=l1236 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4200 340 0 0 {name=MOAP
 L=0.15
 W=6
 nf=1
@@ -692,11 +786,47 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3580 340 0 0 {name=l1017 sig_type=std_logic lab=cb_2}
-C {devices/lab_pin.sym} 3620 310 0 1 {name=l1018 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3620 370 0 1 {name=l1019 sig_type=std_logic lab=chb}
-C {devices/lab_pin.sym} 3620 340 0 1 {name=l1020 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 460 0 0 {name=MCB5N
+C {devices/lab_pin.sym} 4180 340 0 0 {name=l1237 sig_type=std_logic lab=oa_n}
+C {devices/lab_pin.sym} 4220 310 0 1 {name=l1238 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4220 370 0 1 {name=l1239 sig_type=std_logic lab=choa}
+C {devices/lab_pin.sym} 4220 340 0 1 {name=l1240 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 460 0 0 {name=MOABN
+L=0.15
+W=7.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4480 460 0 0 {name=l1241 sig_type=std_logic lab=oa_1}
+C {devices/lab_pin.sym} 4520 430 0 1 {name=l1242 sig_type=std_logic lab=choab}
+C {devices/lab_pin.sym} 4520 490 0 1 {name=l1243 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4520 460 0 1 {name=l1244 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4500 340 0 0 {name=MOABP
+L=0.15
+W=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4480 340 0 0 {name=l1245 sig_type=std_logic lab=oa_1}
+C {devices/lab_pin.sym} 4520 310 0 1 {name=l1246 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4520 370 0 1 {name=l1247 sig_type=std_logic lab=choab}
+C {devices/lab_pin.sym} 4520 340 0 1 {name=l1248 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 460 0 0 {name=MOBN
 L=0.15
 W=3.9
 nf=1
@@ -710,11 +840,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3880 460 0 0 {name=l1021 sig_type=std_logic lab=cb_4}
-C {devices/lab_pin.sym} 3920 430 0 1 {name=l1022 sig_type=std_logic lab=chbb}
-C {devices/lab_pin.sym} 3920 490 0 1 {name=l1023 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3920 460 0 1 {name=l1024 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3900 340 0 0 {name=MCB5P
+C {devices/lab_pin.sym} 4780 460 0 0 {name=l1249 sig_type=std_logic lab=ob_n}
+C {devices/lab_pin.sym} 4820 430 0 1 {name=l1250 sig_type=std_logic lab=chob}
+C {devices/lab_pin.sym} 4820 490 0 1 {name=l1251 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4820 460 0 1 {name=l1252 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4800 340 0 0 {name=MOBP
 L=0.15
 W=6
 nf=1
@@ -728,7 +858,44 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3880 340 0 0 {name=l1025 sig_type=std_logic lab=cb_4}
-C {devices/lab_pin.sym} 3920 310 0 1 {name=l1026 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3920 370 0 1 {name=l1027 sig_type=std_logic lab=chbb}
-C {devices/lab_pin.sym} 3920 340 0 1 {name=l1028 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4780 340 0 0 {name=l1253 sig_type=std_logic lab=ob_n}
+C {devices/lab_pin.sym} 4820 310 0 1 {name=l1254 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4820 370 0 1 {name=l1255 sig_type=std_logic lab=chob}
+C {devices/lab_pin.sym} 4820 340 0 1 {name=l1256 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 460 0 0 {name=MOBBN
+L=0.15
+W=7.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5080 460 0 0 {name=l1257 sig_type=std_logic lab=ob_1}
+C {devices/lab_pin.sym} 5120 430 0 1 {name=l1258 sig_type=std_logic lab=chobb}
+C {devices/lab_pin.sym} 5120 490 0 1 {name=l1259 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5120 460 0 1 {name=l1260 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 5100 340 0 0 {name=MOBBP
+L=0.15
+W=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5080 340 0 0 {name=l1261 sig_type=std_logic lab=ob_1}
+C {devices/lab_pin.sym} 5120 310 0 1 {name=l1262 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5120 370 0 1 {name=l1263 sig_type=std_logic lab=chobb}
+C {devices/lab_pin.sym} 5120 340 0 1 {name=l1264 sig_type=std_logic lab=vdd}
+T {sized by gate charge: 4 units for the nmos input gates (13 fF), 6 for the pmos input and nmos output gates (34 fF), 12 for the pmos output gates (61 fF)} 2940 520 0 0 0.2 0.2 {}

@@ -18,10 +18,14 @@ C {ipin.sym} -400 -20 0 0 {name=p10 lab=p1}
 C {ipin.sym} -400 0 0 0 {name=p11 lab=p1b}
 C {ipin.sym} -400 20 0 0 {name=p12 lab=p2}
 C {ipin.sym} -400 40 0 0 {name=p13 lab=p2b}
-C {ipin.sym} -400 60 0 0 {name=p14 lab=cha}
-C {ipin.sym} -400 80 0 0 {name=p15 lab=chab}
-C {ipin.sym} -400 100 0 0 {name=p16 lab=chb}
-C {ipin.sym} -400 120 0 0 {name=p17 lab=chbb}
+C {ipin.sym} -400 60 0 0 {name=p14 lab=chia}
+C {ipin.sym} -400 80 0 0 {name=p15 lab=chiab}
+C {ipin.sym} -400 100 0 0 {name=p16 lab=chib}
+C {ipin.sym} -400 120 0 0 {name=p17 lab=chibb}
+C {ipin.sym} -400 140 0 0 {name=p18 lab=choa}
+C {ipin.sym} -400 160 0 0 {name=p19 lab=choab}
+C {ipin.sym} -400 180 0 0 {name=p20 lab=chob}
+C {ipin.sym} -400 200 0 0 {name=p21 lab=chobb}
 T {enable} -40 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -60 0 0 {name=Mien
 W=0.42
@@ -616,6 +620,7 @@ C {lab_pin.sym} 2080 100 0 1 {name=l154 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 2040 70 0 0 {name=l155 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 2080 70 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {input chopper} 2440 -160 0 0 0.4 0.4 {}
+T {own phases: open before the output chopper moves, closed after it} 2440 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 -60 0 0 {name=Mia1n
 W=8
 L=0.15
@@ -629,7 +634,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2500 -90 0 1 {name=l157 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 2500 -30 0 1 {name=l158 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 2460 -60 0 0 {name=l159 sig_type=std_logic lab=cha}
+C {lab_pin.sym} 2460 -60 0 0 {name=l159 sig_type=std_logic lab=chia}
 C {lab_pin.sym} 2500 -60 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {lvt TG, about 1 kohm at 0.94 V, ss} 2530 -22 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 70 0 0 {name=Mia1p
@@ -645,7 +650,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2500 40 0 1 {name=l161 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2500 100 0 1 {name=l162 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 2460 70 0 0 {name=l163 sig_type=std_logic lab=chab}
+C {lab_pin.sym} 2460 70 0 0 {name=l163 sig_type=std_logic lab=chiab}
 C {lab_pin.sym} 2500 70 0 1 {name=l164 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 200 0 0 {name=Mia2n
 W=8
@@ -660,7 +665,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2500 170 0 1 {name=l165 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 2500 230 0 1 {name=l166 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 2460 200 0 0 {name=l167 sig_type=std_logic lab=cha}
+C {lab_pin.sym} 2460 200 0 0 {name=l167 sig_type=std_logic lab=chia}
 C {lab_pin.sym} 2500 200 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 330 0 0 {name=Mia2p
 W=16
@@ -675,7 +680,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2500 300 0 1 {name=l169 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2500 360 0 1 {name=l170 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 2460 330 0 0 {name=l171 sig_type=std_logic lab=chab}
+C {lab_pin.sym} 2460 330 0 0 {name=l171 sig_type=std_logic lab=chiab}
 C {lab_pin.sym} 2500 330 0 1 {name=l172 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 460 0 0 {name=Mib1n
 W=8
@@ -690,7 +695,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2500 430 0 1 {name=l173 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 2500 490 0 1 {name=l174 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 2460 460 0 0 {name=l175 sig_type=std_logic lab=chb}
+C {lab_pin.sym} 2460 460 0 0 {name=l175 sig_type=std_logic lab=chib}
 C {lab_pin.sym} 2500 460 0 1 {name=l176 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 590 0 0 {name=Mib1p
 W=16
@@ -705,7 +710,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2500 560 0 1 {name=l177 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2500 620 0 1 {name=l178 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 2460 590 0 0 {name=l179 sig_type=std_logic lab=chbb}
+C {lab_pin.sym} 2460 590 0 0 {name=l179 sig_type=std_logic lab=chibb}
 C {lab_pin.sym} 2500 590 0 1 {name=l180 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 720 0 0 {name=Mib2n
 W=8
@@ -720,7 +725,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2500 690 0 1 {name=l181 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 2500 750 0 1 {name=l182 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 2460 720 0 0 {name=l183 sig_type=std_logic lab=chb}
+C {lab_pin.sym} 2460 720 0 0 {name=l183 sig_type=std_logic lab=chib}
 C {lab_pin.sym} 2500 720 0 1 {name=l184 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 850 0 0 {name=Mib2p
 W=16
@@ -735,7 +740,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2500 820 0 1 {name=l185 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2500 880 0 1 {name=l186 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 2460 850 0 0 {name=l187 sig_type=std_logic lab=chbb}
+C {lab_pin.sym} 2460 850 0 0 {name=l187 sig_type=std_logic lab=chibb}
 C {lab_pin.sym} 2500 850 0 1 {name=l188 sig_type=std_logic lab=vdd}
 T {output chopper} 2860 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 -60 0 0 {name=Moa1n
@@ -751,7 +756,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2920 -90 0 1 {name=l189 sig_type=std_logic lab=op}
 C {lab_pin.sym} 2920 -30 0 1 {name=l190 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2880 -60 0 0 {name=l191 sig_type=std_logic lab=cha}
+C {lab_pin.sym} 2880 -60 0 0 {name=l191 sig_type=std_logic lab=choa}
 C {lab_pin.sym} 2920 -60 0 1 {name=l192 sig_type=std_logic lab=vss}
 T {< 460 ohm over 0.4-1.3 V at ss} 2950 -22 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 70 0 0 {name=Moa1p
@@ -767,7 +772,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2920 40 0 1 {name=l193 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2920 100 0 1 {name=l194 sig_type=std_logic lab=op}
-C {lab_pin.sym} 2880 70 0 0 {name=l195 sig_type=std_logic lab=chab}
+C {lab_pin.sym} 2880 70 0 0 {name=l195 sig_type=std_logic lab=choab}
 C {lab_pin.sym} 2920 70 0 1 {name=l196 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 200 0 0 {name=Moa2n
 W=18
@@ -782,7 +787,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2920 170 0 1 {name=l197 sig_type=std_logic lab=on}
 C {lab_pin.sym} 2920 230 0 1 {name=l198 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2880 200 0 0 {name=l199 sig_type=std_logic lab=cha}
+C {lab_pin.sym} 2880 200 0 0 {name=l199 sig_type=std_logic lab=choa}
 C {lab_pin.sym} 2920 200 0 1 {name=l200 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 330 0 0 {name=Moa2p
 W=36
@@ -797,7 +802,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2920 300 0 1 {name=l201 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2920 360 0 1 {name=l202 sig_type=std_logic lab=on}
-C {lab_pin.sym} 2880 330 0 0 {name=l203 sig_type=std_logic lab=chab}
+C {lab_pin.sym} 2880 330 0 0 {name=l203 sig_type=std_logic lab=choab}
 C {lab_pin.sym} 2920 330 0 1 {name=l204 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 460 0 0 {name=Mob1n
 W=18
@@ -812,7 +817,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2920 430 0 1 {name=l205 sig_type=std_logic lab=op}
 C {lab_pin.sym} 2920 490 0 1 {name=l206 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2880 460 0 0 {name=l207 sig_type=std_logic lab=chb}
+C {lab_pin.sym} 2880 460 0 0 {name=l207 sig_type=std_logic lab=chob}
 C {lab_pin.sym} 2920 460 0 1 {name=l208 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 590 0 0 {name=Mob1p
 W=36
@@ -827,7 +832,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2920 560 0 1 {name=l209 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2920 620 0 1 {name=l210 sig_type=std_logic lab=op}
-C {lab_pin.sym} 2880 590 0 0 {name=l211 sig_type=std_logic lab=chbb}
+C {lab_pin.sym} 2880 590 0 0 {name=l211 sig_type=std_logic lab=chobb}
 C {lab_pin.sym} 2920 590 0 1 {name=l212 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 720 0 0 {name=Mob2n
 W=18
@@ -842,7 +847,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2920 690 0 1 {name=l213 sig_type=std_logic lab=on}
 C {lab_pin.sym} 2920 750 0 1 {name=l214 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2880 720 0 0 {name=l215 sig_type=std_logic lab=chb}
+C {lab_pin.sym} 2880 720 0 0 {name=l215 sig_type=std_logic lab=chob}
 C {lab_pin.sym} 2920 720 0 1 {name=l216 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 850 0 0 {name=Mob2p
 W=36
@@ -857,5 +862,5 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2920 820 0 1 {name=l217 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2920 880 0 1 {name=l218 sig_type=std_logic lab=on}
-C {lab_pin.sym} 2880 850 0 0 {name=l219 sig_type=std_logic lab=chbb}
+C {lab_pin.sym} 2880 850 0 0 {name=l219 sig_type=std_logic lab=chobb}
 C {lab_pin.sym} 2920 850 0 1 {name=l220 sig_type=std_logic lab=vdd}
