@@ -488,8 +488,8 @@ foreach p $pins {
 # Band 0 is next to the rows. A pair's nets take the same band on both sides.
 # The input and output chopper lines share bands, in channels 4 and 5.
 set linkpitch 1.0
-set left  {vss op gp fn v1n vbcn vbcp ib en vdd {chia choa} {chiab choab} p1 p1b}
-set right {vss on gn fp v1p enb vbp cmfb vdd {chib chob} {chibb chobb} p2 p2b}
+set left  {vss op vss gp fn v1n vbcn vbcp ib en vdd {chia choa} {chiab choab} p1 p1b}
+set right {vss on vss gn fp v1p enb vbp cmfb vdd {chib chob} {chibb chobb} p2 p2b}
 array set linkchans {
     vss  {0 1 2 3 4 5}    vdd  {2 3 4 5}
     op   {2 3 4 5}        on   {2 3 4 5}

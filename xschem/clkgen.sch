@@ -115,11 +115,12 @@ T {chopper driver, input chopper open around the output flip} 1000 400 0 0 0.4 0
 T {A flip opens the old input side, then the old output side, closes the new output side, then the new input side.} 1000 430 0 0 0.25 0.25 {}
 T {Each step waits for the gates of the one before to pass the logic threshold.} 1000 450 0 0 0.25 0.25 {}
 T {ch enters only stacks whose nmos en blocks, directly or through the off output gates, while vddl is off.} 1000 470 0 0 0.25 0.25 {}
+T {The request gates are drive 2, which gains 0.3 ns of settling at ss.} 1000 490 0 0 0.25 0.25 {}
 C {sky130_stdcells/nand2_1.sym} 1050 550 0 0 {name=xchg VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 990 530 0 0 {name=l1101 sig_type=std_logic lab=ch}
 C {devices/lab_pin.sym} 990 570 0 0 {name=l1102 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1110 550 0 1 {name=l1103 sig_type=std_logic lab=chg_n}
-C {sky130_stdcells/nand3b_1.sym} 1250 550 0 0 {name=xia VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand3b_2.sym} 1250 550 0 0 {name=xia VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1190 510 0 0 {name=l1104 sig_type=std_logic lab=choab}
 C {devices/lab_pin.sym} 1190 550 0 0 {name=l1105 sig_type=std_logic lab=choa}
 C {devices/lab_pin.sym} 1190 590 0 0 {name=l1106 sig_type=std_logic lab=ch}
@@ -130,7 +131,7 @@ C {devices/lab_pin.sym} 1190 680 0 0 {name=l1108 sig_type=std_logic lab=chia}
 C {devices/lab_pin.sym} 1190 720 0 0 {name=l1109 sig_type=std_logic lab=chiab}
 C {devices/lab_pin.sym} 1310 700 0 1 {name=l1110 sig_type=std_logic lab=nia}
 T {input A not off} 1190 730 0 0 0.25 0.25 {}
-C {sky130_stdcells/o21bai_1.sym} 1270 850 0 0 {name=xoa VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/o21bai_2.sym} 1270 850 0 0 {name=xoa VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1190 810 0 0 {name=l1111 sig_type=std_logic lab=ch}
 C {devices/lab_pin.sym} 1190 850 0 0 {name=l1112 sig_type=std_logic lab=nia}
 C {devices/lab_pin.sym} 1190 890 0 0 {name=l1113 sig_type=std_logic lab=nob}
@@ -142,7 +143,7 @@ C {devices/lab_pin.sym} 1190 1000 0 0 {name=l1116 sig_type=std_logic lab=choab}
 C {devices/lab_pin.sym} 1190 1040 0 0 {name=l1117 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1310 1000 0 1 {name=l1118 sig_type=std_logic lab=noa}
 T {output A not off, or disabled} 1190 1050 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand3b_1.sym} 1750 550 0 0 {name=xib VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand3b_2.sym} 1750 550 0 0 {name=xib VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1690 510 0 0 {name=l1119 sig_type=std_logic lab=chobb}
 C {devices/lab_pin.sym} 1690 550 0 0 {name=l1120 sig_type=std_logic lab=chob}
 C {devices/lab_pin.sym} 1690 590 0 0 {name=l1121 sig_type=std_logic lab=chg_n}
@@ -153,7 +154,7 @@ C {devices/lab_pin.sym} 1690 680 0 0 {name=l1123 sig_type=std_logic lab=chib}
 C {devices/lab_pin.sym} 1690 720 0 0 {name=l1124 sig_type=std_logic lab=chibb}
 C {devices/lab_pin.sym} 1810 700 0 1 {name=l1125 sig_type=std_logic lab=nib}
 T {input B not off} 1690 730 0 0 0.25 0.25 {}
-C {sky130_stdcells/o21bai_1.sym} 1770 850 0 0 {name=xob VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/o21bai_2.sym} 1770 850 0 0 {name=xob VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1690 810 0 0 {name=l1126 sig_type=std_logic lab=chg_n}
 C {devices/lab_pin.sym} 1690 850 0 0 {name=l1127 sig_type=std_logic lab=nib}
 C {devices/lab_pin.sym} 1690 890 0 0 {name=l1128 sig_type=std_logic lab=noa}
