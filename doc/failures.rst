@@ -7,7 +7,7 @@ tupchop design failures
 =========================
 
 Each entry is a failure met while designing, with its cause and the fix. Every
-figure is from the schematic. Entries in sections 1 and 2 come from block
+figure is from the schematic unless it is marked extracted. Entries in sections 1 and 2 come from block
 runs made while the bias and OTAs were sized, which are not kept, and from
 the ``startup`` and ``loop`` benches where those are named. Entries in
 sections 3 and 4 name the deck and corner of their runs.
@@ -306,3 +306,94 @@ sections 3 and 4 name the deck and corner of their runs.
    has settled, which needs separate input and output chopper phases from
    clkgen. It is not built yet, and integ1's own delta row is listed as
    unmet.
+
+5.2 Input chopper opened around the output flip (attempt 2)
+   clkgen now drives the input chopper (chia, chiab, chib, chibb) and the
+   output chopper (choa, choab, chob, chobb) on lines of their own. A flip
+   from straight to crossed opens input side A, then output side A, closes
+   output side B and closes input side B last, and the reverse flip mirrors
+   it. Each step waits until the gates of the step before have passed the
+   logic threshold, so the order holds at every corner without a timed
+   delay. The output switches' charge now lands on summing nodes that float
+   with C2, and the input gates keep the voltages they had before the flip.
+   In a netlist copy of the ``transition`` deck at tt the two gates held
+   within 1 mV of each other at both output levels, against about 20 mV
+   before. The figures below are from ``signoff sim`` runs of
+   signoff/tupchop.toml with the driver of this attempt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before
+        - Attempt 2
+      * - delta, ``transition`` at tt
+        - -5.25e-3
+        - -2.57e-4
+      * - delta, ``transition`` at ss
+        - not run
+        - 2.38e-4
+      * - delta, ``transition`` at ff
+        - -7.98e-3
+        - -6.70e-5
+      * - chop_margin, ``clkgen`` at tt
+        - 5.07 ns
+        - 4.15 ns
+      * - chop_margin, ``clkgen`` at ss
+        - 3.78 ns
+        - 2.50 ns
+      * - chop_margin, ``clkgen`` at ff
+        - not run
+        - 4.79 ns
+
+   The margin falls because a flip takes four steps in place of two. The
+   ``clkgen`` deck now loads each line with the gate charge of OTA1's
+   switches over the 1.8 V swing, read from ota1 alone at tt (13, 34, 32 and
+   61 fF for the input nmos, input pmos, output nmos and output pmos
+   lines), plus about 50 fF of wire. Its earlier 150 fF per line held the
+   combined lines, which carried 45 and 95 fF of gate charge. The extracted
+   integ1 read -2.04e-3 at tt (``transition`` in signoff/integ1.toml,
+   extracted), which section 5.3 explains.
+
+5.3 Input links beside the output links (attempt 3, layout)
+   In the extracted integ1 the met4 link of gp ran next to that of op in the
+   left band, and gn next to on in the right band, giving 4.64 fF from gp to
+   op against 0.19 fF from gp to on (and the mirror on the n side). A
+   capacitance from a gate to an output node moves with the gate at each
+   flip. It holds a charge set by the output's old level, and that charge
+   joins the other summing node, so an imbalance between op and on steps
+   the gain like the imbalance between sump and sumn of the layout rules.
+   The old driver's larger step hid it. Each band now has a grounded link
+   between the output link and the gate link, which leaves 0.18 fF from gp
+   to op and 0.18 fF from gp to on. DRC, LVS and extraction stay clean, and
+   the cell grows from 54237 to 54518 um2. The request gates of the driver
+   are now drive 2 (nand3b_2, o21bai_2), which brings chop_margin at ss to
+   2.78 ns (``clkgen`` at ss). The table gives the figures with both
+   changes, from ``signoff sim`` runs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - delta, ``transition`` in signoff/tupchop.toml, schematic
+        - -1.99e-4
+        - 3.10e-4
+        - -4.83e-5
+      * - delta, ``transition`` in signoff/integ1.toml, extracted
+        - 1.19e-4
+        - 5.32e-4
+        - 1.28e-4
+      * - chop_margin, ``clkgen``
+        - 4.33 ns
+        - 2.78 ns
+        - 4.95 ns
+
+   The extracted integ1 now meets the design target at tt and ff and misses
+   it at ss by 3.2e-5. Its layout still adds about 2e-4 to 3e-4 to the
+   schematic's figure at every corner, so a further coupling of about
+   0.5 fF between a chopped and an unchopped net is left to find in the
+   extracted netlist.
+

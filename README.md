@@ -57,8 +57,8 @@ described in `doc/design_review.rst` and `doc/failures.rst`.
 | wakeup | wake-up, fast mode | <= 10 us | 6.21 us | schematic | wakeup, ss, earlier landing | met |
 | idd | supply current, fast mode | <= 300 uA | 234.9 uA | schematic | supply, tt, earlier landing | met |
 | ipd | power-down current | <= 200 nA | 6.92 nA | schematic | powerdown, ff, earlier landing | met |
-| delta | transition gain step, specification limit | +/-0.01 | -7.98e-3 at ff | schematic | transition, ff | met |
-| delta (integ1) | transition gain step, design target (own) | +/-5e-4 | -5.16e-3 at tt | extracted | transition in signoff/integ1.toml, tt | missed, listed |
+| delta | transition gain step, specification limit | +/-0.01 | 3.10e-4 at ss | schematic | transition, tt, ss and ff | met |
+| delta (integ1) | transition gain step, design target (own) | +/-5e-4 | 5.32e-4 at ss (1.19e-4 at tt) | extracted | transition in signoff/integ1.toml, tt, ss and ff | missed at ss, listed |
 | flicker | flicker residual, estimate from .noise | stretch | 5.39 uV | schematic | flicker, ff, earlier landing | printed |
 | function_tt | density error, both speeds | <= 1 % FS | 0.048 % FS | schematic | modulator, tt, both speeds | met |
 | function | density error, fast mode | <= 1 % FS | 0.192 % FS | schematic | modulator, ss | met |
@@ -67,7 +67,7 @@ described in `doc/design_review.rst` and `doc/failures.rst`.
 | chop_count | chopper transitions less the seed's (own) | 0 | 0 (176 seen) | schematic | modulator, tt and ss | met |
 | v1_swing, v2_swing | v1 and v2 peak per side (own) | <= 0.40 V | 0.377 V | schematic | modulator, tt and ss | met |
 | latch_levels | latch outputs at mid-rail in power-down (own) | 0 | 0 | schematic | powerdown, ff, earlier landing | met |
-| chop_margin | chopper settled before phi1 (own) | >= 2 ns | 3.78 ns | schematic | clkgen, ss, earlier landing | met |
+| chop_margin | chopper settled before phi1 (own) | >= 2 ns | 2.78 ns | schematic | clkgen, ss | met |
 | chopgen_bench, chopgen_reset | self-check failures, unknowns after reset | 0, 0 | 0, 0 | RTL | chopgen | met |
 | chopflow_* | flow violations, setup and hold slack | 0, >= 0, >= 0 | 0, 0.660 ns, 0.141 ns | routed logic | chopflow, earlier landing | met |
 | integ1 DRC, LVS | KLayout and Magic rules, netgen match | clean | clean | layout | signoff/integ1.toml | met |
