@@ -393,9 +393,8 @@ sections 3 and 4 name the deck and corner of their runs.
 
    The extracted integ1 now meets the design target at tt and ff and misses
    it at ss by 3.2e-5. Its layout still adds about 2e-4 to 3e-4 to the
-   schematic's figure at every corner, so a further coupling of about
-   0.5 fF between a chopped and an unchopped net is left to find in the
-   extracted netlist. The layout fault of
-   the design review (crossed_overlap) moves the extracted figure at tt to
-   6.23e-4, so it fails row delta_tt, which it could not do while the row
-   missed.
+   schematic's figure at every corner, so a further coupling of about 0.5 fF
+   between a chopped and an unchopped net is left to find in the extracted
+   netlist. The planted layout fault (crossed_overlap) moves the extracted
+   figure at tt to 6.23e-4, so it fails row delta_tt, which it could not do
+   while the row missed.
