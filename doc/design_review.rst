@@ -180,8 +180,9 @@ against the specification. The faults found are below, in the same form.
      - The chopped residual offset is 224 uV at 3 sigma and does not follow
        the raw offset, so it is not the ideal chopped term.
      - serious
-     - Separate the causes with mismatch confined to one device group, then
-       cut the largest. Prepared, not run (failure note 4.3).
+     - Runs with mismatch confined to one device group put the residual on
+       C1's top-plate switches and the input chopper (failure note 4.3).
+       Both now conduct mainly through their nfets (failure note 4.8).
      - Row offset, listed in ``signoff/pending``.
    * - 18
      - The kit's start-up file skips the model parameter check, and a device

@@ -255,15 +255,42 @@ sections 3 and 4 name the deck and corner of their runs.
    the same 1.289 mV as the whole deck. The ``loop`` bench at ss gives pm_ota1 68.2 degrees
    (fast, phi1) and 78.1 degrees (slow), and cm_ota1 74.2 degrees.
 
-4.3 Residual offset not yet separated (attempt 2 not made)
-   Runs with the mismatch confined to one group of devices are prepared
-   with copies of the kit's device subcircuits whose mismatch switch is on,
-   while the deck's global switch is off, so that only the chosen
-   instances draw a threshold shift. No such run has been made yet, and
-   the residual row still stands at attempt 1. An estimate of the
-   injection spread points at C1's top-plate switches, whose 8/0.35 um
-   pfet_01v8_lvt devices carry about four times the random charge of the
-   4/0.15 um nfet_01v8_lvt devices.
+4.3 Residual offset by device group
+   Each run confines the mismatch to one group of devices. The deck is a
+   copy of the one that ``signoff sim`` writes for the ``offset`` bench, in
+   which every FET, MIM capacitor and high-po resistor uses a copy of the
+   kit's subcircuit with an own factor on its threshold or value shift. The
+   global switch stays on, so every instance draws the same numbers as in
+   the sign-off deck, and the factor is 0 outside the chosen group. With
+   every factor at 1 the copy reproduces seed 1 of the sign-off run exactly
+   (1.28672 mV raw, -34.93 uV residual). The runs are at tt on seeds of
+   the sign-off draw, from seed 1 up (schematic). The output chopper and
+   the core were stopped after four seeds, because they stay two orders
+   below the switches.
+
+   The table gives the residual of each group. Ten seeds estimate sigma
+   only to about 25%, and these seeds hold seed 4, whose residual is
+   three times the sign-off run's sigma of 72.6 uV.
+
+   ========================  ======  ========  =========  ===============
+   Group                     Seeds   Mean, uV  Sigma, uV  3 sigma, uV
+   ========================  ======  ========  =========  ===============
+   C1 top-plate switches     1 to 9  -20.8     74.3       -243.7 to 202.1
+   Input chopper             1 to 9  -21.0     47.4       -163.1 to 121.2
+   Output chopper            1 to 4  -0.4      1.2        -4.1 to 3.3
+   OTA1 core, bias and CMFB  1 to 4  2.8       5.4        -13.4 to 18.9
+   Every device              1 to 5  -54.4     109.7      -383.5 to 274.6
+   Sum of the groups         1 to 9  -40.7     94.7       -324.7 to 243.3
+   ========================  ======  ========  =========  ===============
+
+   The groups add up seed by seed: at seed 4 they sum to -241.8 uV against
+   -242.7 uV with every device drawn, and at seed 3 to -41.6 against
+   -39.8 uV. Bias, clkgen, the logic and the MIM capacitors therefore add
+   no more than a few microvolts. C1's top-plate switches and the input
+   chopper carry the residual between them, and in both the
+   pfet_01v8_lvt devices carry most of the random charge, because their
+   mismatch coefficient is 10.89 mV um against 5.456 mV um for
+   nfet_01v8_lvt and their length is 0.35 um against 0.15 um.
 
 4.4 Offset deck tolerance
    A run of the deck with ngspice's trtol left at 7 for the XSPICE logic
@@ -282,6 +309,61 @@ sections 3 and 4 name the deck and corner of their runs.
    saves. Over 30 samples that exceeds the CI budget, so the sign-off deck
    keeps the ideal loads, and the loads of finding 19 stand open for this
    deck.
+
+4.6 Smaller pfets in every summing-node switch (residual, attempt 2)
+   The pfets of C1's top-plate switches were cut from 8/0.35 to 2/0.35 um
+   and those of the input chopper from 16/0.35 to 4/0.35 um. The ``loop``
+   bench at ss gave pm_ota1 51.8 degrees in phi2 and 58.4 degrees in phi1
+   (fast, schematic), against 60. The phi2 top-plate switch in series with
+   C1 puts a pole near 11 MHz, so above it C1 no longer loads the summing
+   node, and the feedback factor and the crossover rise (155 MHz). No
+   offset run was made with these sizes.
+
+4.7 Smaller phi1 top-plate pfets and input chopper (residual, attempt 3)
+   Only the phi1 top-plate pfets went to 2/0.35 um, which sit outside
+   OTA1's loop, and the input chopper pfets to 8/0.35 um with one finger.
+   pm_ota1 at ss is 62.8 degrees (``loop``, fast, phi1, schematic). Over
+   seeds 1 to 4 at tt the residual moved from -34.9, 32.6, -39.8 and
+   -242.7 uV to -27.4, 5.6, -45.0 and -208.6 uV (``offset`` copy, all
+   devices, schematic). Seed 4 stayed near -200 uV, so most of its charge
+   comes from the phi2 switches, and the runs were stopped there.
+
+4.8 Nfet-heavy summing-node switches (residual, attempt 4)
+   At the summing-node level (0.94 V at ss, -40 C and 1.7 V) the
+   nfet_01v8_lvt gives about twice the conductance of the pfet_01v8_lvt for
+   the same spread of injected charge, so every summing-node switch now
+   conducts mainly through its nfet. The sizes and their on-resistance at
+   ss, -40 C and 1.7 V are given in the table, with the charge spread in
+   units of Cox x 1 mV um.
+
+   =====================  ==============  ===============  ==========  ======
+   Switch                 nfet_01v8_lvt   pfet_01v8_lvt    R at ss     Spread
+   =====================  ==============  ===============  ==========  ======
+   Top plate, phi1, was   4/0.15          8/0.35           2.19 kohm   18.7
+   Top plate, phi1        12/0.15         2/0.35           3.26 kohm   11.7
+   Top plate, phi2, was   4/0.15          8/0.35           2.19 kohm   18.7
+   Top plate, phi2        24/0.15, 3 f.   2/0.35           1.91 kohm   13.8
+   Input chopper, was     8/0.15          16/0.35, 2 f.    1.04 kohm   26.5
+   Input chopper          24/0.15, 3 f.   2/0.35           1.91 kohm   13.8
+   =====================  ==============  ===============  ==========  ======
+
+   Over seeds 1 to 10 at tt the residual has a mean of -6.9 uV and a
+   sigma of 37.6 uV, 3 sigma -119.8 to 106.0 uV (``offset`` copy, all
+   devices, schematic), with seed 4 at -89.3 uV in place of -242.7 uV.
+   The sum of the groups before the change has a sigma of
+   94.7 uV on seeds 1 to 9, so the spread fell by about 2.5 times, and
+   the sign-off run's 30 samples must confirm it. The raw offset over the
+   same seeds has a sigma of 0.77 mV, 3 sigma -2.28 to 2.34 mV. The
+   ``loop`` bench gives pm_ota1 63.4 degrees (fast, phi1) and 75.7
+   degrees (slow) at ss, and 82.9 and 78.7 degrees at tt (schematic),
+   against 68.2 degrees at ss before. The output chopper is unchanged
+   (456 ohm at 0.95 V, the highest of a sweep from 0.4 to 1.35 V in
+   0.05 V steps at ss, -40 C and 1.7 V). The drawn
+   integ1 still holds the earlier switch sizes, and its script found no
+   met3 track for topp with the wider phi2 nfets, so the layout and its
+   LVS must follow before the extracted row can be judged. The chopper
+   gates now load cha more and chab less (nfet gate area 3.6 against
+   1.2 um2 per switch), which the chopper driver's dead time must cover.
 
 5 Transition gain step
 ======================

@@ -36,15 +36,19 @@ xc2n4 sumn fbn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * ---------------------------------------------------------------------------
 * top-plate switches, lvt TGs at VCMI
 * ---------------------------------------------------------------------------
-* 4/0.15 and 8/0.35 give about 300 ohm at 1.0 V, ss, -40 C; C1 top plates
-* settle in a few ns, and the pair's injection cancels differentially.
-xsp1n topp p1  vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsp1p topp p1b vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsn1n topn p1  vcmi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn1p topn p1b vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsp2n topp p2  sump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsp2p topp p2b sump vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsn2n topn p2  sumn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn2p topn p2b sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Their injected charge is never chopped, so its mismatch between the two
+* sides is a residual offset. The nfet carries most of the conduction,
+* because at 0.94 V and ss it gives about twice the pfet's conductance for
+* the same spread of charge. The phi1 switches are 3.3 kohm at ss, -40 C
+* and 1.7 V, and the phi2 switches 1.9 kohm, which keeps C1's pole in phi2
+* above OTA1's crossover.
+xsp1n topp p1  vcmi vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsp1p topp p1b vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1n topn p1  vcmi vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsn1p topn p1b vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp2n topp p2  sump vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xsp2p topp p2b sump vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn2n topn p2  sumn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xsn2p topn p2b sumn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends integ1

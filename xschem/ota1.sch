@@ -617,9 +617,9 @@ C {lab_pin.sym} 2040 70 0 0 {name=l155 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 2080 70 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {input chopper} 2440 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 -60 0 0 {name=Mia1n
-W=8
+W=24
 L=0.15
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -631,11 +631,11 @@ C {lab_pin.sym} 2500 -90 0 1 {name=l157 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 2500 -30 0 1 {name=l158 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2460 -60 0 0 {name=l159 sig_type=std_logic lab=cha}
 C {lab_pin.sym} 2500 -60 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {lvt TG, about 1 kohm at 0.94 V, ss} 2530 -22 0 0 0.2 0.2 {}
+T {nfet-heavy for less injection spread, 1.9 kohm at ss} 2530 -22 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 70 0 0 {name=Mia1p
-W=16
+W=2
 L=0.35
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -648,9 +648,9 @@ C {lab_pin.sym} 2500 100 0 1 {name=l162 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 2460 70 0 0 {name=l163 sig_type=std_logic lab=chab}
 C {lab_pin.sym} 2500 70 0 1 {name=l164 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 200 0 0 {name=Mia2n
-W=8
+W=24
 L=0.15
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -663,9 +663,9 @@ C {lab_pin.sym} 2500 230 0 1 {name=l166 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2460 200 0 0 {name=l167 sig_type=std_logic lab=cha}
 C {lab_pin.sym} 2500 200 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 330 0 0 {name=Mia2p
-W=16
+W=2
 L=0.35
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -678,9 +678,9 @@ C {lab_pin.sym} 2500 360 0 1 {name=l170 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 2460 330 0 0 {name=l171 sig_type=std_logic lab=chab}
 C {lab_pin.sym} 2500 330 0 1 {name=l172 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 460 0 0 {name=Mib1n
-W=8
+W=24
 L=0.15
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -693,9 +693,9 @@ C {lab_pin.sym} 2500 490 0 1 {name=l174 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2460 460 0 0 {name=l175 sig_type=std_logic lab=chb}
 C {lab_pin.sym} 2500 460 0 1 {name=l176 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 590 0 0 {name=Mib1p
-W=16
+W=2
 L=0.35
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -708,9 +708,9 @@ C {lab_pin.sym} 2500 620 0 1 {name=l178 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 2460 590 0 0 {name=l179 sig_type=std_logic lab=chbb}
 C {lab_pin.sym} 2500 590 0 1 {name=l180 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2480 720 0 0 {name=Mib2n
-W=8
+W=24
 L=0.15
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -723,9 +723,9 @@ C {lab_pin.sym} 2500 750 0 1 {name=l182 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2460 720 0 0 {name=l183 sig_type=std_logic lab=chb}
 C {lab_pin.sym} 2500 720 0 1 {name=l184 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 850 0 0 {name=Mib2p
-W=16
+W=2
 L=0.35
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
