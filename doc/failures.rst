@@ -270,18 +270,19 @@ sections 3 and 4 name the deck and corner of their runs.
 
    The table gives the residual of each group. Ten seeds estimate sigma
    only to about 25%, and these seeds hold seed 4, whose residual is
-   three times the sign-off run's sigma of 72.6 uV.
+   three times the sign-off run's sigma of 72.6 uV. The sum holds the
+   core and the output chopper at seeds 1 to 4 only.
 
-   ========================  ======  ========  =========  ===============
-   Group                     Seeds   Mean, uV  Sigma, uV  3 sigma, uV
-   ========================  ======  ========  =========  ===============
-   C1 top-plate switches     1 to 9  -20.8     74.3       -243.7 to 202.1
-   Input chopper             1 to 9  -21.0     47.4       -163.1 to 121.2
-   Output chopper            1 to 4  -0.4      1.2        -4.1 to 3.3
-   OTA1 core, bias and CMFB  1 to 4  2.8       5.4        -13.4 to 18.9
-   Every device              1 to 5  -54.4     109.7      -383.5 to 274.6
-   Sum of the groups         1 to 9  -40.7     94.7       -324.7 to 243.3
-   ========================  ======  ========  =========  ===============
+   ========================  =======  ========  =========  ===============
+   Group                     Seeds    Mean, uV  Sigma, uV  3 sigma, uV
+   ========================  =======  ========  =========  ===============
+   C1 top-plate switches     1 to 10  -16.2     71.6       -230.9 to 198.4
+   Input chopper             1 to 10  -15.0     48.4       -160.3 to 130.2
+   Output chopper            1 to 4   -0.4      1.2        -4.1 to 3.3
+   OTA1 core, bias and CMFB  1 to 4   2.8       5.4        -13.4 to 18.9
+   Every device              1 to 10  -36.5     91.0       -309.3 to 236.4
+   Sum of the groups         1 to 10  -30.3     95.1       -315.7 to 255.1
+   ========================  =======  ========  =========  ===============
 
    The groups add up seed by seed: at seed 4 they sum to -241.8 uV against
    -242.7 uV with every device drawn, and at seed 3 to -41.6 against
@@ -350,8 +351,8 @@ sections 3 and 4 name the deck and corner of their runs.
    Over seeds 1 to 10 at tt the residual has a mean of -6.9 uV and a
    sigma of 37.6 uV, 3 sigma -119.8 to 106.0 uV (``offset`` copy, all
    devices, schematic), with seed 4 at -89.3 uV in place of -242.7 uV.
-   The sum of the groups before the change has a sigma of
-   94.7 uV on seeds 1 to 9, so the spread fell by about 2.5 times, and
+   With every device drawn the same seeds gave a sigma of 91.0 uV before
+   the change, so the spread fell by about 2.4 times, and
    the sign-off run's 30 samples must confirm it. The raw offset over the
    same seeds has a sigma of 0.77 mV, 3 sigma -2.28 to 2.34 mV. The
    ``loop`` bench gives pm_ota1 63.4 degrees (fast, phi1) and 75.7
