@@ -53,7 +53,9 @@ cchobb chobb 0 120f
 .options method=gear
 .csparam vdd={vdd}
 .csparam period={period}
-.tran 20p {16*period} 0 50p
+* Steps near the edges are set by the edges themselves, so 200 ps between
+* them moves the margin by about 10 ps against a 50 ps cap, at half the CPU.
+.tran 20p {16*period} 0 200p
 
 * ---------------------------------------------------------------------
 * figures

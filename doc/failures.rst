@@ -368,6 +368,13 @@ sections 3 and 4 name the deck and corner of their runs.
    wake-up figure is read at the end of each cycle, so the two runs differ
    by one 244 ns cycle.
 
+   The clkgen deck held every step to 50 ps over 16 periods. With steps of
+   up to 200 ps between edges it took 63 s of CPU at ss and read a chopper
+   margin of 2.81 ns, against 2.78 ns from the 50 ps deck (``clkgen`` at
+   ss, ``signoff sim``, schematic). At tt the two read 5.089 and 5.075 ns
+   in 49 and 111 s of CPU (ngspice on the ``signoff sim`` deck, before the
+   separate chopper phases).
+
 4 Offset under mismatch
 =======================
 
