@@ -357,7 +357,7 @@ sections 3 and 4 name the deck and corner of their runs.
    -0.00640 mV unchopped, against 21.079 uV and -0.00642 mV from Magic's
    own netlist (extracted).
 
-3.16 Supply and wake-up deck run times
+3.16 Run times of the supply, wake-up and clkgen decks
    The supply and wake-up decks simulate the whole modulator and had kept
    ngspice's defaults. With the modulator deck's settings (xtrtol 7, bypass,
    KLU, 10 ns steps between edges and only the recorded nodes saved) the
