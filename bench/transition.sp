@@ -56,8 +56,10 @@ rxm sxmid xmid 1k
 
 * reltol 1e-4 resolves delta to 1e-6. It read -1.3233e-4 where 1e-6 read
 * -1.3266e-4 on an earlier form of this deck, in a third of the time.
+* Steps of up to 10 ns between edges read 2.4384e-4 against 2.4317e-4 with
+* steps held to the 1 ns print step, in 15% less time.
 .options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
-.tran 1n {tstop}
+.tran 1n {tstop} 0 10n
 .csparam tper={tper}
 .csparam twide={twide}
 .csparam tdel={tdel}
