@@ -34,7 +34,7 @@ xmd2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 * Only the recorded nodes are kept. Without a maximum step ngspice held every
 * step to the 1 ns print step. Bypass stays off, because it moved the residual
 * of one mismatch sample from -34.9 to +0.2 uV.
-.save v(sphi1) v(sen) v(v1p) v(v1n) v(cha)
+.save v(sphi1) v(sen) v(v1p) v(v1n) v(choa)
 .options method=gear klu
 .tran 1n {tstop} 0 10n
 .control
