@@ -621,6 +621,48 @@ sections 3 and 4 name the deck and corner of their runs.
    figure at tt to 6.23e-4, so it fails row delta_tt, which it could not do
    while the row missed.
 
+5.4 Nfet-heavy switches drawn (attempt 4, layout)
+   With the sizes of section 4.8 the phi2 top-plate nfets have three
+   fingers, and the script sends the inner stripes of a multi-finger device
+   up to channel 4, which holds no topp track. At L 0.15 the kit's generator
+   also gives a multi-finger device alternate top and bottom gate contacts,
+   and only the top ones reach the gate pin. Every three-finger nfet of row
+   3 (phi2 top-plate switches and input chopper) is therefore drawn as
+   three single fingers of 8/0.15 um, as the output chopper already was.
+   Both stripes of a single finger go down to channel 3, where each of their
+   nets has a track, so the channel plan is unchanged.
+
+   The input-chopper pfets are now single 2/0.35 um fingers in the middle of
+   row 3. With their summing-node stripes outermost, each gate link faced
+   the summing node of the other chopper state, and the coupling from gp
+   and gn to sump and sumn differed by 0.52 fF between the two states
+   (extracted), against 0.06 fF before the resize. The pfets now keep their
+   gp and gn stripes outermost, which leaves 0.12 fF. DRC, LVS and
+   extraction stay clean, and the cell grows from 54518 to 56493 um2. The
+   table gives delta from ``transition`` runs with the new sizes.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+      * - delta, schematic integ1
+        - 2.43e-4
+        - not run
+      * - delta, extracted, summing-node stripes outermost
+        - 2.25e-4
+        - 5.87e-5
+      * - delta, extracted, gate stripes outermost
+        - 2.25e-4
+        - 5.97e-5
+
+   The schematic row comes from a copy of signoff/integ1.toml with the
+   layout taken away, and the extracted rows from signoff/integ1.toml. The
+   rise at tt from 1.19e-4 (section 5.3) comes from the new sizes and not
+   from the layout, which now moves delta by less than 2e-5 at tt. The
+   pfet orientation did not move delta measurably at either corner.
+
 6 Loop scaling
 ==============
 

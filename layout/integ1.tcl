@@ -28,15 +28,16 @@ size ien     pfet_01v8_hvt   0.42  0.15  1    ;# hvt: low leakage in power-down
 size ienb    nfet_01v8       0.42  0.15  1    ;# enable inverter
 size offn    nfet_01v8       0.42  0.15  1    ;# power-down clamps
 size offp    pfet_01v8       0.42  0.5   1    ;# L 0.5: leakage rule
-size chin_n  nfet_01v8_lvt   8     0.15  1    ;# lvt TG, about 1 kohm at 0.94 V, ss
-size chin_p  pfet_01v8_lvt   16    0.35  2
+size chin_n  nfet_01v8_lvt   24    0.15  3    ;# nfet-heavy for less injection spread
+size chin_p  pfet_01v8_lvt   2     0.35  1
 size chout_n nfet_01v8_lvt   18    0.15  2    ;# < 460 ohm over 0.4-1.3 V at ss
 size chout_p pfet_01v8_lvt   36    0.35  4
 size cms_n   nfet_01v8_lvt   0.42  0.15  1    ;# CMFB switches, minimum size
 size cms_p   pfet_01v8_lvt   0.42  0.35  1
 size cms_b   nfet_01v8       0.42  0.15  1
-size tp_n    nfet_01v8_lvt   4     0.15  1    ;# about 300 ohm at 1.0 V, ss
-size tp_p    pfet_01v8_lvt   8     0.35  1
+size tp1_n   nfet_01v8_lvt   12    0.15  1    ;# nfet-heavy, 3.3 kohm at ss
+size tp2_n   nfet_01v8_lvt   24    0.15  3    ;# 1.9 kohm at ss
+size tp_p    pfet_01v8_lvt   2     0.35  1
 size ccm     mim             7     7     1    ;# Cc about 100 fF
 size csm     mim             5     5     1    ;# Cs/Cc about 1/2
 size unit    mim             22.2  22.2  1    ;# 1 pF unit of C1 and C2
@@ -395,19 +396,30 @@ set rows(2,pairs) {
     {{xmoffq offp en vdd vbcp vdd}  {}}
 }
 
-# input chopper in the middle, top-plate switches outside
+# input chopper in the middle, top-plate switches outside. Fingers of L 0.15
+# get alternate top and bottom gate contacts from the generator, so each
+# multi-finger nfet is drawn as single fingers. The single-finger pfets keep
+# their gp and gn stripes outermost, which leaves 0.12 fF of imbalance
+# between the gate links' coupling to sump and sumn, against 0.52 fF with
+# the summing-node stripes outermost.
 set rows(3,centre) {
-    {xmia1p chin_p chiab sump gp vdd}
-    {xmib2p chin_p chibb sumn gp vdd}
-    {xmib1p chin_p chibb sump gn vdd}
-    {xmia2p chin_p chiab sumn gn vdd}
+    {xmia1p chin_p chiab gp sump vdd}
+    {xmib2p chin_p chibb gp sumn vdd}
+    {xmib1p chin_p chibb gn sump vdd}
+    {xmia2p chin_p chiab gn sumn vdd}
 }
 set rows(3,pairs) {
-    {{xmib2n chin_n chib sumn gp vss} {xmib1n chin_n chib sump gn vss}}
-    {{xmia1n chin_n chia sump gp vss} {xmia2n chin_n chia sumn gn vss}}
-    {{xsp2n tp_n p2 sump topp vss}   {xsn2n tp_n p2 sumn topn vss}}
+    {{xmib2na chin_h chib sumn gp vss} {xmib1na chin_h chib sump gn vss}}
+    {{xmib2nb chin_h chib sumn gp vss} {xmib1nb chin_h chib sump gn vss}}
+    {{xmib2nc chin_h chib sumn gp vss} {xmib1nc chin_h chib sump gn vss}}
+    {{xmia1na chin_h chia sump gp vss} {xmia2na chin_h chia sumn gn vss}}
+    {{xmia1nb chin_h chia sump gp vss} {xmia2nb chin_h chia sumn gn vss}}
+    {{xmia1nc chin_h chia sump gp vss} {xmia2nc chin_h chia sumn gn vss}}
+    {{xsp2na tp2_h p2 sump topp vss}   {xsn2na tp2_h p2 sumn topn vss}}
+    {{xsp2nb tp2_h p2 sump topp vss}   {xsn2nb tp2_h p2 sumn topn vss}}
+    {{xsp2nc tp2_h p2 sump topp vss}   {xsn2nc tp2_h p2 sumn topn vss}}
     {{xsp2p tp_p p2b sump topp vdd}  {xsn2p tp_p p2b sumn topn vdd}}
-    {{xsp1n tp_n p1 vcmi topp vss}   {xsn1n tp_n p1 vcmi topn vss}}
+    {{xsp1n tp1_n p1 vcmi topp vss}  {xsn1n tp1_n p1 vcmi topn vss}}
     {{xsp1p tp_p p1b vcmi topp vdd}  {xsn1p tp_p p1b vcmi topn vdd}}
 }
 
@@ -441,12 +453,16 @@ set rows(5,pairs) {
     {{xcsp csm ctp cbp}              {xcsn csm ctn cbn}}
 }
 
-# derived sizes: input pair halves, their dummies, output chopper fingers
+# derived sizes: input pair halves, their dummies, switch fingers
 lassign $size(in) model w l nf
 set size(inhalf)  [list $model [expr {$w / 2.0}] $l [expr {$nf / 2}]]
 set size(indum)   [list $model [expr {double($w) / $nf}] $l 1]
 lassign $size(chout_n) model w l nf
 set size(chout_h) [list $model [expr {double($w) / $nf}] $l 1]
+foreach key {chin tp2} {
+    lassign $size(${key}_n) model w l nf
+    set size(${key}_h) [list $model [expr {double($w) / $nf}] $l 1]
+}
 
 # ---------------------------------------------------------------------------
 # stack rows and channels
