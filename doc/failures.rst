@@ -661,7 +661,10 @@ sections 3 and 4 name the deck and corner of their runs.
    layout taken away, and the extracted rows from signoff/integ1.toml. The
    rise at tt from 1.19e-4 (section 5.3) comes from the new sizes and not
    from the layout, which now moves delta by less than 2e-5 at tt. The
-   pfet orientation did not move delta measurably at either corner.
+   pfet orientation did not move delta measurably at either corner. The
+   faults check's clean run read 2.50e-4 at ff (extracted), and the planted
+   layout fault (crossed_overlap) moves the figure at tt to 7.21e-4, so it
+   still fails row delta_tt.
 
 6 Loop scaling
 ==============
