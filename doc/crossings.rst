@@ -57,14 +57,15 @@ conditions are these.
 =========
 
 The table gives the worst figure of each row in the run of its bench at
-that crossing (``build/crossings/BENCH.CORNER.log``). The runs were made
-on one loaded machine while integ1 was being put back into the modulator,
-so the loop and transition runs at ss_hot_low simulated integ1's schematic
-and the later ones its extracted layout, as marked. Every block worked at
-every crossing that was run, and no row missed. The runs were stopped to
-free the machine for the sign-off run, so the cells marked "not run" have
-no figure yet, and the wake-up run at ss_hot_low reached the bench's
-30-minute limit on the loaded machine and gave no figure.
+that crossing. The clkgen, loop, transition, wake-up, power-down and bins
+runs were made with the design as it stands, with separate input and
+output chopper phases, the nfet-heavy summing-node switches and b2 = 1/4.
+integ1's layout was being redrawn for those switches at the time, so these
+runs simulate integ1's schematic (``signoff sim`` with a copy of
+signoff/tupchop.toml without integ1's layout, logs in ``build/xc/`` and
+``build/crossings/``). The start-up figures at the first four crossings
+come from the earlier runs of ``make -j2 crossings``, and the bias cell has
+not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -74,62 +75,78 @@ no figure yet, and the wake-up run at ss_hot_low reached the bench's
      - ff_hot_low
      - ff_cold_high
      - tt_rc_low
-     - ss_rc_low, ff_rc_high
+     - ss_rc_low
+     - ff_rc_high
    * - model_bins (bins)
      - 0
      - 0
      - 0
      - 0
-     - not run
+     - 0
+     - 0
    * - startup (startup)
      - 0.263 us
      - 0.135 us
      - 0.261 us
      - 0.196 us
-     - not run
+     - 0.234 us
+     - 0.263 us
    * - chop_margin (clkgen)
-     - 4.24 ns
-     - 5.09 ns
-     - 5.45 ns
-     - 5.08 ns
-     - not run
+     - 3.19 ns
+     - 4.36 ns
+     - 4.89 ns
+     - 4.34 ns
+     - 2.81 ns
+     - 4.94 ns
    * - ipd, latch_levels (powerdown)
-     - 0.76 nA, 0
-     - 5.46 nA, 0
-     - 0.80 nA, 0
-     - 0.75 nA, 0
-     - not run
+     - 0.85 nA, 0
+     - 5.83 nA, 0
+     - 0.83 nA, 0
+     - 0.77 nA, 0
+     - 0.39 nA, 0
+     - 7.43 nA, 0
    * - pm_ota1, both speeds (loop)
-     - 75.4 deg (schematic)
-     - 77.0 deg (extracted)
-     - 71.9 deg (extracted)
-     - not run
-     - not run
+     - 71.9 deg
+     - 74.3 deg
+     - 67.3 deg
+     - 70.0 deg
+     - 52.8 deg, missed
+     - 75.2 deg
    * - pm_ota2 (loop)
-     - 85.1 deg
-     - 83.8 deg
-     - 78.6 deg
-     - not run
-     - not run
+     - 88.2 deg
+     - 87.1 deg
+     - 84.4 deg
+     - 86.1 deg
+     - 84.9 deg
+     - 87.1 deg
    * - cm_ota1, cm_ota2 (loop)
-     - 92.5, 87.0 deg
-     - 91.6, 84.8 deg
-     - 91.1, 83.6 deg
-     - not run
-     - not run
+     - 91.4, 88.1 deg
+     - 91.1, 87.0 deg
+     - 89.7, 86.9 deg
+     - 91.4, 87.1 deg
+     - 91.1, 89.5 deg
+     - 89.5, 86.9 deg
    * - delta, limit 0.01 (transition)
-     - -3.73e-3 (schematic)
-     - -6.06e-3 (extracted)
-     - -7.14e-3 (extracted)
-     - not run
-     - not run
-   * - wakeup (wakeup)
-     - no figure, time-out
-     - not run
-     - not run
-     - not run
-     - not run
+     - 2.45e-4
+     - 2.43e-4
+     - 2.50e-4
+     - 1.94e-4
+     - 2.23e-4
+     - 2.03e-4
+   * - wakeup, limit 10 us (wakeup)
+     - 6.46 us
+     - 6.70 us
+     - 6.70 us
+     - 7.19 us
+     - 7.44 us
+     - 5.97 us
 
-No row is added for a crossing, because none missed. The delta figures at
-the crossings follow the transition gain step of failure note 5.1 and sit
-within the specification's 0.01 but far outside integ1's own target.
+One row misses. At ss_rc_low (ss, -40 C, 1.7 V, resistors and capacitors
+low) OTA1's phase margin in phi1 reads 52.8 deg in fast mode against 60 deg,
+and 60.8 deg in slow mode. The bias current is set by a resistor, so low
+resistors raise it, and low capacitors lighten OTA1's load. The crossover
+in phi1 reaches 192.5 MHz there, against 151.3 MHz at ss_hot_low and
+106.2 MHz at ff_rc_high, close to the amplifier's higher poles. The case cannot be an own row of
+signoff/tupchop.toml, because a row cannot add a corner, so it is listed in
+signoff/pending with failure note 2.7. The delta figures are the
+schematic's and sit within integ1's own target of 5e-4 at every crossing.

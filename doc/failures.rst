@@ -72,6 +72,17 @@ sections 3 and 4 name the deck and corner of their runs.
    of the summing node and overstated the loop gain. The loop bench now
    injects voltage and current at the break and combines both.
 
+2.7 OTA1 phase margin at ss with low resistors and capacitors (open)
+   At ss, -40 C, 1.7 V with resistors and capacitors low, OTA1 reads 52.8 deg
+   of phase margin in phi1 in fast mode (``loop`` at that crossing, schematic
+   integ1, see the crossings table). Low resistors raise the bias current
+   and low capacitors lighten the load, so the crossover in phi1 reaches
+   192.5 MHz. The nfet-heavy summing-node switches of note 4.8 had already
+   taken the margin at the ss corner from 68.2 to 63.4 deg. No fix is made
+   yet. Either more load at OTA1's outputs or a bias current that depends
+   less on the resistor corner would mend it, and both change integ1's
+   layout or the bias cell.
+
 3 Clock generator and benches
 =============================
 

@@ -33,44 +33,42 @@ bench through ngspice's d_cosim with Icarus.
 
 The table gives the rows of the specification and the project's own rows
 with the latest figure of each and the run that made it (tt: 1.8 V, 27 C;
-ss: 1.7 V, -40 C; ff: 1.9 V, 85 C). integ1 is drawn (`layout/integ1.tcl`)
-and judged on its extracted netlist (capacitance only) in
-`signoff/integ1.toml`. In `signoff/tupchop.toml` it is still simulated as
-a schematic, because the extracted netlist made the 30 offset samples too
-long for CI, and that is listed in `signoff/pending`. The figures marked
-extracted below come from `signoff sim` runs with the extracted integ1. Figures marked "earlier landing"
-come from the sign-off run of the previous landing, before OTA1 was resized
-and before the decks changed, and are replaced by the next whole run. The
-model rows are not built, and every unmet row is listed in
-`signoff/pending`. The chopping technique and the layout of integ1 are
+ss: 1.7 V, -40 C; ff: 1.9 V, 85 C). integ1 is drawn (`layout/integ1.tcl`),
+and both configurations simulate its extracted netlist (capacitance only,
+parallel fingers merged by `layout/merge_fingers.py`). The other cells are
+schematics. Figures marked "earlier landing" come from the sign-off run of
+the previous landing and are replaced by the next whole run. Figures marked
+"schematic integ1" were taken while integ1's layout was being redrawn for its
+new switches. The model rows are not built, and every unmet row is listed
+in `signoff/pending`. The chopping technique and the layout of integ1 are
 described in `doc/design_review.rst` and `doc/failures.rst`.
 
 | Row | Figure | Limit | Worst figure | Source | Run | Status |
 |---|---|---|---|---|---|---|
 | sndr | model SNDR at -6 dBFS, fast mode | >= 80 dB | not built | model | | pending |
-| offset | residual offset, chopped, 3 sigma | +/-200 uV | -223.6 to 211.8 uV | schematic | offset, tt, 30 samples, earlier landing | missed, listed |
-| offset_raw | OTA1 unchopped offset, 3 sigma (own) | +/-5 mV | -2.26 to 2.28 mV (10 samples) | schematic | offset unchopped window, tt, seeds 1 to 10 | judged over 30 samples in the sign-off run |
-| pm_ota1 | OTA1 phase margin, both speeds | >= 60 deg | 77.5 deg at tt, fast mode | extracted | loop, tt | met |
-| pm_ota2 | OTA2 phase margin, both speeds | >= 60 deg | 83.7 deg at tt | schematic | loop, tt | met |
-| cm_ota1 | OTA1 common-mode loop margin, by injection | >= 45 deg | 95.5 deg at tt | extracted | loop, tt | met |
-| cm_ota2 | OTA2 common-mode loop margin, by injection | >= 45 deg | 87.3 deg at tt | schematic | loop, tt | met |
-| wakeup | wake-up, fast mode | <= 10 us | 6.21 us | schematic | wakeup, ss, earlier landing | met |
-| idd | supply current, fast mode | <= 300 uA | 234.9 uA | schematic | supply, tt, earlier landing | met |
-| ipd | power-down current | <= 200 nA | 6.92 nA | schematic | powerdown, ff, earlier landing | met |
-| delta | transition gain step, specification limit | +/-0.01 | 3.10e-4 at ss | schematic | transition, tt, ss and ff | met |
-| delta (integ1) | transition gain step, design target (own) | +/-5e-4 | 5.32e-4 at ss (1.19e-4 at tt) | extracted | transition in signoff/integ1.toml, tt, ss and ff | missed at ss, listed |
+| offset | residual offset, chopped, 3 sigma | +/-200 uV | -119.8 to 106.0 uV (10 samples) | schematic | offset, tt, seeds 1 to 10 | judged over 30 samples in the sign-off run |
+| offset_raw | OTA1 unchopped offset, 3 sigma (own) | +/-5 mV | -2.28 to 2.34 mV (10 samples) | schematic | offset, tt, seeds 1 to 10 | judged over 30 samples in the sign-off run |
+| pm_ota1 | OTA1 phase margin, both speeds | >= 60 deg | 63.4 deg at ss, fast mode | schematic | loop, ss | met; 52.8 deg at the ss_rc_low crossing, listed |
+| pm_ota2 | OTA2 phase margin, both speeds | >= 60 deg | 86.3 deg at tt | extracted | loop, tt, before the switch resize | met |
+| cm_ota1 | OTA1 common-mode loop margin, by injection | >= 45 deg | 91.5 deg at tt | extracted | loop, tt, before the switch resize | met |
+| cm_ota2 | OTA2 common-mode loop margin, by injection | >= 45 deg | 83.7 deg at tt | extracted | loop, tt, before the switch resize | met |
+| wakeup | wake-up, fast mode | <= 10 us | 7.19 us | extracted | wakeup, ss, before the chopper phases | met |
+| idd | supply current, fast mode | <= 300 uA | 234.4 uA | extracted | supply, tt, before the chopper phases | met |
+| ipd | power-down current | <= 200 nA | 7.43 nA | schematic integ1 | powerdown at the ff_rc_high crossing | met |
+| delta | transition gain step, specification limit | +/-0.01 | 2.43e-4 at tt | schematic integ1 | transition, tt | met |
+| delta (integ1) | transition gain step, design target (own) | +/-5e-4 | 2.50e-4 at ff (2.25e-4 at tt, 5.97e-5 at ss) | extracted | transition in signoff/integ1.toml | met, listed while the cells around are schematics |
 | flicker | flicker residual, estimate from .noise | stretch | 5.39 uV | schematic | flicker, ff, earlier landing | printed |
-| function_tt | density error, both speeds | <= 1 % FS | 0.048 % FS | schematic | modulator, tt, both speeds | met |
-| function | density error, fast mode | <= 1 % FS | 0.192 % FS | schematic | modulator, ss | met |
+| function_tt | density error, both speeds | <= 1 % FS | 0.048 % FS | extracted | modulator, tt, fast mode, before the switch resize | met |
+| function | density error, fast mode | <= 1 % FS | 0.192 % FS | schematic | modulator, ss, earlier landing | met |
 | startup | bias start-up | <= 5 us | 0.293 us | schematic | startup, ss, earlier landing | met |
-| model_bins | devices rejected by the parameter check (own) | 0 | 0 | schematic | bins, tt, ss, ff | met |
-| chop_count | chopper transitions less the seed's (own) | 0 | 0 (176 seen) | schematic | modulator, tt and ss | met |
-| v1_swing, v2_swing | v1 and v2 peak per side (own) | <= 0.40 V | 0.377 V | schematic | modulator, tt and ss | met |
-| latch_levels | latch outputs at mid-rail in power-down (own) | 0 | 0 | schematic | powerdown, ff, earlier landing | met |
-| chop_margin | chopper settled before phi1 (own) | >= 2 ns | 2.78 ns | schematic | clkgen, ss | met |
+| model_bins | devices rejected by the parameter check (own) | 0 | 0 | schematic integ1 | bins, tt and six crossings | met |
+| chop_count | chopper transitions less the seed's (own) | 0 | 0 (176 seen) | extracted | modulator, tt, fast mode, before the switch resize | met |
+| v1_swing, v2_swing | v1 and v2 peak per side (own) | <= 0.40 V | 0.345 V, 0.174 V | extracted | modulator, tt, fast mode, before the switch resize | met |
+| latch_levels | latch outputs at mid-rail in power-down (own) | 0 | 0 | schematic integ1 | powerdown, six crossings | met |
+| chop_margin | chopper settled before phi1 (own) | >= 2 ns | 2.81 ns | schematic | clkgen, ss | met |
 | chopgen_bench, chopgen_reset | self-check failures, unknowns after reset | 0, 0 | 0, 0 | RTL | chopgen | met |
 | chopflow_* | flow violations, setup and hold slack | 0, >= 0, >= 0 | 0, 0.660 ns, 0.141 ns | routed logic | chopflow, earlier landing | met |
-| integ1 DRC, LVS | KLayout and Magic rules, netgen match | clean | clean | layout | signoff/integ1.toml | met |
+| integ1 DRC, LVS | KLayout and Magic rules, netgen match | clean | clean, 56493 um^2 | layout | signoff/integ1.toml, drawn | met |
 | agreement | model against transistors | <= 2 % FS | not built | model | | pending |
 | offset_path_*, ct_rate | model offset path and ct | +/-0.5 dB, 0 | not built | model | | pending |
 
@@ -92,10 +90,11 @@ Two commands do all the work on a fresh machine of this kind:
 `.ci/run` installs jq and the Python packages, calls `make check`, and prints
 `signoff/pending`. `make check` runs signoff/tupchop.toml and
 signoff/integ1.toml side by side. Most of the time goes to the four
-modulator runs (27 to 38 minutes each, 3.6 to 4.9 s of CPU per clock cycle)
-and the 30 mismatch samples of the offset deck, so the whole run is above
-the 200 CPU-minutes that a 2-core machine allows within CI's limit, which is
-listed in `signoff/pending`.
+modulator runs (about 14 minutes of CPU each at tt in fast mode, 1.8 s per
+clock cycle) and the 30 mismatch samples of the offset deck (about 3.7
+minutes each), so the whole run is expected above the 200 CPU-minutes that
+a 2-core machine allows within CI's limit, which is listed in
+`signoff/pending`.
 
 The project needs these tools from the machine: ngspice 45 with d_cosim and
 Icarus (`iverilog`, `vvp`), xschem and Magic with the sky130A PDK in
