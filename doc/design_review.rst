@@ -183,7 +183,7 @@ against the specification. The faults found are below, in the same form.
      - Runs with mismatch confined to one device group put the residual on
        C1's top-plate switches and the input chopper (failure note 4.3).
        Both now conduct mainly through their nfets (failure note 4.8).
-     - Row offset, listed in ``signoff/pending``.
+     - Row offset over 30 samples on the extracted integ1.
    * - 18
      - The kit's start-up file skips the model parameter check, and a device
        in an invalid bin ran silently.
@@ -208,8 +208,11 @@ against the specification. The faults found are below, in the same form.
      - CI takes 45 minutes, and a modulator run costs about 3 s per cycle.
      - moderate
      - xtrtol 7, device bypass and 10 ns steps between edges in the
-       modulator deck (failure note 3.13). The deck costs 3.6 s per cycle
-       with 48 settling cycles restored, so the target of 1 s is not met.
+       modulator deck (failure notes 3.13 and 3.14). It costs 1.8 s per
+       cycle, and no setting tried reaches 1 s with the densities held.
+       The offset, supply, wake-up, clkgen and transition decks were made
+       faster (notes 3.14 and 3.16), and the extracted integ1 has its
+       fingers merged (note 3.15). The whole run stays listed over budget.
      - Bench minutes of the whole sign-off run.
    * - 22
      - A half-width input chopper switch cannot move the model's SNDR.
@@ -229,10 +232,12 @@ against the specification. The faults found are below, in the same form.
      - serious
      - Read across the flip, the schematic's step is not a capacitance
        across C2 but charge that the chopper's common break carries between
-       the halves (failure note 5.1). Separate input and output chopper
-       phases are planned.
-     - Row delta of ``signoff/integ1.toml``, listed in
-       ``signoff/pending``.
+       the halves (failure note 5.1). The input and output choppers now
+       have separate phases, and the gate links are shielded from the
+       output links in the layout (notes 5.2 to 5.4). The extracted integ1
+       reads 2.25e-4 at tt, 5.97e-5 at ss and 2.50e-4 at ff.
+     - Row delta of ``signoff/integ1.toml``, listed only while the cells
+       around integ1 have no layout.
    * - 25
      - Faults run last on a share of the cores.
      - moderate
