@@ -48,14 +48,14 @@ described in `doc/design_review.rst` and `doc/failures.rst`.
 | sndr | model SNDR at -6 dBFS, fast mode | >= 80 dB | not built | model | | pending |
 | offset | residual offset, chopped, 3 sigma | +/-200 uV | -119.8 to 106.0 uV (10 samples) | schematic | offset, tt, seeds 1 to 10 | judged over 30 samples in the sign-off run |
 | offset_raw | OTA1 unchopped offset, 3 sigma (own) | +/-5 mV | -2.28 to 2.34 mV (10 samples) | schematic | offset, tt, seeds 1 to 10 | judged over 30 samples in the sign-off run |
-| pm_ota1 | OTA1 phase margin, both speeds | >= 60 deg | 63.4 deg at ss, fast mode | schematic | loop, ss | met; 52.8 deg at the ss_rc_low crossing, listed |
+| pm_ota1 | OTA1 phase margin, both speeds | >= 60 deg | 61.8 deg at ss, fast mode | extracted | loop, ss | met; 52.8 deg at the ss_rc_low crossing, listed |
 | pm_ota2 | OTA2 phase margin, both speeds | >= 60 deg | 86.3 deg at tt | extracted | loop, tt, before the switch resize | met |
 | cm_ota1 | OTA1 common-mode loop margin, by injection | >= 45 deg | 91.5 deg at tt | extracted | loop, tt, before the switch resize | met |
 | cm_ota2 | OTA2 common-mode loop margin, by injection | >= 45 deg | 83.7 deg at tt | extracted | loop, tt, before the switch resize | met |
 | wakeup | wake-up, fast mode | <= 10 us | 7.19 us | extracted | wakeup, ss, before the chopper phases | met |
 | idd | supply current, fast mode | <= 300 uA | 234.4 uA | extracted | supply, tt, before the chopper phases | met |
 | ipd | power-down current | <= 200 nA | 7.43 nA | schematic integ1 | powerdown at the ff_rc_high crossing | met |
-| delta | transition gain step, specification limit | +/-0.01 | 2.43e-4 at tt | schematic integ1 | transition, tt | met |
+| delta | transition gain step, specification limit | +/-0.01 | 2.24e-4 at tt | extracted | transition, tt | met |
 | delta (integ1) | transition gain step, design target (own) | +/-5e-4 | 2.50e-4 at ff (2.25e-4 at tt, 5.97e-5 at ss) | extracted | transition in signoff/integ1.toml | met, listed while the cells around are schematics |
 | flicker | flicker residual, estimate from .noise | stretch | 5.39 uV | schematic | flicker, ff, earlier landing | printed |
 | function_tt | density error, both speeds | <= 1 % FS | 0.048 % FS | extracted | modulator, tt, fast mode, before the switch resize | met |
