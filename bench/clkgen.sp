@@ -41,10 +41,10 @@ cp2db  p2db  0 200f
 cclkc  clkc  0 30f
 cchclk chclk 0 20f
 * chopper lines: gate charge of ota1's switches over 1.8 V, plus 50 fF of wire
-cchia  chia  0 60f
-cchiab chiab 0 90f
-cchib  chib  0 60f
-cchibb chibb 0 90f
+cchia  chia  0 90f
+cchiab chiab 0 55f
+cchib  chib  0 90f
+cchibb chibb 0 55f
 cchoa  choa  0 90f
 cchoab choab 0 120f
 cchob  chob  0 90f

@@ -65,7 +65,9 @@ runs simulate integ1's schematic (``signoff sim`` with a copy of
 signoff/tupchop.toml without integ1's layout, logs in ``build/xc/`` and
 ``build/crossings/``). The start-up figures at the first four crossings
 come from the earlier runs of ``make -j2 crossings``, and the bias cell has
-not changed since.
+not changed since. The clkgen runs were made before the deck's input
+chopper lines took the load of the resized switches, which moved the
+margin at ss from 2.81 to 2.72 ns.
 
 .. list-table::
    :header-rows: 1

@@ -516,12 +516,14 @@ sections 3 and 4 name the deck and corner of their runs.
    degrees (slow) at ss, and 82.9 and 78.7 degrees at tt (schematic),
    against 68.2 degrees at ss before. The output chopper is unchanged
    (456 ohm at 0.95 V, the highest of a sweep from 0.4 to 1.35 V in
-   0.05 V steps at ss, -40 C and 1.7 V). The drawn
-   integ1 still holds the earlier switch sizes, and its script found no
-   met3 track for topp with the wider phi2 nfets, so the layout and its
-   LVS must follow before the extracted row can be judged. The chopper
-   gates now load cha more and chab less (nfet gate area 3.6 against
-   1.2 um2 per switch), which the chopper driver's dead time must cover.
+   0.05 V steps at ss, -40 C and 1.7 V). The layout followed these sizes
+   in note 5.4. The input chopper's nfet gates now load their drive lines
+   more and the pfet gates less (nfet gate area 3.6 against 1.2 um2 per
+   switch). The clkgen deck's input chopper lines now carry 90 fF (nfet)
+   and 55 fF (pfet), the gate charge of note 5.2 scaled by gate area plus
+   50 fF of wire, and the chopper margin at ss reads 2.72 ns against 2.81 ns
+   with the loads of the earlier sizes (``clkgen`` at ss, ``signoff sim``,
+   schematic).
 
 5 Transition gain step
 ======================

@@ -65,7 +65,7 @@ described in `doc/design_review.rst` and `doc/failures.rst`.
 | chop_count | chopper transitions less the seed's (own) | 0 | 0 (176 seen) | extracted | modulator, tt, fast mode, before the switch resize | met |
 | v1_swing, v2_swing | v1 and v2 peak per side (own) | <= 0.40 V | 0.345 V, 0.174 V | extracted | modulator, tt, fast mode, before the switch resize | met |
 | latch_levels | latch outputs at mid-rail in power-down (own) | 0 | 0 | schematic integ1 | powerdown, six crossings | met |
-| chop_margin | chopper settled before phi1 (own) | >= 2 ns | 2.81 ns | schematic | clkgen, ss | met |
+| chop_margin | chopper settled before phi1 (own) | >= 2 ns | 2.72 ns | schematic | clkgen, ss | met |
 | chopgen_bench, chopgen_reset | self-check failures, unknowns after reset | 0, 0 | 0, 0 | RTL | chopgen | met |
 | chopflow_* | flow violations, setup and hold slack | 0, >= 0, >= 0 | 0, 0.660 ns, 0.141 ns | routed logic | chopflow, earlier landing | met |
 | integ1 DRC, LVS | KLayout and Magic rules, netgen match | clean | clean, 56493 um^2 | layout | signoff/integ1.toml, drawn | met |
