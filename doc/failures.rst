@@ -368,6 +368,15 @@ sections 3 and 4 name the deck and corner of their runs.
    -0.00640 mV unchopped, against 21.079 uV and -0.00642 mV from Magic's
    own netlist (extracted).
 
+   The first sign-off run with the merged netlist read OTA1's raw offset at
+   -8.89 to 8.60 mV over 30 samples (3 sigma, row offset_raw), against
+   -2.28 to 2.34 mV from the schematic over 10. The kit draws one mismatch
+   value per instance and scales it by 1/sqrt(l w mult), so with m alone
+   every finger of a merged device took the spread of a single finger. The
+   merged devices now carry mult equal to m, which gives the spread of
+   their total area. Over seeds 1 to 3 the raw offset then read -0.46 to
+   1.25 mV (``offset`` at tt, three samples, extracted).
+
 3.16 Run times of the supply, wake-up and clkgen decks
    The supply and wake-up decks simulate the whole modulator and had kept
    ngspice's defaults. With the modulator deck's settings (xtrtol 7, bypass,

@@ -6,7 +6,10 @@ which more than doubles the device evaluations of the extracted integ1. Fingers
 with the same gate, bulk, model, width and length between the same two nets
 are written once with m set to their count. Drain and source areas and
 perimeters are summed per net and divided by m, so the junctions are unchanged.
-Every other line passes through as written."""
+The kit draws one mismatch value per instance and scales it by
+1/sqrt(l w mult), so mult is set to the count as well: the merged device then
+spreads as the average of its fingers, where m alone would give every finger
+the spread of one. Every other line passes through as written."""
 
 import sys
 
@@ -32,8 +35,9 @@ def parse_mos(line):
         if key not in params:
             raise NetlistError(f"no {key} on device {name}")
         float(params[key])
-    if "m" in params and float(params["m"]) != 1:
-        raise NetlistError(f"device {name} already has m={params['m']}")
+    for key in ("m", "mult"):
+        if key in params and float(params[key]) != 1:
+            raise NetlistError(f"device {name} already has {key}={params[key]}")
     return name, drain, gate, source, bulk, model, params
 
 
@@ -75,7 +79,7 @@ def merge(lines):
             f"{entry['name']} {first} {gate} {second} {bulk} {model} "
             f"ad={drain_geo[0] / count:.6g} pd={drain_geo[1] / count:.6g} "
             f"as={source_geo[0] / count:.6g} ps={source_geo[1] / count:.6g} "
-            f"w={width} l={length} m={count}\n")
+            f"w={width} l={length} m={count} mult={count}\n")
     return text
 
 

@@ -21,6 +21,8 @@ def test_swapped_fingers_merge_with_summed_junctions():
     nets, params = fields(text[1])
     assert nets == ["X1", "d", "g", "s", "vss", "sky130_fd_pr__nfet_01v8"]
     assert params["m"] == "2"
+    # one mismatch draw for both fingers, scaled as for their total area
+    assert params["mult"] == "2"
     # d holds 1.74 from X1 and 0.58 from X2, s holds 0.87 and 0.87
     assert float(params["ad"]) == pytest.approx((1.74 + 0.58) / 2)
     assert float(params["as"]) == pytest.approx((0.87 + 0.87) / 2)
@@ -43,6 +45,7 @@ def test_shorted_dummy_keeps_its_area():
 @pytest.mark.parametrize("line", [
     "X1 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 w=6 l=0.6\n",
     "X1 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=6 l=0.6 m=2\n",
+    "X1 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=6 l=0.6 mult=4\n",
     "X1 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd pd=1 as=1 ps=1 w=6 l=0.6\n",
     "+ ad=1\n",
 ])
