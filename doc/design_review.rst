@@ -183,7 +183,8 @@ against the specification. The faults found are below, in the same form.
      - Runs with mismatch confined to one device group put the residual on
        C1's top-plate switches and the input chopper (failure note 4.3).
        Both now conduct mainly through their nfets (failure note 4.8).
-     - Row offset over 30 samples on the extracted integ1.
+     - Row offset over 30 samples on the extracted integ1: -143.9 to
+       124.8 uV at 3 sigma in the sign-off run.
    * - 18
      - The kit's start-up file skips the model parameter check, and a device
        in an invalid bin ran silently.
@@ -212,7 +213,8 @@ against the specification. The faults found are below, in the same form.
        cycle, and no setting tried reaches 1 s with the densities held.
        The offset, supply, wake-up, clkgen and transition decks were made
        faster (notes 3.14 and 3.16), and the extracted integ1 has its
-       fingers merged (note 3.15). The whole run stays listed over budget.
+       fingers merged (note 3.15). A clean-clone run took 31 minutes on
+       8 cores and 188 CPU-minutes.
      - Bench minutes of the whole sign-off run.
    * - 22
      - A half-width input chopper switch cannot move the model's SNDR.

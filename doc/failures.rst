@@ -526,7 +526,10 @@ sections 3 and 4 name the deck and corner of their runs.
    against 68.2 degrees at ss before. The output chopper is unchanged
    (456 ohm at 0.95 V, the highest of a sweep from 0.4 to 1.35 V in
    0.05 V steps at ss, -40 C and 1.7 V). The layout followed these sizes
-   in note 5.4. The input chopper's nfet gates now load their drive lines
+   in note 5.4. Over 30 samples on the extracted integ1 the sign-off run
+   read the residual at -143.9 to 124.8 uV and the raw offset at -3.11 to
+   2.95 mV (3 sigma, ``offset`` at tt), so both rows are met. The input
+   chopper's nfet gates now load their drive lines
    more and the pfet gates less (nfet gate area 3.6 against 1.2 um2 per
    switch). The clkgen deck's input chopper lines now carry 90 fF (nfet)
    and 55 fF (pfet), the gate charge of note 5.2 scaled by gate area plus

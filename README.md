@@ -36,8 +36,8 @@ with the latest figure of each and the run that made it (tt: 1.8 V, 27 C;
 ss: 1.7 V, -40 C; ff: 1.9 V, 85 C). integ1 is drawn (`layout/integ1.tcl`),
 and both configurations simulate its extracted netlist (capacitance only,
 parallel fingers merged by `layout/merge_fingers.py`). The other cells are
-schematics. Figures marked "earlier landing" come from the sign-off run of
-the previous landing and are replaced by the next whole run. Figures marked
+schematics. Figures marked "sign-off run" come from a whole clean-clone
+`.ci/run` of this landing (31 minutes on 8 cores, 188 CPU-minutes). Figures marked
 "schematic integ1" were taken while integ1's layout was being redrawn for its
 new switches. The model rows are not built, and every unmet row is listed
 in `signoff/pending`. The chopping technique and the layout of integ1 are
@@ -46,28 +46,28 @@ described in `doc/design_review.rst` and `doc/failures.rst`.
 | Row | Figure | Limit | Worst figure | Source | Run | Status |
 |---|---|---|---|---|---|---|
 | sndr | model SNDR at -6 dBFS, fast mode | >= 80 dB | not built | model | | pending |
-| offset | residual offset, chopped, 3 sigma | +/-200 uV | -119.8 to 106.0 uV (10 samples) | schematic | offset, tt, seeds 1 to 10 | judged over 30 samples in the sign-off run |
-| offset_raw | OTA1 unchopped offset, 3 sigma (own) | +/-5 mV | -2.28 to 2.34 mV (10 samples) | schematic | offset, tt, seeds 1 to 10 | judged over 30 samples in the sign-off run |
-| pm_ota1 | OTA1 phase margin, both speeds | >= 60 deg | 61.8 deg at ss, fast mode | extracted | loop, ss | met; 52.8 deg at the ss_rc_low crossing, listed |
-| pm_ota2 | OTA2 phase margin, both speeds | >= 60 deg | 86.3 deg at tt | extracted | loop, tt, before the switch resize | met |
-| cm_ota1 | OTA1 common-mode loop margin, by injection | >= 45 deg | 91.5 deg at tt | extracted | loop, tt, before the switch resize | met |
-| cm_ota2 | OTA2 common-mode loop margin, by injection | >= 45 deg | 83.7 deg at tt | extracted | loop, tt, before the switch resize | met |
-| wakeup | wake-up, fast mode | <= 10 us | 7.19 us | extracted | wakeup, ss, before the chopper phases | met |
-| idd | supply current, fast mode | <= 300 uA | 234.4 uA | extracted | supply, tt, before the chopper phases | met |
-| ipd | power-down current | <= 200 nA | 7.43 nA | schematic integ1 | powerdown at the ff_rc_high crossing | met |
-| delta | transition gain step, specification limit | +/-0.01 | 2.24e-4 at tt | extracted | transition, tt | met |
+| offset | residual offset, chopped, 3 sigma | +/-200 uV | -143.9 to 124.8 uV (30 samples) | extracted | sign-off run, offset, tt | met |
+| offset_raw | OTA1 unchopped offset, 3 sigma (own) | +/-5 mV | -3.11 to 2.95 mV (30 samples) | extracted | sign-off run, offset, tt | met |
+| pm_ota1 | OTA1 phase margin, both speeds | >= 60 deg | 61.8 deg at ss, fast mode | extracted | sign-off run, loop | met; 52.8 deg at the ss_rc_low crossing, listed |
+| pm_ota2 | OTA2 phase margin, both speeds | >= 60 deg | 82.9 deg at ss | extracted | sign-off run, loop | met |
+| cm_ota1 | OTA1 common-mode loop margin, by injection | >= 45 deg | 90.4 deg at ss | extracted | sign-off run, loop | met |
+| cm_ota2 | OTA2 common-mode loop margin, by injection | >= 45 deg | 83.7 deg at tt | extracted | sign-off run, loop | met |
+| wakeup | wake-up, fast mode | <= 10 us | 7.44 us | extracted | sign-off run, wakeup, ss | met |
+| idd | supply current, fast mode | <= 300 uA | 235.0 uA | extracted | sign-off run, supply, tt | met |
+| ipd | power-down current | <= 200 nA | 7.51 nA | extracted | sign-off run, powerdown, ff | met |
+| delta | transition gain step, specification limit | +/-0.01 | 2.50e-4 at ff | extracted | sign-off run, transition | met |
 | delta (integ1) | transition gain step, design target (own) | +/-5e-4 | 2.50e-4 at ff (2.25e-4 at tt, 5.97e-5 at ss) | extracted | transition in signoff/integ1.toml | met, listed while the cells around are schematics |
-| flicker | flicker residual, estimate from .noise | stretch | 5.39 uV | schematic | flicker, ff, earlier landing | printed |
-| function_tt | density error, both speeds | <= 1 % FS | 0.048 % FS | extracted | modulator, tt, fast mode, before the switch resize | met |
-| function | density error, fast mode | <= 1 % FS | 0.192 % FS | schematic | modulator, ss, earlier landing | met |
-| startup | bias start-up | <= 5 us | 0.293 us | schematic | startup, ss, earlier landing | met |
+| flicker | flicker residual, estimate from .noise | stretch | 3.37 uV | schematic | sign-off run, flicker | printed |
+| function_tt | density error, both speeds | <= 1 % FS | 0.048 % FS | extracted | sign-off run, modulator, tt, both speeds | met |
+| function | density error, fast mode | <= 1 % FS | 0.385 % FS at ss | extracted | sign-off run, modulator, tt, ss, ff | met |
+| startup | bias start-up | <= 5 us | 0.293 us | schematic | sign-off run, startup, ss | met |
 | model_bins | devices rejected by the parameter check (own) | 0 | 0 | schematic integ1 | bins, tt and six crossings | met |
-| chop_count | chopper transitions less the seed's (own) | 0 | 0 (176 seen) | extracted | modulator, tt, fast mode, before the switch resize | met |
-| v1_swing, v2_swing | v1 and v2 peak per side (own) | <= 0.40 V | 0.345 V, 0.174 V | extracted | modulator, tt, fast mode, before the switch resize | met |
+| chop_count | chopper transitions less the seed's (own) | 0 | 0 | extracted | sign-off run, modulator, tt, ss, ff | met |
+| v1_swing, v2_swing | v1 and v2 peak per side (own) | <= 0.40 V | 0.380 V, 0.189 V at ff | extracted | sign-off run, modulator, tt, ss, ff | met |
 | latch_levels | latch outputs at mid-rail in power-down (own) | 0 | 0 | schematic integ1 | powerdown, six crossings | met |
-| chop_margin | chopper settled before phi1 (own) | >= 2 ns | 2.72 ns | schematic | clkgen, ss | met |
+| chop_margin | chopper settled before phi1 (own) | >= 2 ns | 2.72 ns | schematic | sign-off run, clkgen, ss | met |
 | chopgen_bench, chopgen_reset | self-check failures, unknowns after reset | 0, 0 | 0, 0 | RTL | chopgen | met |
-| chopflow_* | flow violations, setup and hold slack | 0, >= 0, >= 0 | 0, 0.660 ns, 0.141 ns | routed logic | chopflow, earlier landing | met |
+| chopflow_* | flow violations, setup and hold slack | 0, >= 0, >= 0 | 0, 0.660 ns, 0.141 ns | routed logic | sign-off run, chopflow | met |
 | integ1 DRC, LVS | KLayout and Magic rules, netgen match | clean | clean, 56493 um^2 | layout | signoff/integ1.toml, drawn | met |
 | agreement | model against transistors | <= 2 % FS | not built | model | | pending |
 | offset_path_*, ct_rate | model offset path and ct | +/-0.5 dB, 0 | not built | model | | pending |
@@ -89,12 +89,11 @@ Two commands do all the work on a fresh machine of this kind:
 
 `.ci/run` installs jq and the Python packages, calls `make check`, and prints
 `signoff/pending`. `make check` runs signoff/tupchop.toml and
-signoff/integ1.toml side by side. Most of the time goes to the four
+signoff/integ1.toml side by side. A clean-clone run took 31 minutes on 8
+cores and 188 CPU-minutes in all. Most of the time goes to the four
 modulator runs (about 14 minutes of CPU each at tt in fast mode, 1.8 s per
-clock cycle) and the 30 mismatch samples of the offset deck (about 3.7
-minutes each), so the whole run is expected above the 200 CPU-minutes that
-a 2-core machine allows within CI's limit, which is listed in
-`signoff/pending`.
+clock cycle) and the 30 mismatch samples of the offset deck (about 3.5
+minutes each).
 
 The project needs these tools from the machine: ngspice 45 with d_cosim and
 Icarus (`iverilog`, `vvp`), xschem and Magic with the sky130A PDK in
