@@ -35,9 +35,11 @@ build/layout/integ1.mag: layout/integ1.tcl
 	@grep -q '^DRCCOUNT 0$$' build/integ1_magic.log || { grep 'DRCCOUNT\|rror' build/integ1_magic.log; exit 1; }
 	@! grep CLASH build/integ1_magic.log
 
-# signoff's own extraction, with the parallel fingers written once each
-build/extracted/integ1_merged.spice: build/layout/integ1.mag layout/merge_fingers.py
-	signoff extract layout/extract.toml integ1
+# signoff's own extraction, with the parallel fingers written once each. The
+# copy of integ1.toml without its extracted key lets Magic's netlist be made.
+build/extracted/integ1_merged.spice: build/layout/integ1.mag layout/merge_fingers.py signoff/integ1.toml
+	grep -v '^extracted ' signoff/integ1.toml > build/integ1_extract.toml
+	signoff extract build/integ1_extract.toml integ1
 	python3 layout/merge_fingers.py build/extracted/integ1.spice $@
 
 doc/integ1_layout.png: build/layout/integ1.mag doc/integ1_plot.py

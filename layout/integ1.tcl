@@ -396,6 +396,16 @@ set rows(2,pairs) {
     {{xmoffq offp en vdd vbcp vdd}  {}}
 }
 
+# one mirrored pair for each finger, named by a suffix
+proc fingers {left right suffixes} {
+    set pairs {}
+    foreach suffix $suffixes {
+        lappend pairs [list [lreplace $left 0 0 [lindex $left 0]$suffix] \
+                            [lreplace $right 0 0 [lindex $right 0]$suffix]]
+    }
+    return $pairs
+}
+
 # input chopper in the middle, top-plate switches outside. Fingers of L 0.15
 # get alternate top and bottom gate contacts from the generator, so each
 # multi-finger nfet is drawn as single fingers. The single-finger pfets keep
@@ -408,20 +418,13 @@ set rows(3,centre) {
     {xmib1p chin_p chibb gn sump vdd}
     {xmia2p chin_p chiab gn sumn vdd}
 }
-set rows(3,pairs) {
-    {{xmib2na chin_h chib sumn gp vss} {xmib1na chin_h chib sump gn vss}}
-    {{xmib2nb chin_h chib sumn gp vss} {xmib1nb chin_h chib sump gn vss}}
-    {{xmib2nc chin_h chib sumn gp vss} {xmib1nc chin_h chib sump gn vss}}
-    {{xmia1na chin_h chia sump gp vss} {xmia2na chin_h chia sumn gn vss}}
-    {{xmia1nb chin_h chia sump gp vss} {xmia2nb chin_h chia sumn gn vss}}
-    {{xmia1nc chin_h chia sump gp vss} {xmia2nc chin_h chia sumn gn vss}}
-    {{xsp2na tp2_h p2 sump topp vss}   {xsn2na tp2_h p2 sumn topn vss}}
-    {{xsp2nb tp2_h p2 sump topp vss}   {xsn2nb tp2_h p2 sumn topn vss}}
-    {{xsp2nc tp2_h p2 sump topp vss}   {xsn2nc tp2_h p2 sumn topn vss}}
-    {{xsp2p tp_p p2b sump topp vdd}  {xsn2p tp_p p2b sumn topn vdd}}
-    {{xsp1n tp1_n p1 vcmi topp vss}  {xsn1n tp1_n p1 vcmi topn vss}}
-    {{xsp1p tp_p p1b vcmi topp vdd}  {xsn1p tp_p p1b vcmi topn vdd}}
-}
+set rows(3,pairs) [concat \
+    [fingers {xmib2n chin_h chib sumn gp vss} {xmib1n chin_h chib sump gn vss} {a b c}] \
+    [fingers {xmia1n chin_h chia sump gp vss} {xmia2n chin_h chia sumn gn vss} {a b c}] \
+    [fingers {xsp2n tp2_h p2 sump topp vss}   {xsn2n tp2_h p2 sumn topn vss}   {a b c}] \
+    {{{xsp2p tp_p p2b sump topp vdd}  {xsn2p tp_p p2b sumn topn vdd}} \
+     {{xsp1n tp1_n p1 vcmi topp vss}  {xsn1n tp1_n p1 vcmi topn vss}} \
+     {{xsp1p tp_p p1b vcmi topp vdd}  {xsn1p tp_p p1b vcmi topn vdd}}}]
 
 # output chopper; each nfet is drawn as two single fingers
 set rows(4,centre) {
@@ -430,12 +433,9 @@ set rows(4,centre) {
     {xmob2p chout_p chobb on v1n vdd}
     {xmoa2p chout_p choab on v1p vdd}
 }
-set rows(4,pairs) {
-    {{xmob1na chout_h chob op v1p vss} {xmob2na chout_h chob on v1n vss}}
-    {{xmob1nb chout_h chob op v1p vss} {xmob2nb chout_h chob on v1n vss}}
-    {{xmoa1na chout_h choa op v1n vss} {xmoa2na chout_h choa on v1p vss}}
-    {{xmoa1nb chout_h choa op v1n vss} {xmoa2nb chout_h choa on v1p vss}}
-}
+set rows(4,pairs) [concat \
+    [fingers {xmob1n chout_h chob op v1p vss} {xmob2n chout_h chob on v1n vss} {a b}] \
+    [fingers {xmoa1n chout_h choa op v1n vss} {xmoa2n chout_h choa on v1p vss} {a b}]]
 
 # CMFB, switches in the middle, capacitors outside
 set rows(5,centre) {

@@ -42,7 +42,7 @@ def parse_mos(line):
 
 
 def merge(lines):
-    merged, order, out = {}, [], []
+    merged, out = {}, []
     for line in lines:
         if line.lstrip().startswith("+"):
             raise NetlistError("continuation lines are not handled")
@@ -54,14 +54,14 @@ def merge(lines):
         first, second = sorted((drain, source))
         key = (first, second, gate, bulk, model, params["w"], params["l"])
         if key not in merged:
-            merged[key] = {"name": name, "count": 0, first: [0.0, 0.0], second: [0.0, 0.0]}
-            order.append(key)
+            merged[key] = {"name": name, "count": 0,
+                           "nets": {first: [0.0, 0.0], second: [0.0, 0.0]}}
             out.append(key)
         entry = merged[key]
         entry["count"] += 1
         for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-            entry[net][0] += float(params[area])
-            entry[net][1] += float(params[perimeter])
+            entry["nets"][net][0] += float(params[area])
+            entry["nets"][net][1] += float(params[perimeter])
 
     text = []
     for item in out:
@@ -72,9 +72,9 @@ def merge(lines):
         entry = merged[item]
         count = entry["count"]
         if first == second:
-            drain_geo = source_geo = [value / 2 for value in entry[first]]
+            drain_geo = source_geo = [value / 2 for value in entry["nets"][first]]
         else:
-            drain_geo, source_geo = entry[first], entry[second]
+            drain_geo, source_geo = entry["nets"][first], entry["nets"][second]
         text.append(
             f"{entry['name']} {first} {gate} {second} {bulk} {model} "
             f"ad={drain_geo[0] / count:.6g} pd={drain_geo[1] / count:.6g} "

@@ -74,7 +74,8 @@ described in `doc/design_review.rst` and `doc/failures.rst`.
 
 The delta rows read the step of v1's gain across a chopper flip, that is
 2 (Cpp - Cpn) / C2 with Cpp and Cpn taken per half. A mirrored 1 fF pair
-from op to sump and from on to sumn reads 5.6e-4 on the schematic, and
+from op to sump and from on to sumn reads 5.6e-4 on the schematic
+(`transition` at tt with the pair added, failure note 3.10), and
 1 fF on one side alone half of that. Crossings of the specification's
 ranges (`make -j2 crossings`, outside CI) are recorded in `doc/crossings.rst`.
 
