@@ -4,7 +4,9 @@ tupchop integ1 residual offset
 * ---------------------------------------------------------------------------
 * The chopper logic is held in reset (ch = 1, straight) for the unchopped
 * window, cycles 12 to 24. Its release in cycle 26 starts the first block at
-* cycle 28, and the chopped window is cycles 28 to 92.
+* cycle 28, and the chopped window is cycles 28 to 92. With integ2 and comp
+* on v1 the drift per cycle has a bump in cycles 10 to 12 and settles from
+* cycle 13, so the windows cannot start earlier (failure note 4.9).
 
 .param vdd=1.8 speed=1
 .include sources.inc
@@ -26,19 +28,27 @@ xclk vdd vss en phi1 phi2 ch p1 p1b p1d p1db p2 p2b p2d p2db clkc chclk chrst_in
 xint1 vdd vss en ib1 botp botn v1p v1n v1p v1n vcmi vcmo p1 p1b p2 p2b
 + chia chiab chib chibb choa choab chob chobb integ1
 
-* next-stage load on v1: C3 and the adder
-cl1p v1p 0 0.7p
-cl1n v1n 0 0.7p
-xmd2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* next stage on v1: integ2 and the comparator's adder, which sample v1 in
+* phi1 through their own switches
+xint2 vdd vss en ib2 v1p v1n v2p v2n v2p v2n vcmi vcmo p1 p1b p1d p1db
++ p2 p2b p2d p2db integ2
+xcomp vdd vss en xmid xmid v1p v1n v2p v2n vcmo p1 p1b p2 p2b clkc d db bs
++ comp
+vxm sxmid 0 0.9
+rxm sxmid xmid 1k
+.include ../spice/integ2.sp
 
 * Only the recorded nodes are kept. Without a maximum step ngspice held every
 * step to the 1 ns print step. Bypass stays off, because it moved the residual
-* of one mismatch sample from -34.9 to +0.2 uV.
+* of one mismatch sample from -34.9 to +0.2 uV. ngspice holds trtol at 1 once
+* the XSPICE logic is in; xtrtol 3 reads the residual within 1 uV of a
+* reltol 1e-4 run in two thirds of the time (failure note 4.9).
 .save v(sphi1) v(sen) v(v1p) v(v1n) v(choa)
 .options method=gear klu
 .tran 1n {tstop} 0 10n
 .control
 set num_threads=1
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 run

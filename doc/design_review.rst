@@ -183,8 +183,8 @@ against the specification. The faults found are below, in the same form.
      - Runs with mismatch confined to one device group put the residual on
        C1's top-plate switches and the input chopper (failure note 4.3).
        Both now conduct mainly through their nfets (failure note 4.8).
-     - Row offset over 30 samples on the extracted integ1: -143.9 to
-       124.8 uV at 3 sigma in the sign-off run.
+     - Row offset over 30 samples on the extracted integ1: -143.4 to
+       126.1 uV at 3 sigma in the sign-off run.
    * - 18
      - The kit's start-up file skips the model parameter check, and a device
        in an invalid bin ran silently.
@@ -196,10 +196,10 @@ against the specification. The faults found are below, in the same form.
      - offset, transition and loop load v1 with ideal capacitors or
        switches.
      - moderate
-     - transition and loop load v1 with integ2 and comp. The offset deck
-       keeps its ideal loads, because the real ones doubled its run time
-       (failure note 4.5).
-     - ``transition`` and ``loop``; offset listed in ``signoff/pending``.
+     - transition, loop and offset load v1 with integ2 and comp. The
+       offset deck pays for them with xtrtol 3, which reads the residual
+       within 1 uV of a reltol 1e-4 run (failure notes 4.5 and 4.9).
+     - ``transition``, ``loop`` and ``offset``.
    * - 20
      - C2's bottom plate was on the summing node.
      - moderate

@@ -473,9 +473,8 @@ sections 3 and 4 name the deck and corner of their runs.
    88, in 90 cycles in place of 94. One nominal run at tt took 17.5 minutes
    of CPU against 9.5 minutes for the earlier deck on the same shared
    machine, so the next stage's devices cost more than the shorter window
-   saves. Over 30 samples that exceeds the CI budget, so the sign-off deck
-   keeps the ideal loads, and the loads of finding 19 stand open for this
-   deck.
+   saves. Over 30 samples that exceeded the CI budget, so the deck kept
+   the ideal loads at the time. Note 4.9 brings the loads in.
 
 4.6 Smaller pfets in every summing-node switch (residual, attempt 2)
    The pfets of C1's top-plate switches were cut from 8/0.35 to 2/0.35 um
@@ -536,6 +535,76 @@ sections 3 and 4 name the deck and corner of their runs.
    50 fF of wire, and the chopper margin at ss reads 2.72 ns against 2.81 ns
    with the loads of the earlier sizes (``clkgen`` at ss, ``signoff sim``,
    schematic).
+
+4.9 Offset deck with integ2 and comp as loads
+   The ideal 0.7 pF capacitors on v1 are replaced by integ2 and comp, so
+   that C3 and the adder's inputs load v1 through their own switches, and
+   the comparator's latch kicks back through its tracking switches as it
+   does in the modulator. The runs below are ngspice on the ``signoff sim``
+   decks of ``offset`` at tt, with signoff's start-up file, the extracted
+   integ1 and the other cells as schematics. CPU times are from
+   ``/usr/bin/time`` with up to eight runs side by side.
+
+   The loads cost more than the ideal capacitors: 264 s against 193 s for
+   the nominal run. Of the 71 s, integ2 alone adds 5 s and comp alone, with
+   v2 held at 0.9 V, 24 s; the rest comes from comp deciding on a moving v2.
+   The deck has the XSPICE chopper logic, so ngspice holds trtol at 1. The
+   table compares trtol settings on mismatch seed 1 against two runs with
+   reltol 1e-4, which agree within 0.02 uV.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - CPU s
+        - Unchopped (mV)
+        - Residual (uV)
+      * - reltol 1e-4, 2 ns maximum step
+        - 538
+        - 1.25820
+        - -15.859
+      * - reltol 1e-4
+        - 454
+        - 1.25788
+        - -15.871
+      * - xtrtol 1 (ngspice's own with XSPICE)
+        - 269
+        - 1.25633
+        - -15.470
+      * - xtrtol 3
+        - 189
+        - 1.25548
+        - -14.902
+      * - xtrtol 7
+        - 139
+        - 1.25741
+        - -17.105
+      * - xtrtol 7, reltol 1e-4
+        - 304
+        - 1.25665
+        - -15.764
+
+   Over seeds 2 and 3, xtrtol 3 reads -22.134 and 17.540 uV against
+   -21.596 and 17.215 uV at xtrtol 1, and xtrtol 7 reads -25.931 and
+   18.642 uV. A deck shortened by six cycles (below) read seeds 1 to 3 at
+   -9.389, -21.407 and 14.590 uV with xtrtol 3 against -10.161, -21.681 and
+   14.666 uV with reltol 1e-4. xtrtol 3 stays within 1 uV of the reltol
+   1e-4 runs, against a row of 200 uV, so the deck takes it: with the
+   loads it costs about 190 s a sample, as the ideal-load deck did at
+   xtrtol 1.
+
+   The six-cycle shorter deck (unchopped window 10 to 18, chopped 22 to 86)
+   moved the unchopped offset of seed 1 from 1.256 to 1.326 mV and of
+   seed 3 from 0.644 to 0.593 mV. With the loads the drift per cycle of
+   seed 1 reads 676, 793 and 702 uV in cycles 10 to 12, then 634 uV in
+   cycle 13, falling slowly to 614 uV by cycle 25. The windows stay at 12 to
+   24 and 28 to 92 cycles.
+
+   With the loads and xtrtol 3, ``offset`` at tt over 30 samples
+   (``signoff sim``, extracted integ1) reads the residual at -143.4 to
+   126.1 uV and the raw offset at -3.13 to 2.97 mV (3 sigma), against
+   -143.9 to 124.8 uV and -3.11 to 2.95 mV with the ideal loads, in 93
+   CPU-minutes against about 97.
 
 5 Transition gain step
 ======================

@@ -46,8 +46,8 @@ described in `doc/design_review.rst` and `doc/failures.rst`.
 | Row | Figure | Limit | Worst figure | Source | Run | Status |
 |---|---|---|---|---|---|---|
 | sndr | model SNDR at -6 dBFS, fast mode | >= 80 dB | not built | model | | pending |
-| offset | residual offset, chopped, 3 sigma | +/-200 uV | -143.9 to 124.8 uV (30 samples) | extracted | sign-off run, offset, tt | met |
-| offset_raw | OTA1 unchopped offset, 3 sigma (own) | +/-5 mV | -3.11 to 2.95 mV (30 samples) | extracted | sign-off run, offset, tt | met |
+| offset | residual offset, chopped, 3 sigma | +/-200 uV | -143.4 to 126.1 uV (30 samples) | extracted | sign-off run, offset, tt | met |
+| offset_raw | OTA1 unchopped offset, 3 sigma (own) | +/-5 mV | -3.13 to 2.97 mV (30 samples) | extracted | sign-off run, offset, tt | met |
 | pm_ota1 | OTA1 phase margin, both speeds | >= 60 deg | 61.8 deg at ss, fast mode | extracted | sign-off run, loop | met; 52.8 deg at the ss_rc_low crossing, listed |
 | pm_ota2 | OTA2 phase margin, both speeds | >= 60 deg | 82.9 deg at ss | extracted | sign-off run, loop | met |
 | cm_ota1 | OTA1 common-mode loop margin, by injection | >= 45 deg | 90.4 deg at ss | extracted | sign-off run, loop | met |
@@ -93,7 +93,7 @@ Two commands do all the work on a fresh machine of this kind:
 signoff/integ1.toml side by side. A clean-clone run took 31 minutes on 8
 cores and 188 CPU-minutes in all. Most of the time goes to the four
 modulator runs (about 14 minutes of CPU each at tt in fast mode, 1.8 s per
-clock cycle) and the 30 mismatch samples of the offset deck (about 3.5
+clock cycle) and the 30 mismatch samples of the offset deck (about 3
 minutes each).
 
 The project needs these tools from the machine: ngspice 45 with d_cosim and
