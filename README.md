@@ -37,7 +37,7 @@ ss: 1.7 V, -40 C; ff: 1.9 V, 85 C). integ1 is drawn (`layout/integ1.tcl`),
 and both configurations simulate its extracted netlist (capacitance only,
 parallel fingers merged by `layout/merge_fingers.py`). The other cells are
 schematics. Figures marked "sign-off run" come from a whole clean-clone
-`.ci/run` of this landing (31 minutes on 8 cores, 188 CPU-minutes). Figures marked
+`.ci/run` of this landing. Figures marked
 "schematic integ1" were taken while integ1's layout was being redrawn for its
 new switches. The model rows are not built, and every unmet row is listed
 in `signoff/pending`. The chopping technique and the layout of integ1 are
@@ -90,11 +90,13 @@ Two commands do all the work on a fresh machine of this kind:
 
 `.ci/run` installs jq and the Python packages, calls `make check`, and prints
 `signoff/pending`. `make check` runs signoff/tupchop.toml and
-signoff/integ1.toml side by side. A clean-clone run took 31 minutes on 8
-cores and 188 CPU-minutes in all. Most of the time goes to the four
-modulator runs (about 14 minutes of CPU each at tt in fast mode, 1.8 s per
-clock cycle) and the 30 mismatch samples of the offset deck (about 3
-minutes each).
+signoff/integ1.toml side by side. A clean-clone run of the landing before
+this one took 31 minutes on 8 cores and 188 CPU-minutes in all. Most of the
+time goes to the four modulator runs (about 14 minutes of CPU each at tt in
+fast mode, 1.8 s per clock cycle) and the 30 mismatch samples of the offset
+deck. With integ2 and comp as its loads and xtrtol 3, those samples took 93
+CPU-minutes in a `signoff sim` run (about 3 minutes each), against about 97
+with the ideal loads (failure note 4.9).
 
 The project needs these tools from the machine: ngspice 45 with d_cosim and
 Icarus (`iverilog`, `vvp`), xschem and Magic with the sky130A PDK in
