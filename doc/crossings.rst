@@ -152,3 +152,13 @@ in phi1 reaches 192.5 MHz there, against 151.3 MHz at ss_hot_low and
 signoff/tupchop.toml, because a row cannot add a corner, so it is listed in
 signoff/pending with failure note 2.7. The delta figures are the
 schematic's and sit within integ1's own target of 5e-4 at every crossing.
+
+After the layout was drawn, ``loop`` was run again at the two crossings
+with low resistors and capacitors on the extracted integ1 (``signoff sim``
+of ``build/cross_ss_rc_low.toml`` and ``build/cross_tt_rc_low.toml``, the
+other cells schematics). At ss_rc_low OTA1's margin in phi1 reads 55.96 deg
+in fast mode at a crossover of 100 MHz, and 63.97 deg in slow mode, so the
+row still misses. At tt_rc_low it reads 69.89 deg in fast mode and
+70.59 deg in slow mode. The crossover at ss_rc_low is 100 MHz on the
+extracted integ1 against 192.5 MHz on the schematic, which has no wire
+capacitance.

@@ -83,6 +83,22 @@ sections 3 and 4 name the deck and corner of their runs.
    less on the resistor corner would mend it, and both change integ1's
    layout or the bias cell.
 
+   On the extracted integ1 (``loop`` at ss_rc_low, ``signoff sim``) the
+   margin reads 55.96 deg at a crossover of 100 MHz, against 61.84 deg at
+   64.3 MHz at the ss corner in the sign-off run, which differs only in its
+   typical resistors and capacitors. The kit's low corner takes the sheet
+   resistance of res_high_po from 325 to 277 ohm (-14.8%) and the MIM
+   capacitance per area by -11%. The bias cell is a beta multiplier on
+   res_high_po, whose current goes as 1/R^2, about +38%. The crossover
+   rises by 1.56 times, more than the 1.32 times that a gm going as 1/R
+   and an 11% lighter load would give, so OTA1's gm follows the current
+   more closely than in strong inversion (the pair's inversion level was
+   not read). The fold poles, set by MOS capacitance, stay. A bias current that tracked the MIM capacitance (a
+   switched-capacitor resistor in the multiplier) would hold the crossover
+   over both corners, but at 4 MHz the multiplier's 35 kohm would need
+   about 7 pF; a wider fold cascode raises the fold pole but changes
+   integ1's layout. No attempt has been run yet.
+
 3 Clock generator and benches
 =============================
 
