@@ -38,7 +38,7 @@ build/layout/integ1.mag: layout/integ1.tcl
 # signoff's own extraction, with the parallel fingers written once each. The
 # copy of integ1.toml without its extracted key lets Magic's netlist be made.
 build/extracted/integ1_merged.spice: build/layout/integ1.mag layout/merge_fingers.py signoff/integ1.toml | netlist
-	grep -v '^extracted ' signoff/integ1.toml > build/integ1_extract.toml
+	grep -v '^extracted *=' signoff/integ1.toml > build/integ1_extract.toml
 	signoff extract build/integ1_extract.toml integ1
 	python3 layout/merge_fingers.py build/extracted/integ1.spice $@
 

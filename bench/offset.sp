@@ -28,15 +28,7 @@ xclk vdd vss en phi1 phi2 ch p1 p1b p1d p1db p2 p2b p2d p2db clkc chclk chrst_in
 xint1 vdd vss en ib1 botp botn v1p v1n v1p v1n vcmi vcmo p1 p1b p2 p2b
 + chia chiab chib chibb choa choab chob chobb integ1
 
-* next stage on v1: integ2 and the comparator's adder, which sample v1 in
-* phi1 through their own switches
-xint2 vdd vss en ib2 v1p v1n v2p v2n v2p v2n vcmi vcmo p1 p1b p1d p1db
-+ p2 p2b p2d p2db integ2
-xcomp vdd vss en xmid xmid v1p v1n v2p v2n vcmo p1 p1b p2 p2b clkc d db bs
-+ comp
-vxm sxmid 0 0.9
-rxm sxmid xmid 1k
-.include ../spice/integ2.sp
+.include next_stage.inc
 
 * Only the recorded nodes are kept. Without a maximum step ngspice held every
 * step to the 1 ns print step. Bypass stays off, because it moved the residual

@@ -45,14 +45,7 @@ xclk vdd vss en phi1 phi2 ch p1 p1b p1d p1db p2 p2b p2d p2db clkc chclk chrst_n
 xint1 vdd vss en ib1 botp botn v1p v1n v1p v1n vcmi vcmo p1 p1b p2 p2b
 + chia chiab chib chibb choa choab chob chobb integ1
 
-* next stage on v1: integ2 and the comparator's adder
-xint2 vdd vss en ib2 v1p v1n v2p v2n v2p v2n vcmi vcmo p1 p1b p1d p1db
-+ p2 p2b p2d p2db integ2
-xcomp vdd vss en xmid xmid v1p v1n v2p v2n vcmo p1 p1b p2 p2b clkc d db bs
-+ comp
-vxm sxmid 0 0.9
-rxm sxmid xmid 1k
-.include ../spice/integ2.sp
+.include next_stage.inc
 
 * reltol 1e-4 resolves delta to 1e-6. It read -1.3233e-4 where 1e-6 read
 * -1.3266e-4 on an earlier form of this deck, in a third of the time.

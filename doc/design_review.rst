@@ -213,10 +213,11 @@ against the specification. The faults found are below, in the same form.
        cycle, and no setting tried reaches 1 s with the densities held.
        The offset, supply, wake-up, clkgen and transition decks were made
        faster (notes 3.14 and 3.16), and the extracted integ1 has its
-       fingers merged (note 3.15). A clean-clone run of the landing before
-       the offset deck took its real loads took 31 minutes on 8 cores and
-       188 CPU-minutes; the loads and xtrtol 3 took the offset samples
-       from about 97 to 93 CPU-minutes (note 4.9).
+       fingers merged (note 3.15). A clean-clone run with the offset
+       deck's real loads took 31.5 minutes on 8 cores and 193.6
+       CPU-minutes, against 200 allowed; in a ``signoff sim`` run the loads
+       and xtrtol 3 took the offset samples from about 97 to 93
+       CPU-minutes (note 4.9).
      - Bench minutes of the whole sign-off run.
    * - 22
      - A half-width input chopper switch cannot move the model's SNDR.

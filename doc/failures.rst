@@ -557,14 +557,17 @@ sections 3 and 4 name the deck and corner of their runs.
    that C3 and the adder's inputs load v1 through their own switches, and
    the comparator's latch kicks back through its tracking switches as it
    does in the modulator. The runs below are ngspice on the ``signoff sim``
-   decks of ``offset`` at tt, with signoff's start-up file, the extracted
-   integ1 and the other cells as schematics. CPU times are from
-   ``/usr/bin/time`` with up to eight runs side by side.
+   decks of ``offset`` at tt, with the extracted integ1 and the other cells
+   as schematics. CPU times are from ``/usr/bin/time`` with up to eight runs
+   side by side.
 
-   The loads cost more than the ideal capacitors: 264 s against 193 s for
-   the nominal run. Of the 71 s, integ2 alone adds 5 s and comp alone, with
-   v2 held at 0.9 V, 24 s; the rest comes from comp deciding on a moving v2.
-   The deck has the XSPICE chopper logic, so ngspice holds trtol at 1. The
+   The loads cost more than the ideal capacitors. The nominal ``signoff
+   sim`` run took 265 s against 186 s. Copies of the nominal deck run
+   without signoff's start-up file took 264 s against 193 s; there integ2
+   alone added 5 s and comp alone, with v2 held at 0.9 V, 24 s, so the
+   rest appears only with both in place, when comp decides on integ2's
+   moving output. The mismatch runs below all use signoff's start-up file,
+   without which the same seed drew other mismatch values. The deck has the XSPICE chopper logic, so ngspice holds trtol at 1. The
    table compares trtol settings on mismatch seed 1 against two runs with
    reltol 1e-4, which agree within 0.02 uV.
 
