@@ -3,15 +3,16 @@ tupchop integ1 residual offset
 * offset.sp  integ1 drift at zero input, unchopped then chopped
 * ---------------------------------------------------------------------------
 * The chopper logic is held in reset (ch = 1, straight) for the unchopped
-* window, cycles 12 to 24. Its release in cycle 26 starts the first block at
-* cycle 28, and the chopped window is cycles 28 to 92. With integ2 and comp
+* window, cycles 13 to 21. Its release in cycle 22 starts the first block at
+* cycle 24, and the chopped window is cycles 24 to 88. With integ2 and comp
 * on v1 the drift per cycle has a bump in cycles 10 to 12 and settles from
-* cycle 13, so the windows cannot start earlier (failure note 4.9).
+* cycle 13, so the unchopped window starts there (failure note 4.9). The run
+* stops just after the end of phi1 in cycle 88.
 
 .param vdd=1.8 speed=1
 .include sources.inc
-.param trel  = {tdel + 27*tper + 50n}
-.param tstop = {tdel + 94*tper}
+.param trel  = {tdel + 23*tper + 50n}
+.param tstop = {tdel + 89.6*tper}
 
 * zero input on C1's bottom plates
 vbot sbot 0 0.9
@@ -33,7 +34,7 @@ xint1 vdd vss en ib1 botp botn v1p v1n v1p v1n vcmi vcmo p1 p1b p2 p2b
 * Only the recorded nodes are kept. Without a maximum step ngspice held every
 * step to the 1 ns print step. Bypass stays off, because it moved the residual
 * of one mismatch sample from -34.9 to +0.2 uV. ngspice holds trtol at 1 once
-* the XSPICE logic is in; xtrtol 3 reads the residual within 1 uV of a
+* the XSPICE logic is in; xtrtol 3 reads the residual within 1.1 uV of a
 * reltol 1e-4 run in two thirds of the time (failure note 4.9).
 .save v(sphi1) v(sen) v(v1p) v(v1n) v(choa)
 .options method=gear klu

@@ -183,8 +183,8 @@ against the specification. The faults found are below, in the same form.
      - Runs with mismatch confined to one device group put the residual on
        C1's top-plate switches and the input chopper (failure note 4.3).
        Both now conduct mainly through their nfets (failure note 4.8).
-     - Row offset over 30 samples on the extracted integ1: -143.4 to
-       126.1 uV at 3 sigma in the sign-off run.
+     - Row offset over 30 samples on the extracted integ1: -142.7 to
+       124.9 uV at 3 sigma in the sign-off run.
    * - 18
      - The kit's start-up file skips the model parameter check, and a device
        in an invalid bin ran silently.
@@ -198,7 +198,7 @@ against the specification. The faults found are below, in the same form.
      - moderate
      - transition, loop and offset load v1 with integ2 and comp. The
        offset deck pays for them with xtrtol 3, which reads the residual
-       within 1 uV of a reltol 1e-4 run (failure notes 4.5 and 4.9).
+       within 1.1 uV of a reltol 1e-4 run (failure notes 4.5 and 4.9).
      - ``transition``, ``loop`` and ``offset``.
    * - 20
      - C2's bottom plate was on the summing node.
@@ -213,11 +213,11 @@ against the specification. The faults found are below, in the same form.
        cycle, and no setting tried reaches 1 s with the densities held.
        The offset, supply, wake-up, clkgen and transition decks were made
        faster (notes 3.14 and 3.16), and the extracted integ1 has its
-       fingers merged (note 3.15). A clean-clone run with the offset
-       deck's real loads took 31.5 minutes on 8 cores and 193.6
-       CPU-minutes, against 200 allowed; in a ``signoff sim`` run the loads
-       and xtrtol 3 took the offset samples from about 97 to 93
-       CPU-minutes (note 4.9).
+       fingers merged (note 3.15). Two clean-clone runs with the offset
+       deck's real loads took 193.6 and 208.6 CPU-minutes on the same
+       netlists, against 200 allowed, so the offset deck was cut from 94
+       to 89.6 cycles (note 4.9), and the budget is listed in
+       ``signoff/pending``.
      - Bench minutes of the whole sign-off run.
    * - 22
      - A half-width input chopper switch cannot move the model's SNDR.

@@ -603,27 +603,45 @@ sections 3 and 4 name the deck and corner of their runs.
         - 1.25665
         - -15.764
 
-   Over seeds 2 and 3, xtrtol 3 reads -22.134 and 17.540 uV against
-   -21.596 and 17.215 uV at xtrtol 1, and xtrtol 7 reads -25.931 and
-   18.642 uV. A deck shortened by six cycles (below) read seeds 1 to 3 at
-   -9.389, -21.407 and 14.590 uV with xtrtol 3 against -10.161, -21.681 and
-   14.666 uV with reltol 1e-4. xtrtol 3 stays within 1 uV of the reltol
-   1e-4 runs, against a row of 200 uV, so the deck takes it: with the
-   loads it costs about 190 s a sample, as the ideal-load deck did at
-   xtrtol 1.
+   Over seeds 2 to 5, xtrtol 3 reads -22.134, 17.540, 29.905 and
+   -26.227 uV (the sign-off run's samples) against -22.307, 17.009, 29.694
+   and -27.293 uV with reltol 1e-4. Over seeds 2 and 3 xtrtol 1 reads
+   -21.596 and 17.215 uV and xtrtol 7 -25.931 and 18.642 uV. A deck
+   shortened by six cycles (below) read seeds 1 to 3 at -9.389, -21.407
+   and 14.590 uV with xtrtol 3 against -10.161, -21.681 and 14.666 uV with
+   reltol 1e-4. xtrtol 3 stays within 1.1 uV of the reltol 1e-4 runs,
+   against a row of 200 uV, so the deck takes it: with the loads it costs
+   about 190 s a sample, as the ideal-load deck did at xtrtol 1.
+
+   Three other settings were tried for speed and dropped. xtrtol 5 read
+   seeds 1 to 4 at -13.148, -25.082, 15.941 and 27.417 uV, up to 2.8 uV
+   from the reltol 1e-4 runs. Trapezoidal integration took 160 s against
+   about 190 s but read seeds 1 and 2 at -18.317 and -29.621 uV, 2.4 and
+   7.3 uV off. A maximum step of 20 ns read -15.069 and -22.231 uV in
+   230 and 235 s, which showed no saving, and was not kept.
 
    The six-cycle shorter deck (unchopped window 10 to 18, chopped 22 to 86)
    moved the unchopped offset of seed 1 from 1.256 to 1.326 mV and of
    seed 3 from 0.644 to 0.593 mV. With the loads the drift per cycle of
    seed 1 reads 676, 793 and 702 uV in cycles 10 to 12, then 634 uV in
-   cycle 13, falling slowly to 614 uV by cycle 25. The windows stay at 12 to
-   24 and 28 to 92 cycles.
+   cycle 13, falling slowly to 614 uV by cycle 25. The windows that were
+   kept first (12 to 24 and 28 to 92) took in the last cycle of that bump.
 
    With the loads and xtrtol 3, ``offset`` at tt over 30 samples
-   (``signoff sim``, extracted integ1) reads the residual at -143.4 to
+   (``signoff sim``, extracted integ1) read the residual at -143.4 to
    126.1 uV and the raw offset at -3.13 to 2.97 mV (3 sigma), against
    -143.9 to 124.8 uV and -3.11 to 2.95 mV with the ideal loads, in 93
-   CPU-minutes against about 97.
+   CPU-minutes against about 97. Two clean-clone runs of ``.ci/run`` with
+   these decks then took 193.6 and 208.6 CPU-minutes, so the whole run
+   sits at the 200 CPU-minute budget. The deck now starts its unchopped
+   window at cycle 13, after the bump, runs it for 8 cycles, releases the
+   chopper in cycle 22 and stops just after phi1 of cycle 88, 89.6 cycles
+   against 94. Over 30 samples (``offset`` at tt, ``signoff sim``,
+   extracted integ1) it reads the residual at -142.7 to 124.9 uV and the
+   raw offset at -3.13 to 2.97 mV. Seed 1 of both decks, run side by side,
+   took 227 s against 237 s. The same deck took 189 s to 237 s on this
+   machine at different hours, so the CPU total of a whole run moves by
+   more than the cut.
 
 5 Transition gain step
 ======================

@@ -13,8 +13,8 @@ from meas import waves
 
 COLUMNS = ["time", "phi1", "en", "v1d", "choa"]
 B1 = 0.5
-UNCHOPPED = (12, 24)
-CHOPPED = (28, 92)
+UNCHOPPED = (13, 21)
+CHOPPED = (24, 88)
 
 
 def ideal_drift(du, ch, b=B1):

@@ -46,7 +46,7 @@ described in `doc/design_review.rst` and `doc/failures.rst`.
 | Row | Figure | Limit | Worst figure | Source | Run | Status |
 |---|---|---|---|---|---|---|
 | sndr | model SNDR at -6 dBFS, fast mode | >= 80 dB | not built | model | | pending |
-| offset | residual offset, chopped, 3 sigma | +/-200 uV | -143.4 to 126.1 uV (30 samples) | extracted | sign-off run, offset, tt | met |
+| offset | residual offset, chopped, 3 sigma | +/-200 uV | -142.7 to 124.9 uV (30 samples) | extracted | sign-off run, offset, tt | met |
 | offset_raw | OTA1 unchopped offset, 3 sigma (own) | +/-5 mV | -3.13 to 2.97 mV (30 samples) | extracted | sign-off run, offset, tt | met |
 | pm_ota1 | OTA1 phase margin, both speeds | >= 60 deg | 61.8 deg at ss, fast mode | extracted | sign-off run, loop | met; 55.96 deg at the ss_rc_low crossing (loop, extracted, `doc/crossings.rst`), listed |
 | pm_ota2 | OTA2 phase margin, both speeds | >= 60 deg | 82.9 deg at ss | extracted | sign-off run, loop | met |
@@ -90,10 +90,13 @@ Two commands do all the work on a fresh machine of this kind:
 
 `.ci/run` installs jq and the Python packages, calls `make check`, and prints
 `signoff/pending`. `make check` runs signoff/tupchop.toml and
-signoff/integ1.toml side by side. A clean-clone run with the offset deck's
-real loads took 31.5 minutes on 8 cores and 193.6 CPU-minutes in all (192.1
-user, 1.5 system, `/usr/bin/time` around `.ci/run`), against 31 minutes and
-188 CPU-minutes for the landing before. Most of the time goes to the four
+signoff/integ1.toml side by side. Two clean-clone runs with the offset
+deck's real loads, on the same netlists, took 31.5 and 34.0 minutes on 8
+cores and 193.6 and 208.6 CPU-minutes in all (user and system time,
+`/usr/bin/time` around `.ci/run`), against 31 minutes and 188 CPU-minutes for
+the landing before. The run sits at the 200 CPU-minute budget, which is
+listed in `signoff/pending`; the offset deck was then cut from 94 to 89.6
+cycles (failure note 4.9). Most of the time goes to the four
 modulator runs (about 14 minutes of CPU each at tt in fast mode, 1.8 s per
 clock cycle) and the 30 mismatch samples of the offset deck. With integ2 and
 comp as its loads and xtrtol 3, those samples took 93 CPU-minutes in a
