@@ -34,14 +34,15 @@ xint1 vdd vss en ib1 botp botn v1p v1n v1p v1n vcmi vcmo p1 p1b p2 p2b
 * Only the recorded nodes are kept. Without a maximum step ngspice held every
 * step to the 1 ns print step. Bypass stays off, because it moved the residual
 * of one mismatch sample from -34.9 to +0.2 uV. ngspice holds trtol at 1 once
-* the XSPICE logic is in; xtrtol 3 reads the residual within 1.1 uV of a
-* reltol 1e-4 run in two thirds of the time (failure note 4.9).
+* the XSPICE logic is in. xtrtol 5 reads the residual within 3.9 uV of
+* reltol 1e-4 runs on seven seeds, in about a quarter of their time.
+* xtrtol 7 and a raised chgtol were up to 19 uV off (failure note 4.10).
 .save v(sphi1) v(sen) v(v1p) v(v1n) v(choa)
 .options method=gear klu
 .tran 1n {tstop} 0 10n
 .control
 set num_threads=1
-set xtrtol=3
+set xtrtol=5
 set wr_singlescale
 set wr_vecnames
 run

@@ -50,8 +50,9 @@ xint1 vdd vss en ib1 botp botn v1p v1n v1p v1n vcmi vcmo p1 p1b p2 p2b
 * reltol 1e-4 resolves delta to 1e-6. It read -1.3233e-4 where 1e-6 read
 * -1.3266e-4 on an earlier form of this deck, in a third of the time.
 * Steps of up to 10 ns between edges read 2.4384e-4 against 2.4317e-4 with
-* steps held to the 1 ns print step, in 15% less time.
-.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
+* steps held to the 1 ns print step, in 15% less time. KLU reads delta
+* within 7e-7 of the default solver at every corner, in 35% less time.
+.options method=gear klu reltol=1e-4 abstol=1e-13 vntol=1e-7
 .tran 1n {tstop} 0 10n
 .csparam tper={tper}
 .csparam twide={twide}

@@ -643,6 +643,109 @@ sections 3 and 4 name the deck and corner of their runs.
    machine at different hours, so the CPU total of a whole run moves by
    more than the cut.
 
+4.10 Offset deck tolerance, second pass
+   The first clean-clone run of the 89.6-cycle deck took 235.6
+   CPU-minutes, over the 200 allowed, and the 30 offset samples were about
+   half of it. A profile of seed 1 (ngspice on the ``signoff sim`` deck at
+   tt, extracted integ1) gives 346 accepted time points per cycle, a
+   quarter as many rejected, 4.3 Newton iterations per point and 72% of
+   the time in device evaluation. About 65 points fall in the 2 ns after
+   each of the four phase edges, where the logic of clkgen switches stage
+   by stage. The comparator decides low in every cycle of this deck, and
+   with its x inputs held 0.2 V apart it took the same number of points.
+
+   Seven seeds were rerun with reltol 1e-4 and xtrtol 1 as references
+   (about 655 s each). The table gives each reference residual and the
+   error of the settings tried, in uV, all from ngspice on the ``signoff
+   sim`` decks.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Seed
+        - Reference
+        - xtrtol 3
+        - xtrtol 4
+        - xtrtol 5
+        - xtrtol 7
+        - chgtol 1e-13
+        - chgtol 1e-12
+      * - 1
+        - -15.65
+        - 1.0
+        - 1.7
+        - 3.0
+        - -1.3
+        - 1.1
+        - 1.4
+      * - 2
+        - -23.27
+        - 0.1
+        - -1.4
+        - -2.5
+        - -3.5
+        - 1.4
+        - 1.8
+      * - 3
+        - 17.88
+        - 0.0
+        - 0.6
+        - -1.4
+        - 1.5
+        - 3.5
+        - 2.0
+      * - 5
+        - -28.41
+        - 0.9
+        - 0.2
+        - -0.3
+        - -0.7
+        - -9.3
+        - -5.2
+      * - 9
+        - -29.22
+        - 1.2
+        - -0.2
+        - -1.6
+        - -18.1
+        - 9.6
+        - 18.7
+      * - 14
+        - -11.47
+        - 0.8
+        - 2.7
+        - 3.9
+        - 9.5
+        - 12.8
+        - 5.0
+      * - 23
+        - 63.89
+        - 2.5
+        - 3.2
+        - 3.4
+        - 16.1
+        - 17.0
+        - -3.3
+
+   A larger chgtol raises the charge floor of the truncation test, so
+   every transistor and, at the small differential levels of this deck, C1
+   and C2 themselves are stepped more coarsely. Seed 1 took 120 s and 58 s
+   of CPU, where xtrtol 3 took 195 to 264 s on the same machine at other
+   hours, but the errors reach 17 and 19 uV with either sign, and over all
+   30 samples both settings differed from the sign-off run by 5.7 uV rms.
+   Both were dropped, as was xtrtol 7.
+
+   xtrtol 5 stays within 3.9 uV of the references, where xtrtol 3 is
+   within 2.5 uV. Run side by side, seed 1 took 157 s against 195 s. Over
+   the 30 samples (ngspice on the ``signoff sim`` decks, six side by side)
+   xtrtol 5 reads the residual at -140.0 to 121.7 uV (3 sigma) against
+   -142.7 to 124.9 uV from the sign-off run at xtrtol 3, the samples
+   differ by at most 6.4 uV (2.7 uV rms), and the raw offset stays at
+   -3.13 to 2.97 mV. That error is small against the spread of the
+   samples (sigma 44 uV) and the row's 200 uV, so the deck takes xtrtol 5.
+   Note 4.9 had dropped it on four seeds, before seed 23 showed xtrtol 3
+   itself 2.5 uV off.
+
 5 Transition gain step
 ======================
 
