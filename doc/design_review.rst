@@ -183,8 +183,8 @@ against the specification. The faults found are below, in the same form.
      - Runs with mismatch confined to one device group put the residual on
        C1's top-plate switches and the input chopper (failure note 4.3).
        Both now conduct mainly through their nfets (failure note 4.8).
-     - Row offset over 30 samples on the extracted integ1: -142.7 to
-       124.9 uV at 3 sigma in the sign-off run.
+     - Row offset over 30 samples on the extracted integ1: -140.0 to
+       121.7 uV at 3 sigma in the sign-off run.
    * - 18
      - The kit's start-up file skips the model parameter check, and a device
        in an invalid bin ran silently.
@@ -197,8 +197,9 @@ against the specification. The faults found are below, in the same form.
        switches.
      - moderate
      - transition, loop and offset load v1 with integ2 and comp. The
-       offset deck pays for them with xtrtol 3, which reads the residual
-       within 1.1 uV of a reltol 1e-4 run (failure notes 4.5 and 4.9).
+       offset deck runs at xtrtol 5, which reads the residual within
+       3.9 uV of reltol 1e-4 runs on seven seeds (failure notes 4.5, 4.9
+       and 4.10).
      - ``transition``, ``loop`` and ``offset``.
    * - 20
      - C2's bottom plate was on the summing node.
@@ -209,15 +210,17 @@ against the specification. The faults found are below, in the same form.
      - CI takes 45 minutes, and a modulator run costs about 3 s per cycle.
      - moderate
      - xtrtol 7, device bypass and 10 ns steps between edges in the
-       modulator deck (failure notes 3.13 and 3.14). It costs 1.8 s per
-       cycle, and no setting tried reaches 1 s with the densities held.
+       modulator deck (failure notes 3.13, 3.14 and 3.17). It costs about
+       1.9 s per cycle, and no setting tried reaches 1 s with the
+       densities held.
        The offset, supply, wake-up, clkgen and transition decks were made
        faster (notes 3.14 and 3.16), and the extracted integ1 has its
-       fingers merged (note 3.15). Two clean-clone runs with the offset
-       deck's real loads took 193.6 and 208.6 CPU-minutes on the same
-       netlists, against 200 allowed, so the offset deck was cut from 94
-       to 89.6 cycles (note 4.9), and the budget is listed in
-       ``signoff/pending``.
+       fingers merged (note 3.15). With the offset deck's real loads a
+       clean-clone run took 235.6 CPU-minutes. The offset deck then went
+       to xtrtol 5 and the transition deck to KLU (notes 3.17 and 4.10),
+       and the next clean-clone run took 172.2 CPU-minutes and 28.6
+       minutes against 200 and 40. The modulator's 1 s per cycle stays
+       unmet and listed.
      - Bench minutes of the whole sign-off run.
    * - 22
      - A half-width input chopper switch cannot move the model's SNDR.
@@ -240,7 +243,8 @@ against the specification. The faults found are below, in the same form.
        the halves (failure note 5.1). The input and output choppers now
        have separate phases, and the gate links are shielded from the
        output links in the layout (notes 5.2 to 5.4). The extracted integ1
-       reads 2.25e-4 at tt, 5.97e-5 at ss and 2.50e-4 at ff.
+       reads 2.25e-4 at tt, 6.64e-5 at ss and 2.50e-4 at ff in the sign-off
+       run.
      - Row delta of ``signoff/integ1.toml``, listed only while the cells
        around integ1 have no layout.
    * - 25

@@ -411,6 +411,75 @@ sections 3 and 4 name the deck and corner of their runs.
    in 49 and 111 s of CPU (ngspice on the ``signoff sim`` deck, before the
    separate chopper phases).
 
+3.17 Run time of the modulator, transition and loop decks, fourth pass
+   With the extracted integ1 the modulator deck at tt in fast mode reads
+   the same three densities at xtrtol 1, ngspice's own value with XSPICE
+   devices, as at its present xtrtol 7. The table lists the settings tried
+   on that deck, each run over 449 cycles by ngspice on the ``signoff
+   sim`` deck with one setting changed and up to eight runs side by side.
+   The first column's CPU times come from two batches, so they compare
+   only roughly.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - CPU s per cycle
+        - Density 1, 2, 3
+        - v1 and v2 peak (V)
+      * - xtrtol 7, bypass (present deck)
+        - 1.89
+        - 0.7, 0.130288, -0.369712
+        - 0.364, 0.137
+      * - xtrtol 1
+        - 3.98
+        - 0.7, 0.130288, -0.369712
+        - 0.354, 0.156
+      * - xtrtol 10
+        - 1.56
+        - 0.7, 0.129808, -0.369712
+        - 0.353, 0.157
+      * - xtrtol 14
+        - 1.44
+        - 0.700481, 0.130288, -0.370673
+        - 0.346, 0.159
+      * - chgtol 3e-14
+        - 1.53
+        - 0.700481, 0.130288, -0.370673
+        - 0.362, 0.148
+      * - chgtol 5e-14
+        - 1.29
+        - 0.699519, 0.129808, -0.370192
+        - 0.392, 0.138
+      * - chgtol 1e-13
+        - 1.26
+        - 0.699519, 0.130288, -0.370192
+        - 0.360, 0.149
+      * - chgtol 1e-13, xtrtol 3
+        - 1.44
+        - 0.700481, 0.129327, -0.370192
+        - 0.363, 0.162
+      * - chgtol 1e-13, xtrtol 1
+        - 2.04
+        - 0.700481, 0.130288, -0.370192
+        - 0.373, 0.158
+
+   Every faster setting moves at least one density by a step of the
+   triangular window (0.048 % FS), more than the 0.02 % FS that a change
+   of the deck may move it, so the deck keeps its settings and the 1 s per
+   cycle is not met. chgtol 1e-13 was also run at ss and ff in fast mode
+   and at tt in slow mode, three runs side by side, in 0.91, 1.00 and
+   1.08 s per cycle. There it read v1's peak at 0.396, 0.425 and 0.411 V
+   against 0.347, 0.380 and 0.367 V from the present deck (note 6.2).
+
+   The transition deck had no KLU. With it, delta reads 2.24801e-4,
+   6.63797e-5 and 2.50329e-4 at tt, ss and ff against 2.24134e-4,
+   6.6213e-5 and 2.50329e-4, and the tt run took 145 s of CPU against
+   228 s (ngspice on the ``signoff sim`` decks, extracted integ1). The
+   deck takes KLU. In the loop deck KLU failed the operating point, whose
+   gmin and source stepping both failed, so that deck keeps the default
+   solver.
+
 4 Offset under mismatch
 =======================
 
@@ -746,6 +815,12 @@ sections 3 and 4 name the deck and corner of their runs.
    Note 4.9 had dropped it on four seeds, before seed 23 showed xtrtol 3
    itself 2.5 uV off.
 
+   With the transition deck on KLU as well (note 3.17), the next
+   clean-clone ``.ci/run`` read the same -140.0 to 121.7 uV and -3.13 to
+   2.97 mV in its sign-off run and took 172.2 CPU-minutes and 28.6
+   minutes, against 235.6 and 37.7 before. The offset samples took 94
+   minutes of run-folder time against 135.
+
 5 Transition gain step
 ======================
 
@@ -931,3 +1006,14 @@ sections 3 and 4 name the deck and corner of their runs.
    shaped by the loop, so it adds nothing measurable in band.
    ``tests/test_loop_equations.py`` holds both scalings at the deck's
    inputs.
+
+6.2 v1 peak across trajectories
+   v1's peak depends on which limit cycle the loop settles into, as v2's
+   did. Over the nine settings of note 3.17 at tt in fast mode it ranged
+   from 0.346 to 0.392 V per side, and with chgtol 1e-13 it read 0.425 V at
+   ff, where the sign-off deck reads 0.380 V (``modulator`` decks at ff,
+   speed=1, extracted integ1). Both runs are valid trajectories of one
+   circuit, so the row v1_swing is met by the one that the sign-off deck
+   follows, and not with margin over the spread. Halving v1 as v2 was
+   halved would move b1, C1 and the offset and noise budgets of OTA1, and
+   has not been tried. The spread is listed in ``signoff/pending``.

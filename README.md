@@ -46,7 +46,7 @@ described in `doc/design_review.rst` and `doc/failures.rst`.
 | Row | Figure | Limit | Worst figure | Source | Run | Status |
 |---|---|---|---|---|---|---|
 | sndr | model SNDR at -6 dBFS, fast mode | >= 80 dB | not built | model | | pending |
-| offset | residual offset, chopped, 3 sigma | +/-200 uV | -142.7 to 124.9 uV (30 samples) | extracted | sign-off run, offset, tt | met |
+| offset | residual offset, chopped, 3 sigma | +/-200 uV | -140.0 to 121.7 uV (30 samples) | extracted | sign-off run, offset, tt | met |
 | offset_raw | OTA1 unchopped offset, 3 sigma (own) | +/-5 mV | -3.13 to 2.97 mV (30 samples) | extracted | sign-off run, offset, tt | met |
 | pm_ota1 | OTA1 phase margin, both speeds | >= 60 deg | 61.8 deg at ss, fast mode | extracted | sign-off run, loop | met; 55.96 deg at the ss_rc_low crossing (loop, extracted, `doc/crossings.rst`), listed |
 | pm_ota2 | OTA2 phase margin, both speeds | >= 60 deg | 82.9 deg at ss | extracted | sign-off run, loop | met |
@@ -56,7 +56,7 @@ described in `doc/design_review.rst` and `doc/failures.rst`.
 | idd | supply current, fast mode | <= 300 uA | 235.0 uA | extracted | sign-off run, supply, tt | met |
 | ipd | power-down current | <= 200 nA | 7.51 nA | extracted | sign-off run, powerdown, ff | met |
 | delta | transition gain step, specification limit | +/-0.01 | 2.50e-4 at ff | extracted | sign-off run, transition | met |
-| delta (integ1) | transition gain step, design target (own) | +/-5e-4 | 2.50e-4 at ff (2.25e-4 at tt, 5.97e-5 at ss) | extracted | transition in signoff/integ1.toml | met, listed while the cells around are schematics |
+| delta (integ1) | transition gain step, design target (own) | +/-5e-4 | 2.50e-4 at ff (2.25e-4 at tt, 6.64e-5 at ss) | extracted | transition in signoff/integ1.toml | met, listed while the cells around are schematics |
 | flicker | flicker residual, estimate from .noise | stretch | 3.37 uV | schematic | sign-off run, flicker | printed |
 | function_tt | density error, both speeds | <= 1 % FS | 0.048 % FS | extracted | sign-off run, modulator, tt, both speeds | met |
 | function | density error, fast mode | <= 1 % FS | 0.385 % FS at ss | extracted | sign-off run, modulator, tt, ss, ff | met |
@@ -90,18 +90,25 @@ Two commands do all the work on a fresh machine of this kind:
 
 `.ci/run` installs jq and the Python packages, calls `make check`, and prints
 `signoff/pending`. `make check` runs signoff/tupchop.toml and
-signoff/integ1.toml side by side. Two clean-clone runs with the offset
-deck's real loads, on the same netlists, took 31.5 and 34.0 minutes on 8
-cores and 193.6 and 208.6 CPU-minutes in all (user and system time,
-`/usr/bin/time` around `.ci/run`), against 31 minutes and 188 CPU-minutes for
-the landing before. The run sits at the 200 CPU-minute budget, which is
-listed in `signoff/pending`; the offset deck was then cut from 94 to 89.6
-cycles (failure note 4.9). Most of the time goes to the four
-modulator runs (about 14 minutes of CPU each at tt in fast mode, 1.8 s per
-clock cycle) and the 30 mismatch samples of the offset deck. With integ2 and
-comp as its loads and xtrtol 3, those samples took 93 CPU-minutes in a
-`signoff sim` run (about 3 minutes each), against about 97 with the ideal
-loads (failure note 4.9).
+signoff/integ1.toml side by side. The whole run must stay within 40 minutes
+on 8 cores and 200 CPU-minutes, so that a 2-core machine still finishes it
+within CI's 120 minutes. The table gives clean-clone runs of `.ci/run` (user
+and system time from `/usr/bin/time` around it).
+
+| Decks | Wall time | CPU-minutes |
+|-------|-----------|-------------|
+| offset at xtrtol 3, transition without KLU | 37.7 min | 235.6 |
+| offset at xtrtol 5, transition with KLU (this landing) | 28.6 min | 172.2 |
+
+The machine's speed moves between hours: the unchanged modulator runs took
+49 minutes of run-folder time in the second run against 63 in the first. At
+the first run's speed the second would have come to about 200 to 220
+CPU-minutes, so the budget is met with little margin. Most of the time goes to
+the 30 offset samples (about 94 minutes of run-folder time), the four
+modulator runs (49 minutes, about 1.9 s of CPU per clock cycle against the
+1 s aimed at, listed in `signoff/pending`) and the six transition runs of
+the two configurations (18 minutes). Failure notes 3.17 and 4.10 give the
+settings tried and their errors.
 
 The project needs these tools from the machine: ngspice 45 with d_cosim and
 Icarus (`iverilog`, `vvp`), xschem and Magic with the sky130A PDK in
