@@ -218,9 +218,9 @@ against the specification. The faults found are below, in the same form.
        fingers merged (note 3.15). With the offset deck's real loads a
        clean-clone run took 235.6 CPU-minutes. The offset deck then went
        to xtrtol 5 and the transition deck to KLU (notes 3.17 and 4.10),
-       and the next clean-clone run took 172.2 CPU-minutes and 28.6
-       minutes against 200 and 40. The modulator's 1 s per cycle stays
-       unmet and listed.
+       and the next two clean-clone runs took 172.2 and 190.8 CPU-minutes
+       and 28.6 and 33.1 minutes against 200 and 40. The modulator's 1 s
+       per cycle stays unmet and listed.
      - Bench minutes of the whole sign-off run.
    * - 22
      - A half-width input chopper switch cannot move the model's SNDR.

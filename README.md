@@ -98,16 +98,16 @@ and system time from `/usr/bin/time` around it).
 | Decks | Wall time | CPU-minutes |
 |-------|-----------|-------------|
 | offset at xtrtol 3, transition without KLU | 37.7 min | 235.6 |
-| offset at xtrtol 5, transition with KLU (this landing) | 28.6 min | 172.2 |
+| offset at xtrtol 5, transition with KLU | 28.6 min | 172.2 |
+| the same decks, this landing | 33.1 min | 190.8 |
 
 The machine's speed moves between hours: the unchanged modulator runs took
-49 minutes of run-folder time in the second run against 63 in the first. At
-the first run's speed the second would have come to about 200 to 220
-CPU-minutes, so the budget is met with little margin. Most of the time goes to
-the 30 offset samples (about 94 minutes of run-folder time), the four
-modulator runs (49 minutes, about 1.9 s of CPU per clock cycle against the
+63, 49 and 64 minutes of run-folder time in the three runs, so the budget is
+met with little margin. Most of the time goes to the 30 offset samples
+(about 93 minutes of run-folder time), the four modulator runs (49 to 64
+minutes, about 1.9 s of CPU per clock cycle against the
 1 s aimed at, listed in `signoff/pending`) and the six transition runs of
-the two configurations (18 minutes). Failure notes 3.17 and 4.10 give the
+the two configurations (17 minutes). Failure notes 3.17 and 4.10 give the
 settings tried and their errors.
 
 The project needs these tools from the machine: ngspice 45 with d_cosim and
