@@ -215,12 +215,11 @@ against the specification. The faults found are below, in the same form.
        densities held.
        The offset, supply, wake-up, clkgen and transition decks were made
        faster (notes 3.14 and 3.16), and the extracted integ1 has its
-       fingers merged (note 3.15). With the offset deck's real loads a
-       clean-clone run took 235.6 CPU-minutes. The offset deck then went
-       to xtrtol 5 and the transition deck to KLU (notes 3.17 and 4.10),
-       and the next two clean-clone runs took 172.2 and 190.8 CPU-minutes
-       and 28.6 and 33.1 minutes against 200 and 40. The modulator's 1 s
-       per cycle stays unmet and listed.
+       fingers merged (note 3.15). The offset deck went to xtrtol 5 and
+       the transition deck to KLU (notes 3.17 and 4.10). The wall time is
+       within 40 minutes, but the CPU time of clean-clone runs moves with
+       the machine's speed about the 200 CPU-minute budget (README, Use),
+       so the budget and the modulator's 1 s per cycle are listed.
      - Bench minutes of the whole sign-off run.
    * - 22
      - A half-width input chopper switch cannot move the model's SNDR.

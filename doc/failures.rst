@@ -815,13 +815,10 @@ sections 3 and 4 name the deck and corner of their runs.
    Note 4.9 had dropped it on four seeds, before seed 23 showed xtrtol 3
    itself 2.5 uV off.
 
-   With the transition deck on KLU as well (note 3.17), the next
-   clean-clone ``.ci/run`` read the same -140.0 to 121.7 uV and -3.13 to
-   2.97 mV in its sign-off run and took 172.2 CPU-minutes and 28.6
-   minutes, against 235.6 and 37.7 before. The offset samples took 94
-   minutes of run-folder time against 135. A second clean-clone run of the
-   same decks read the same figures and took 190.8 CPU-minutes and 33.1
-   minutes, with the unchanged modulator runs at 64 minutes against 49.
+   With the transition deck on KLU as well (note 3.17), three clean-clone
+   runs of ``.ci/run`` read the same -140.0 to 121.7 uV and -3.13 to
+   2.97 mV in their sign-off runs. Their CPU times are in the README's
+   table (Use), and they straddle the 200 CPU-minute budget.
 
 5 Transition gain step
 ======================

@@ -99,16 +99,17 @@ and system time from `/usr/bin/time` around it).
 |-------|-----------|-------------|
 | offset at xtrtol 3, transition without KLU | 37.7 min | 235.6 |
 | offset at xtrtol 5, transition with KLU | 28.6 min | 172.2 |
-| the same decks, this landing | 33.1 min | 190.8 |
+| the same decks | 33.1 min | 190.8 |
+| the same decks | 34.9 min | 210.8 |
 
-The machine's speed moves between hours: the unchanged modulator runs took
-63, 49 and 64 minutes of run-folder time in the three runs, so the budget is
-met with little margin. Most of the time goes to the 30 offset samples
-(about 93 minutes of run-folder time), the four modulator runs (49 to 64
-minutes, about 1.9 s of CPU per clock cycle against the
-1 s aimed at, listed in `signoff/pending`) and the six transition runs of
-the two configurations (17 minutes). Failure notes 3.17 and 4.10 give the
-settings tried and their errors.
+The three runs of the same decks read the same figures, but the machine's
+speed moved between them: the 30 offset samples took 94, 93 and 117 minutes
+of run-folder time, and the unchanged modulator runs 49, 64 and 60 minutes.
+The wall time stays within 40 minutes, and the CPU budget is not held
+reliably, so it is listed in `signoff/pending`. The modulator deck costs
+about 1.9 s of CPU per clock cycle against the 1 s aimed at, and that
+speed-up is what would give the budget its margin. Failure notes 3.17 and
+4.10 give the settings tried and their errors.
 
 The project needs these tools from the machine: ngspice 45 with d_cosim and
 Icarus (`iverilog`, `vvp`), xschem and Magic with the sky130A PDK in
