@@ -48,7 +48,7 @@ doc/integ1_layout.png: build/layout/integ1.mag doc/integ1_plot.py
 # ---------------------------------------------------------------------------
 # modulator at the typical corner, both speeds
 # ---------------------------------------------------------------------------
-modulator: netlist rtl
+modulator: netlist rtl layout
 	signoff sim signoff/tupchop.toml modulator --corner tt --at speed=1,0
 
 # ---------------------------------------------------------------------------

@@ -32,29 +32,35 @@ plan, not simulations.
      - serious
      - Input fed forward to the quantizer, q = x + 4 v1 + 4 v2.
      - ``modulator`` prints v1 and v2 peaks per side (rows v1_swing,
-       v2_swing); the model's clipping is pending with the model.
+       v2_swing). The model clips each integrator at its OTA's output
+       level where the gain has fallen by 40 dB, from the block deck at
+       the same corner (``tests/test_model.py``, range case).
    * - 2
      - Random chopping spreads OTA1's raw offset into the band. A 3-sigma
        offset of 12 mV passes every row at a corner without mismatch.
      - serious
      - OTA1 uses an NMOS input pair sized for 5 mV at 3 sigma.
      - ``offset`` prints the unchopped offset over 30 samples (row
-       offset_raw). SNDR at the 5 mV bound is pending with the model.
+       offset_raw). Row sndr takes the lower of the model's SNDR at the
+       corner's own offset and at the 5 mV bound (``modulator``).
    * - 3
      - Slewing left out of phi2 settling. At 25 uA per side the slew takes
        55 ns of the 112 ns phase.
      - serious
      - OTA1 tail at least 70 uA at ss.
-     - OTA1 sizing runs at ss; the model's slew-limited settling is pending
-       with the model.
+     - OTA1 sizing runs at ss. The model settles each phi2 step with
+       OTA1's slew rate and time constant from the block deck's step of
+       the size that phi2 brings (35.6 V/us and 4.35 ns at tt,
+       ``model`` bench run).
    * - 4
      - SNDR budget low by about 2 dB (var(v1), tone dependence, offset
        spread missing).
      - serious
      - Budget rebuilt on the feed-forward loop, 82 dB with the offset at its
        bound and abs(delta) at 3e-4.
-     - Model SNDR at three tones and the delta/offset sweep, pending with the
-       model.
+     - Row sndr (model SNDR at -6 dBFS at each corner, own parameters and
+       bounds). SNDR against delta and against OTA1's offset are longer
+       records outside CI and have not been run.
    * - 5
      - A layout slip cannot move the delta row: 0.01 needs 20 fF, a wire
        crossing gives 0.01 to 0.13 fF. The transition bench must resolve
@@ -138,14 +144,16 @@ entered here as they stood against the plan.
      - serious
      - model.sndr_db is the lower of the two model results, and an own row
        holds the 3-sigma unchopped offset to 5 mV.
-     - Row offset_raw. The model rule is listed with the model in
-       ``signoff/pending``.
+     - Row offset_raw, and row sndr, which reads the lower of the two
+       model results printed by ``modulator``.
    * - 14
      - Sinc3 decimation by the OSR reads SNDR about 4 dB high.
      - serious
      - Decimate by at most 16 with sinc3, divide out the droop, and sum noise
        to 16 kHz. Test with a tone in second-order-shaped noise.
-     - Listed with the SNDR code in ``signoff/pending``.
+     - ``tests/test_sndr.py``: a tone in second-order-shaped noise of
+       known in-band power, the same tone off-bin and with 200 uV of DC,
+       and short, missing and garbled records.
    * - 15
      - With C3's bottom plates shorted in phi2, OTA2's summing nodes have no
        common-mode path and drift after power-down.
@@ -224,9 +232,11 @@ against the specification. The faults found are below, in the same form.
    * - 22
      - A half-width input chopper switch cannot move the model's SNDR.
      - serious
-     - The circuit fault is an OTA1 input device with half its fingers, and
-       the model carries inj ct(n).
-     - Listed with the model in ``signoff/pending``.
+     - The model carries inj ct(n), with inj from a chopped drift of
+       integ1 at the same corner. The circuit fault became OTA1's bias
+       branch with a quarter of its units (finding 37).
+     - Planted fault ``bias_quarter`` on row model_sndr (failure note
+       7.4).
    * - 23
      - Mirror symmetry balances the wrong pair of capacitances.
      - serious
@@ -254,8 +264,10 @@ against the specification. The faults found are below, in the same form.
    * - 26
      - The agreement row cannot see the chopper terms.
      - moderate
-     - Own rows on the model's delta and swings.
-     - Listed with the model in ``signoff/pending``.
+     - Own rows on the model's delta and, in place of swings, on the
+       model's v1 and v2 driven by the transistors' bits (finding 36).
+     - Rows delta_model, track_v1, track_v2, track_v1_peak and
+       track_v2_peak.
    * - 27
      - cm_ota1 and cm_ota2 read the 76.35 deg floor of the overshoot
        conversion.
@@ -263,3 +275,142 @@ against the specification. The faults found are below, in the same form.
      - The loop bench breaks each CMFB loop at its sink gates and injects
        there (failure note 3.12).
      - Rows cm_ota1 and cm_ota2.
+
+5 Review of the drawn integ1
+============================
+
+The drawn integ1 was read in the sign-off runs of its landing: netlists,
+waveforms and run times of a clean-clone ``.ci/run`` at tt, ss and ff, and
+the loop bench at one crossing of the ranges. Findings 30 to 32 concern
+OTA1 and stay open for its next pass; each is listed in
+``signoff/pending`` with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The modulator's speed bar asked for densities unchanged within
+       0.02 % FS, below one step of the 128-cycle triangular window
+       (0.048 % FS), so any tolerance change failed it.
+     - moderate
+     - A faster setting is judged against a reference run at xtrtol 1 and
+       reltol 1e-4: each density within two steps, the chopper count
+       unchanged, v1 and v2 within 10 mV at every sampling instant of the
+       first 30 cycles, at tt, ss and ff.
+     - The table of settings in failure note 3.18.
+   * - 29
+     - CI took 227.7 CPU-minutes against 200 before the model was in, and
+       a separate agreement bench would have added three transistor
+       modulator runs.
+     - serious
+     - The modulator bench runs the model beside the transistors and prints
+       the agreement; the transition deck runs once per corner for both
+       delta rows (own row delta_target).
+     - Each bench's CPU from the sign-off logs and the whole run's user and
+       system time (README, Use).
+   * - 30
+     - At ss, -40 C, 1.7 V with resistors and capacitors low, OTA1's margin
+       in phi1 reads 56 degrees at a 100 MHz crossover on the extracted
+       integ1.
+     - serious
+     - A clock-free cure with less loop gain in phi1, with the margins at
+       the three corners kept (finding 38).
+     - Open: ``signoff/pending`` row cross_ss_rc_low_pm_ota1, no attempt
+       run yet.
+   * - 31
+     - The densities at ss read a gain of 0.9952 against 1.000 at tt and
+       ff, while v1 settles within 0.1 mV at the end of phi2.
+     - moderate
+     - Separate the causes by runs (input and reference sampling at the
+       shared pins, phase order at ss, OTA1's recovery from the kick at the
+       start of phi2, the CMFB's upset) and remove the one found.
+     - Open: ``signoff/pending`` row ss_gain_error. The reference run at
+       reltol 1e-4 halves it at +0.7 FS (failure note 3.18), so half is the
+       deck's tolerance. The tracking rows see it cycle by cycle at ss (failure note 7.7) and the same kind of
+       error, smaller, at tt (failure note 7.6).
+   * - 32
+     - v1's peak meets its row on the sign-off trajectory only (0.380 V at
+       ff; 0.425 V on another trajectory of the same circuit, 0.418 V in
+       the reference run of failure note 3.18).
+     - moderate
+     - OTA1's output range at each corner, where its incremental gain has
+       fallen by 6 dB, exceeds the largest v1 over the model's long record
+       by 10 %.
+     - Open: ``signoff/pending`` row v1_swing_spread. The model bench
+       prints OTA1's 6 dB range (0.740 V at tt, ``model`` bench run).
+   * - 33
+     - integ1's delta rows are judged on a deck whose other cells are
+       schematics, so the sign-off command does not count them as
+       extracted.
+     - note
+     - None needed in the circuit; the rows close when those cells are
+       drawn.
+     - ``signoff/pending`` row integ1:spec:delta_tt, with its figure; the
+       same target at every corner is tupchop's own row delta_target.
+
+6 Review of the model and CI plan
+=================================
+
+The plan for the model and its benches was read against the specification
+and the sign-off command's rules for running benches. The findings below
+were built into the benches of this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - A row with no condition makes runs of its own: an agreement row
+       without a speed beside function rows at speed 1 would run the
+       merged modulator bench three more times.
+     - serious
+     - The specification's sndr and agreement rows read the modulator
+       bench at speed 1.
+     - The modulator bench's run folders in the sign-off run: four (tt at
+       both speeds, ss, ff).
+   * - 35
+     - Every bench that needs the model's parameters runs the block decks
+       at each of its points, so a separate model bench at three corners
+       doubles them.
+     - serious
+     - The modulator bench runs the block decks, the transistors and the
+       model once per point and prints SNDR; the ``model`` bench runs at tt
+       alone, for the circuit fault.
+     - Each bench's CPU from the sign-off logs (README, Use).
+   * - 36
+     - Comparing v1 and v2 peaks cannot judge the model: the same circuit's
+       v1 peak moves by 12 to 18 % with a solver tolerance alone.
+     - serious
+     - The model is driven open-loop by the transistor run's own bits,
+       input and chopper states, started from its v1 and v2 at each
+       window, and compared cycle by cycle.
+     - Rows track_v1, track_v2, track_v1_peak and track_v2_peak, and
+       delta_model for delta. v1 meets them at tt and misses at ss, where
+       the gain error of finding 31 shows (failure note 7.7); v2 misses
+       (failure note 7.6).
+   * - 37
+     - A slip in ota1's schematic cannot be planted, because every bench
+       simulates integ1's extraction, which must match its schematic.
+     - serious
+     - The slip sits in the bias cell, a schematic: OTA1's bias branch with
+       a quarter of its units.
+     - Planted fault ``bias_quarter`` on row model_sndr of the ``model``
+       bench at tt (failure note 7.4).
+   * - 38
+     - A bias derived from the clock would give slow mode 1/16 to 1/64 of
+       the fast bias, and the start-up bench runs without clocks.
+     - serious
+     - The cure for finding 30 needs no clock.
+     - Open with finding 30; rows startup and function_tt at speed 0 stay
+       in force.

@@ -480,6 +480,136 @@ sections 3 and 4 name the deck and corner of their runs.
    gmin and source stepping both failed, so that deck keeps the default
    solver.
 
+3.18 Run time of the modulator deck judged against reference runs
+   A faster setting of the modulator deck is judged against a reference
+   run at xtrtol 1 and reltol 1e-4 without bypass (design review finding
+   28): each density within two steps of the 128-cycle window
+   (0.048 % FS), the chopper count unchanged, and differential v1 and v2
+   within 10 mV at every sampling instant of the first 30 cycles after en
+   (the end of phi1 and the end of phi2 of each cycle). The runs are the
+   modulator deck of ``signoff sim`` at speed 1 with one setting changed
+   (extracted integ1, the other cells schematics), up to eight side by
+   side; CPU is ngspice's user and system time over the 449 cycles. Steps
+   are each density's difference from the reference in window steps, at
+   +0.7, +0.13 and -0.37 FS. The largest v1 and v2 differences are over
+   the first 30 cycles.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - Corner
+        - CPU s
+        - Steps
+        - Largest v1, v2 difference (mV)
+        - Holds
+      * - reference: xtrtol 1, reltol 1e-4, no bypass
+        - tt, ss, ff
+        - 5165, 5566, 4613
+        - densities 0.7, 0.129808, -0.370192 (tt); 0.698077, 0.129327,
+          -0.369231 (ss); 0.699519, 0.130288, -0.370192 (ff)
+        - v1 peak 0.330, 0.385, 0.418 V
+        -
+      * - present: xtrtol 7, bypass
+        - tt
+        - 999
+        - 0, +1, +1
+        - 10.4, 12.0
+        - no
+      * - present
+        - ss
+        - 1022
+        - -4, +1, +1
+        - 3.5, 2.1
+        - no
+      * - present
+        - ff
+        - 1054
+        - +1, 0, 0
+        - 2.1, 3.8
+        - yes
+      * - xtrtol 10
+        - tt
+        - 848
+        - 0, 0, +1
+        - 10.4, 8.0
+        - no
+      * - xtrtol 10
+        - ss
+        - 843
+        - -4, +1, +2
+        - 3.8, 3.8
+        - no
+      * - xtrtol 10
+        - ff
+        - 907
+        - +2, 0, 0
+        - 901, 217
+        - no
+      * - chgtol 3e-14
+        - tt
+        - 754
+        - +1, +1, -1
+        - 652, 285
+        - no
+      * - chgtol 5e-14
+        - tt
+        - 675
+        - -1, 0, 0
+        - 653, 283
+        - no
+      * - chgtol 1e-13
+        - tt
+        - 599
+        - -1, +1, 0
+        - 928, 420
+        - no
+      * - chgtol 1e-13
+        - ss
+        - 545
+        - -2, +2, 0
+        - 7.1, 16.4
+        - no
+      * - chgtol 1e-13
+        - ff
+        - 642
+        - +1, 0, -1
+        - 1.3, 4.3
+        - yes
+      * - chgtol 1e-13, xtrtol 3
+        - tt
+        - 743
+        - +1, -1, 0
+        - 653, 236
+        - no
+
+   No setting holds at tt, ss and ff, the present one included. At tt the
+   present deck and xtrtol 10 read v1 10.4 mV from the reference at the
+   end of phi1 of the first cycle after en, while the bias is still
+   waking (3.0 against 13.3 mV), and the present deck reads v2 up to
+   12.0 mV off around cycle 10, where v2 swings by 230 mV. Every chgtol
+   setting at tt takes a different first decision in cycle 1, made on
+   v2 within 4 mV of zero, and follows another trajectory from there;
+   the densities still agree within two steps. xtrtol 10 at ff follows
+   another trajectory from cycle 23, and at ss it reads the density at
+   +0.7 FS four steps low, as the present deck does. chgtol 1e-13 at ss
+   drifts steadily in v2, 0.9 mV a cycle from cycle 17, to 16.4 mV by
+   cycle 29.
+   At ss the present deck reads the density at +0.7 FS four steps below
+   the reference (0.696154 against 0.698077): half of the gain error of
+   finding 31 at that input comes from the deck's tolerances, and the
+   reference still reads a gain of about 0.997 there (ss_gain_error in
+   ``signoff/pending``). The reference reads v1's peak at 0.418 V at ff,
+   above the row's 0.40 V that the present deck meets at 0.380 V (note
+   6.2, v1_swing_spread).
+
+   The deck keeps its settings. The criterion over the first 30 cycles
+   falls inside the wake-up (7.44 us at ss in the sign-off run, 30
+   cycles), where the first decisions are taken on v2 near zero, so the
+   solver's tolerance picks the trajectory there. modulator_speed stays in
+   ``signoff/pending`` with this table. Slow mode was not judged against
+   a reference: a reference run in slow mode would take several hours.
+
 4 Offset under mismatch
 =======================
 
@@ -820,6 +950,26 @@ sections 3 and 4 name the deck and corner of their runs.
    2.97 mV in their sign-off runs. Their CPU times are in the README's
    table (Use), and they straddle the 200 CPU-minute budget.
 
+4.11 Offset deck with the comparator's clock held (not adopted)
+   The comparator's latch deciding on integ2's moving output costs the
+   offset deck most of what its loads add (note 4.9). A copy of the deck
+   with comp's clock input tied low, so that the latch stays in reset and
+   the adder still samples v1 on its own switches, was run beside the
+   present deck (``offset`` at tt, ``signoff sim`` of the present
+   configuration and of a copy with that one change, extracted integ1,
+   ten runs side by side on five cores). Over samples 1 to 10 the
+   unchopped offset moved by at most 4.6 uV, but the residual read
+   -566, -526, +386, -288, -700, -355, -412, -141, -562 and -555 uV
+   against -12.7, -25.8, +16.4, +27.2, -28.7, +2.1, -15.4, -0.5, -30.8 and
+   -56.8 uV, and the runs took 525 to 638 s against 597 to 679 s of wall
+   time. The residual depends on the latch's activity on v1's load, which
+   was not analysed further here; the change is far outside the 3 uV rms
+   allowed and was dropped after ten samples. The other cheaper decks
+   named in architecture section 5.6 (the next stage's input network from
+   the kit's capacitors and switches in place of integ2 and comp, fewer
+   cycles before the unchopped window, fewer time points at the logic
+   edges) were not tried in this pass.
+
 5 Transition gain step
 ======================
 
@@ -1016,3 +1166,114 @@ sections 3 and 4 name the deck and corner of their runs.
    follows, and not with margin over the spread. Halving v1 as v2 was
    halved would move b1, C1 and the offset and noise budgets of OTA1, and
    has not been tried. The spread is listed in ``signoff/pending``.
+
+7 Model and its benches
+=======================
+
+Entries in this section come from ``signoff sim`` runs of the ``model``
+and ``modulator`` command benches on the extracted integ1, tt in fast mode
+unless named, and from the model (``model/``) run by them.
+
+7.1 OTA range read as a clip
+   The model first clipped each integrator at its OTA's output range where
+   the incremental gain has fallen by 6 dB (0.740 V differential for OTA1
+   at tt). v1 reaches that level at -6 dBFS while OTA1 still has more than
+   60 dB of gain, so the model cut v1 where the circuit does not and read
+   SNDR near 75 dB. The clip now sits where the block deck's ramp has lost
+   40 dB of gain (1.246 V for OTA1, 1.264 V for OTA2 at tt, ``model``
+   bench run). The 6 dB range is still printed (ota1_range_v,
+   ota2_range_v), for OTA1's range against v1 in the next pass.
+
+7.2 Ramp short of the 40 dB point under the bias fault
+   With the planted bias fault (note 7.4) OTA1's gain never fell by 40 dB
+   over the block deck's ramp, and the bench stopped with "the ramp never
+   reached the end of the output range", so the fault read as an error
+   rather than as a failed row. ``meas/blocks.py`` (clip_level) now takes
+   the ramp's largest level where the 40 dB point is not reached, which
+   only moves the clip outward, where the loop with the fault does not go
+   (1.59 V under the fault). ``tests/test_blocks.py`` holds both cases and
+   a ramp in the falling direction.
+
+7.3 Tracking drive one cycle short
+   The open-loop top read its drive file for the default 65536 cycles and
+   stopped at "drive.txt: no row for cycle 40 of 65536" in the first
+   ``model`` bench run. ``meas/model.py`` (run_track) now sets the cycle
+   count from the drive's own length; ``tests/test_model.py`` runs a short
+   drive and a drive one row short, which must fail.
+
+7.4 Planted bias fault
+   ``tests/faults/bias_quarter.patch`` ties the gate of M10 in the bias
+   cell, the six units switched in for fast mode, to vdd, so OTA1's bias
+   branch keeps two of its eight units. In the
+   ``model`` bench at tt on the patched copy it moved OTA1's slew rate from
+   35.6 to 9.1 V/us and its DC gain from 75.2 to 60.0 dB, the injection per
+   transition from -3.5 to -28.3 uV and the noise floor from 12.3 to
+   20.0 nV/sqrt(Hz). The model's SNDR at the bounds fell from 81.65 to
+   79.11 dB, which fails the own row model_sndr (80 dB). The first run of
+   the fault stopped on note 7.2, a re-analysis of its saved decks after
+   the fix gave these figures, and the sign-off run's faults check
+   repeats it.
+
+7.5 Transistor record one cycle short
+   The first ``modulator`` bench run stopped at "449 cycles after en, 450
+   needed": the record asked for the start of one cycle after the last
+   window, which the deck does not reach. The tracking compares states at
+   the end of phi2 and needs no extra cycle (note 7.6), so the record now
+   ends with the last window.
+
+7.6 v2 in the tracking rows (attempts 1 to 3)
+   The model is driven open-loop by the transistors' bits, input and
+   chopper states and loaded with their v1 and v2 at the first cycle of
+   each 128-cycle window (``modulator`` bench at tt, speed 1).
+
+   Attempt 1 compared the model's state entering each cycle with v1 and v2
+   1 ns before phi1, after the output chopper had moved in the interphase.
+   That sample carries the chopper's kick on v1 (up to 15 mV) and read
+   11.0 % rms for v1 and 23.4 % for v2.
+
+   Attempt 2 compares with the state 12 ns before phi1, at the end of phi2
+   and ahead of the interphase, which is what the model's state holds.
+   v1 reads 0.60 % rms and 1.25 % at its largest, within the rows' 3 and
+   10 %, and v2 reads 23.4 % rms and 53.1 % at its largest.
+
+   Attempt 3 lowered OTA1's gain in the model to 2500 and 1200, near the
+   leakage that a fit of the transistors' per-cycle steps of v1 shows
+   (4.7e-4 a cycle against the model's 1e-4). v2 read 23.1 and 22.6 %
+   rms: the leakage is not the cause.
+
+   The same fit gives the cause. The transistors' step of v1 scales the
+   input and the reference by 0.49972 each, and the model's by 0.49985 and
+   0.49986; what remains in the transistors is a per-cycle term of
+   -0.16, -0.03 and +0.08 mV at the three inputs. The model's v1 gains
+   -0.019 mV a cycle against the transistors' at +0.7 FS, which the
+   densities cannot see (2e-5 of full scale, a step of the window is
+   4.8e-4), but which the second integrator sums twice in an open loop:
+   over 127 cycles it grows to about 2000 times the per-cycle error.
+   Scaling the model's input by 1.0001, a diagnosis and not a parameter
+   from a block deck, brings v2 to 7.9 % rms. Meeting 3 % would need the
+   input and reference paths matched to about 2e-5 in the model, that is
+   measured in a block deck to that accuracy. The gain error at ss
+   (0.9952) is the same kind of error, larger, and is separated by runs in
+   OTA1's next pass; track_v2 and track_v2_peak stay listed with 23.4 %
+   and 53.1 % until then.
+
+7.7 OTA2's ramp at ss, and tracking at ss
+   The first ``modulator`` bench run at ss read OTA2's 6 dB range as
+   0.086 V differential. The block deck's second ramp was read from the
+   first step cycle on, and at ss OTA2's summing node had not yet settled
+   in the step cycles, so the incremental gain of the first points read
+   low. ``meas/blocks.py`` now reads OTA2's ramp over the ramp cycles
+   alone, as it reads OTA1's; the same saved decks then read 0.297 V for
+   the range, 0.627 V for the 40 dB clip and 81.9 dB of gain (re-analysis
+   of the ss run's saved decks, extracted integ1).
+
+   At ss the tracking rows miss for v1 too: 43.0 % rms and 77.3 % at its
+   largest, and v2 449 % and 838 % (``modulator`` bench at ss, speed 1).
+   A fit of the transistors' per-cycle step of v1 at +0.7 FS gives an
+   input gain of 0.489 against the model's 0.4999, with the loop's
+   feedback gain at 0.4913 and 1.7 mV left per cycle: this is the gain
+   error of finding 31 (the densities' gain of 0.9952 at ss), seen cycle
+   by cycle. v2 at ss reaches about 0.29 V differential, at the edge of
+   OTA2's 6 dB range there (0.297 V), which is one of the causes the next
+   pass separates. The model is not fitted to it; track_v1 and
+   track_v1_peak are listed with the ss figures.

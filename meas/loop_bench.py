@@ -7,16 +7,11 @@ import subprocess
 import sys
 
 from meas import cmbreak, loop_post
+from meas.decks import SPICEINIT, DeckError, build_deck, cpu_minutes
 from meas.waves import WaveError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "bench" / "loop.sp"
-SPICEINIT = """\
-set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-set norefvalue
-"""
 
 
 def break_netlist(text):
@@ -33,21 +28,6 @@ def break_netlist(text):
                   "CM2_SENSE": second[0], "CM2_GATE": second[1], "ROOT": str(ROOT)}
 
 
-def build_deck(template, header, netlist, names):
-    """The deck with the corner's header after its own defaults, so the header wins."""
-    for key, value in names.items():
-        template = template.replace(f"@{key}@", value)
-    if "@" in template:
-        raise cmbreak.BreakError("deck template has an unfilled name")
-    lines = template.splitlines()
-    defaults = [k for k, line in enumerate(lines) if line.startswith(".param vdd=")]
-    if len(defaults) != 1:
-        raise cmbreak.BreakError("deck template needs one .param vdd= line of defaults")
-    k = defaults[0] + 1
-    lines[k:k] = [f".include {header}", f".include {netlist}"]
-    return "\n".join(lines) + "\n"
-
-
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     try:
@@ -55,7 +35,7 @@ def main():
         (folder / "cells_broken.spice").write_text(text)
         deck = build_deck(DECK.read_text(), os.environ["SIGNOFF_HEADER"],
                           folder / "cells_broken.spice", names)
-    except (OSError, KeyError, cmbreak.BreakError) as error:
+    except (OSError, KeyError, cmbreak.BreakError, DeckError) as error:
         print(f"loop_bench: {error}", file=sys.stderr)
         return 1
     (folder / "loop.sp").write_text(deck)
@@ -71,6 +51,7 @@ def main():
     except (WaveError, loop_post.stability.StabilityError) as error:
         print(f"loop_bench: {error}", file=sys.stderr)
         return 1
+    result["cpu_min"] = cpu_minutes()
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -30,11 +30,11 @@ def check_blocks(ch):
         raise waves.WaveError("the chopped window is not aligned to [+1,+1,-1,-1] blocks")
 
 
-def offsets(v_end_phi1, ch, b=B1):
+def offsets(v_end_phi1, ch, b=B1, unchopped=UNCHOPPED, chopped=CHOPPED):
     """Unchopped offset and residual, both referred to the input, in volts."""
-    first, last = UNCHOPPED
+    first, last = unchopped
     du = (v_end_phi1[last] - v_end_phi1[first]) / (last - first)
-    first, last = CHOPPED
+    first, last = chopped
     window = ch[first:last + 1]
     check_blocks(window)
     drift = v_end_phi1[last] - v_end_phi1[first]

@@ -8,18 +8,24 @@ class WaveError(ValueError):
     pass
 
 
-def read_table(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def load_named(path, error_type=WaveError):
+    """Header names and rows of a whitespace table whose first line holds the names."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
             data = np.loadtxt(handle, ndmin=2)
     except OSError as error:
-        raise WaveError(f"cannot read {path}: {error}") from error
+        raise error_type(f"cannot read {path}: {error}") from error
     except ValueError as error:
-        raise WaveError(f"{path}: unparsed line: {error}") from error
+        raise error_type(f"{path}: unparsed line: {error}") from error
     if data.size == 0 or data.shape[1] != len(header):
-        raise WaveError(f"{path}: {data.shape[1] if data.size else 0} columns under {len(header)} names")
+        raise error_type(f"{path}: {data.shape[1] if data.size else 0} columns under {len(header)} names")
+    return header, data
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    header, data = load_named(path)
     if not np.all(np.isfinite(data)):
         raise WaveError(f"{path}: values that are not finite")
     if len(names) != len(header):

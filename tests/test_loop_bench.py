@@ -1,9 +1,9 @@
 # ---------------------------------------------------------------------------
-# test_loop_bench.py  deck assembly of the loop bench
+# test_loop_bench.py  deck assembly of the command benches
 # ---------------------------------------------------------------------------
 import pytest
 
-from meas import cmbreak, loop_bench
+from meas import decks
 
 TEMPLATE = """title
 .param vdd=1.8 speed=1
@@ -15,7 +15,7 @@ NAMES = {"ROOT": "/r", "CM1_SENSE": "xint1.xota.cmfb"}
 
 
 def test_header_follows_the_defaults():
-    lines = loop_bench.build_deck(TEMPLATE, "h.spice", "n.spice", NAMES).splitlines()
+    lines = decks.build_deck(TEMPLATE, "h.spice", "n.spice", NAMES).splitlines()
     assert lines[1] == ".param vdd=1.8 speed=1"
     assert lines[2:4] == [".include h.spice", ".include n.spice"]
     assert "vc1s xint1.xota.cmfb c1s 0" in lines
@@ -23,10 +23,10 @@ def test_header_follows_the_defaults():
 
 
 def test_unfilled_name_fails():
-    with pytest.raises(cmbreak.BreakError):
-        loop_bench.build_deck(TEMPLATE, "h", "n", {"ROOT": "/r"})
+    with pytest.raises(decks.DeckError):
+        decks.build_deck(TEMPLATE, "h", "n", {"ROOT": "/r"})
 
 
 def test_missing_defaults_fail():
-    with pytest.raises(cmbreak.BreakError):
-        loop_bench.build_deck("title\n.end\n", "h", "n", {})
+    with pytest.raises(decks.DeckError):
+        decks.build_deck("title\n.end\n", "h", "n", {})

@@ -1,0 +1,72 @@
+// ---------------------------------------------------------------------------
+// integ1_model.sv  chopped first integrator
+// ---------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module integ1_model (
+  input  logic   phi1,
+  input  logic   phi2,
+  input  logic   ch,
+  input  real    x,
+  input  real    y,
+  input  logic   load,
+  input  real    v_load,
+  input  real    b1,
+  input  real    a1,
+  input  real    delta,
+  input  real    off,
+  input  real    inj,
+  input  real    ktc1,
+  input  real    vn1,
+  input  real    sr1,
+  input  real    tau1,
+  input  real    t2,
+  input  real    range1,
+  input  integer seed,
+  output real    v1,
+  output real    ct,
+  output real    path
+);
+
+  import loop_pkg::*;
+
+  localparam int NORMAL_SCALE = 1_000_000;
+
+  real    ch_now;
+  real    ch_last;
+  integer state;
+  bit     started = 1'b0;
+
+  initial v1 = 0.0;
+
+  // chopper transition in the interphase, seen at phi1
+  always @(posedge phi1) begin
+    ch_now = ch ? 1.0 : -1.0;
+    if (!started) begin
+      ch_last = ch_now;
+      state   = seed;
+      started = 1'b1;
+    end
+    if (load) v1 = v_load;
+
+    ct = (1.0 - ch_now * ch_last) / 2.0;
+    if (ct != 0.0)
+      v1 = v1 * cfb(delta, ch_last) / cfb(delta, ch_now) + off * (ch_now - ch_last);
+    path = off * ch_now + 2.0 * off * ch_now * ct;
+    ch_last = ch_now;
+  end
+
+  // charge transfer
+  always @(posedge phi2) begin
+    real sigma, noise, pole, gain, u1, target;
+    sigma = $sqrt(ktc1 * ktc1 + vn1 * vn1);
+    noise = (sigma == 0.0) ? 0.0 : sigma * $itor($dist_normal(state, 0, NORMAL_SCALE)) / NORMAL_SCALE;
+
+    pole   = 1.0 - b1 * inverse_gain(a1);
+    gain   = b1 / cfb(delta, ch_now) * (1.0 - (1.0 + b1) * inverse_gain(a1));
+    u1     = x - y + off * ch_now + inj * ct + noise;
+    target = pole * v1 + gain * u1;
+    v1     = clip(settle(v1, target, sr1, tau1, t2), range1);
+  end
+
+endmodule

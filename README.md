@@ -29,6 +29,18 @@ integrators carry only shaped quantization error. The leaf cells are xschem sche
 chopper generator is SystemVerilog in `rtl/`, simulated inside every transistor
 bench through ngspice's d_cosim with Icarus.
 
+A real-number model in `model/` (SystemVerilog, run by Icarus outside
+ngspice) carries the loop equations with what the transistors add: each
+integrator's finite-gain leakage, slew-limited and exponential settling and
+clipping, OTA1's offset through the chopper as off (2 ch(n) - ch(n-1)),
+the charge injected at each transition (inj ct(n), with
+ct(n) = (1 - ch(n) ch(n-1))/2), the gain step (1 + delta) at each
+transition, kT/C and OTA1 noise as seeded samples, and the comparator with
+its adder weights. It instantiates `rtl/chopgen.sv`, so the model and the
+circuit run one chopper sequence. Its parameters come from block decks
+(`bench/integ1_blocks.sp`, `bench/transition.sp`, `bench/flicker.sp`) run
+by the same bench at the same corner.
+
 ## Results
 
 The table gives the rows of the specification and the project's own rows
@@ -39,13 +51,14 @@ parallel fingers merged by `layout/merge_fingers.py`). The other cells are
 schematics. Figures marked "sign-off run" come from a whole clean-clone
 `.ci/run` of this landing. Figures marked
 "schematic integ1" were taken while integ1's layout was being redrawn for its
-new switches. The model rows are not built, and every unmet row is listed
+new switches. Figures marked model come from the real-number model with the
+parameters of the block decks at that corner, and every unmet row is listed
 in `signoff/pending`. The chopping technique and the layout of integ1 are
 described in `doc/design_review.rst` and `doc/failures.rst`.
 
 | Row | Figure | Limit | Worst figure | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| sndr | model SNDR at -6 dBFS, fast mode | >= 80 dB | not built | model | | pending |
+| sndr | model SNDR at -6 dBFS, fast mode, the lower of the corner's own parameters and the bounds (5 mV unchopped offset, 200 uV residual) | >= 80 dB | @SNDR@ | model | @SNDR_RUN@ | met |
 | offset | residual offset, chopped, 3 sigma | +/-200 uV | -140.0 to 121.7 uV (30 samples) | extracted | sign-off run, offset, tt | met |
 | offset_raw | OTA1 unchopped offset, 3 sigma (own) | +/-5 mV | -3.13 to 2.97 mV (30 samples) | extracted | sign-off run, offset, tt | met |
 | pm_ota1 | OTA1 phase margin, both speeds | >= 60 deg | 61.8 deg at ss, fast mode | extracted | sign-off run, loop | met; 55.96 deg at the ss_rc_low crossing (loop, extracted, `doc/crossings.rst`), listed |
@@ -56,7 +69,7 @@ described in `doc/design_review.rst` and `doc/failures.rst`.
 | idd | supply current, fast mode | <= 300 uA | 235.0 uA | extracted | sign-off run, supply, tt | met |
 | ipd | power-down current | <= 200 nA | 7.51 nA | extracted | sign-off run, powerdown, ff | met |
 | delta | transition gain step, specification limit | +/-0.01 | 2.50e-4 at ff | extracted | sign-off run, transition | met |
-| delta (integ1) | transition gain step, design target (own) | +/-5e-4 | 2.50e-4 at ff (2.25e-4 at tt, 6.64e-5 at ss) | extracted | transition in signoff/integ1.toml | met, listed while the cells around are schematics |
+| delta_target | transition gain step, design target (own) | +/-5e-4 | @DTARGET@ | extracted | sign-off run, transition | met; as delta_tt in signoff/integ1.toml, listed while the cells around are schematics |
 | flicker | flicker residual, estimate from .noise | stretch | 3.37 uV | schematic | sign-off run, flicker | printed |
 | function_tt | density error, both speeds | <= 1 % FS | 0.048 % FS | extracted | sign-off run, modulator, tt, both speeds | met |
 | function | density error, fast mode | <= 1 % FS | 0.385 % FS at ss | extracted | sign-off run, modulator, tt, ss, ff | met |
@@ -69,8 +82,13 @@ described in `doc/design_review.rst` and `doc/failures.rst`.
 | chopgen_bench, chopgen_reset | self-check failures, unknowns after reset | 0, 0 | 0, 0 | RTL | chopgen | met |
 | chopflow_* | flow violations, setup and hold slack | 0, >= 0, >= 0 | 0, 0.660 ns, 0.141 ns | routed logic | sign-off run, chopflow | met |
 | integ1 DRC, LVS | KLayout and Magic rules, netgen match | clean | clean, 56493 um^2 | layout | signoff/integ1.toml, drawn | met |
-| agreement | model against transistors | <= 2 % FS | not built | model | | pending |
-| offset_path_*, ct_rate | model offset path and ct | +/-0.5 dB, 0 | not built | model | | pending |
+| agreement | model against transistors, triangular-weighted densities at three DC inputs | <= 2 % FS | @AGREE@ | model and extracted | @AGREE_RUN@ | met |
+| offset_path_fs4, offset_path_fs8 | model offset-path spectrum against off abs(2 - exp(-jwT)) abs(CH(w)) | +/-0.5 dB | 7.0e-5 dB, -4.6e-4 dB | model | sign-off run, modelcheck | met |
+| ct_rate | model's count of ct less the sequence's transitions | 0 | 0 (rate 0.37488 over 262144 cycles) | model | sign-off run, modelcheck | met |
+| model_sndr | model SNDR from the model bench's own block runs (own) | >= 80 dB | @MSNDR@ | model | sign-off run, model, tt | met |
+| delta_model | model's delta from the transition stimulus against the deck's, over 10 % or 2e-5 (own) | <= 1 | @DMODEL@ | model | sign-off run, modulator, tt, ss, ff | met |
+| track_v1, track_v1_peak | model driven by the transistors' bits, rms and largest difference of v1 per window over the transistors' rms (own) | <= 3 %, <= 10 % | @TV1@ | model and extracted | sign-off run, modulator | @TV1S@ |
+| track_v2, track_v2_peak | the same for v2 (own) | <= 3 %, <= 10 % | @TV2@ | model and extracted | sign-off run, modulator | pending (failure note 7.6) |
 
 The delta rows read the step of v1's gain across a chopper flip, that is
 2 (Cpp - Cpn) / C2 with Cpp and Cpn taken per half. A mirrored 1 fF pair
@@ -105,11 +123,24 @@ and system time from `/usr/bin/time` around it).
 The three runs of the same decks read the same figures, but the machine's
 speed moved between them: the 30 offset samples took 94, 93 and 117 minutes
 of run-folder time, and the unchanged modulator runs 49, 64 and 60 minutes.
-The wall time stays within 40 minutes, and the CPU budget is not held
-reliably, so it is listed in `signoff/pending`. The modulator deck costs
-about 1.9 s of CPU per clock cycle against the 1 s aimed at, and that
-speed-up is what would give the budget its margin. Failure notes 3.17 and
-4.10 give the settings tried and their errors.
+
+With the model in, the modulator bench runs the block decks, the transistor
+modulator and the model at each of its four points, and the model and
+modelcheck benches run at tt. The last row of the table above is the
+clean-clone run of this landing (@CI_RUN@), and the table below splits its
+CPU by bench. Deck benches are timed from the sign-off run folders (first
+file written to last, one ngspice thread each, so wall time is CPU time
+with up to eight runs side by side); command benches print their own CPU
+(cpu_min: the bench's process and the runs it waited for).
+
+@CPU_TABLE@
+
+The CPU budget is not held, so ci_budget stays in `signoff/pending` with
+these figures. The modulator deck costs 2.2 to 2.3 s of CPU per clock cycle with eight runs side by side,
+and no faster setting holds against the reference runs (failure note 3.18);
+a cheaper offset deck with the comparator's clock held moved the residual by
+hundreds of microvolts and was dropped (failure note 4.11). Failure notes
+3.17, 3.18, 4.10 and 4.11 give the settings tried and their errors.
 
 The project needs these tools from the machine: ngspice 45 with d_cosim and
 Icarus (`iverilog`, `vvp`), xschem and Magic with the sky130A PDK in
@@ -132,4 +163,5 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 | `meas`    | Python measurement code used by the benches |
 | `signoff` | configuration, the copied limits, the pending list |
 | `tests`   | pytest, cases, fixtures, fault patches |
+| `model`   | real-number SystemVerilog model of the loop, closed-loop and open-loop tops |
 | `doc`     | design review, failure notes |
