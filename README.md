@@ -58,7 +58,7 @@ described in `doc/design_review.rst` and `doc/failures.rst`.
 
 | Row | Figure | Limit | Worst figure | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| sndr | model SNDR at -6 dBFS, fast mode, the lower of the corner's own parameters and the bounds (5 mV unchopped offset, 200 uV residual) | >= 80 dB | @SNDR@ | model | @SNDR_RUN@ | met |
+| sndr | model SNDR at -6 dBFS, fast mode, the lower of the corner's own parameters and the bounds (5 mV unchopped offset, 200 uV residual) | >= 80 dB | 81.03 dB at ss | model | sign-off run, modulator, tt, ss, ff | met |
 | offset | residual offset, chopped, 3 sigma | +/-200 uV | -140.0 to 121.7 uV (30 samples) | extracted | sign-off run, offset, tt | met |
 | offset_raw | OTA1 unchopped offset, 3 sigma (own) | +/-5 mV | -3.13 to 2.97 mV (30 samples) | extracted | sign-off run, offset, tt | met |
 | pm_ota1 | OTA1 phase margin, both speeds | >= 60 deg | 61.8 deg at ss, fast mode | extracted | sign-off run, loop | met; 55.96 deg at the ss_rc_low crossing (loop, extracted, `doc/crossings.rst`), listed |
@@ -69,7 +69,7 @@ described in `doc/design_review.rst` and `doc/failures.rst`.
 | idd | supply current, fast mode | <= 300 uA | 235.0 uA | extracted | sign-off run, supply, tt | met |
 | ipd | power-down current | <= 200 nA | 7.51 nA | extracted | sign-off run, powerdown, ff | met |
 | delta | transition gain step, specification limit | +/-0.01 | 2.50e-4 at ff | extracted | sign-off run, transition | met |
-| delta_target | transition gain step, design target (own) | +/-5e-4 | @DTARGET@ | extracted | sign-off run, transition | met; as delta_tt in signoff/integ1.toml, listed while the cells around are schematics |
+| delta_target | transition gain step, design target (own) | +/-5e-4 | 2.50e-4 at ff | extracted | sign-off run, transition | met; as delta_tt in signoff/integ1.toml, listed while the cells around are schematics |
 | flicker | flicker residual, estimate from .noise | stretch | 3.37 uV | schematic | sign-off run, flicker | printed |
 | function_tt | density error, both speeds | <= 1 % FS | 0.048 % FS | extracted | sign-off run, modulator, tt, both speeds | met |
 | function | density error, fast mode | <= 1 % FS | 0.385 % FS at ss | extracted | sign-off run, modulator, tt, ss, ff | met |
@@ -82,13 +82,17 @@ described in `doc/design_review.rst` and `doc/failures.rst`.
 | chopgen_bench, chopgen_reset | self-check failures, unknowns after reset | 0, 0 | 0, 0 | RTL | chopgen | met |
 | chopflow_* | flow violations, setup and hold slack | 0, >= 0, >= 0 | 0, 0.660 ns, 0.141 ns | routed logic | sign-off run, chopflow | met |
 | integ1 DRC, LVS | KLayout and Magic rules, netgen match | clean | clean, 56493 um^2 | layout | signoff/integ1.toml, drawn | met |
-| agreement | model against transistors, triangular-weighted densities at three DC inputs | <= 2 % FS | @AGREE@ | model and extracted | @AGREE_RUN@ | met |
+| agreement | model against transistors, triangular-weighted densities at three DC inputs | <= 2 % FS | 0.433 % FS at ss | model and extracted | sign-off run, modulator, tt both speeds, ss, ff | met |
 | offset_path_fs4, offset_path_fs8 | model offset-path spectrum against off abs(2 - exp(-jwT)) abs(CH(w)) | +/-0.5 dB | 7.0e-5 dB, -4.6e-4 dB | model | sign-off run, modelcheck | met |
 | ct_rate | model's count of ct less the sequence's transitions | 0 | 0 (rate 0.37488 over 262144 cycles) | model | sign-off run, modelcheck | met |
-| model_sndr | model SNDR from the model bench's own block runs (own) | >= 80 dB | @MSNDR@ | model | sign-off run, model, tt | met |
-| delta_model | model's delta from the transition stimulus against the deck's, over 10 % or 2e-5 (own) | <= 1 | @DMODEL@ | model | sign-off run, modulator, tt, ss, ff | met |
-| track_v1, track_v1_peak | model driven by the transistors' bits, rms and largest difference of v1 per window over the transistors' rms (own) | <= 3 %, <= 10 % | @TV1@ | model and extracted | sign-off run, modulator | @TV1S@ |
-| track_v2, track_v2_peak | the same for v2 (own) | <= 3 %, <= 10 % | @TV2@ | model and extracted | sign-off run, modulator | pending (failure note 7.6) |
+| model_sndr | model SNDR from the model bench's own block runs (own) | >= 80 dB | 81.68 dB | model | sign-off run, model, tt | met |
+| delta_model | model's delta from the transition stimulus against the deck's, over 10 % or 2e-5 (own) | <= 1 | 0.00125 at ff | model | sign-off run, modulator, tt, ss, ff | met |
+| track_v1, track_v1_peak | model driven by the transistors' bits, rms and largest difference of v1 per window over the transistors' rms (own) | <= 3 %, <= 10 % | 0.60 %, 1.25 % at tt; 43.0 %, 77.3 % at ss | model and extracted | sign-off run, modulator | met at tt and ff; pending at ss (failure note 7.7) |
+| track_v2, track_v2_peak | the same for v2 (own) | <= 3 %, <= 10 % | 23.4 %, 53.1 % at tt; 449 %, 838 % at ss | model and extracted | sign-off run, modulator | pending (failure note 7.6) |
+
+In slow mode the model reads 81.25 dB SNDR in the 4 kHz band at tt, the
+lower of its own parameters (82.74 dB) and the bounds (sign-off run,
+modulator, tt, speed 0); the sndr row applies to fast mode.
 
 The delta rows read the step of v1's gain across a chopper flip, that is
 2 (Cpp - Cpn) / C2 with Cpp and Cpn taken per half. A mirrored 1 fF pair
@@ -119,6 +123,7 @@ and system time from `/usr/bin/time` around it).
 | offset at xtrtol 5, transition with KLU | 28.6 min | 172.2 |
 | the same decks | 33.1 min | 190.8 |
 | the same decks | 34.9 min | 210.8 |
+| the same decks, with the model, modulator, model and modelcheck benches (slower machine) | 127.1 min | 742.5 |
 
 The three runs of the same decks read the same figures, but the machine's
 speed moved between them: the 30 offset samples took 94, 93 and 117 minutes
@@ -127,16 +132,47 @@ of run-folder time, and the unchanged modulator runs 49, 64 and 60 minutes.
 With the model in, the modulator bench runs the block decks, the transistor
 modulator and the model at each of its four points, and the model and
 modelcheck benches run at tt. The last row of the table above is the
-clean-clone run of this landing (@CI_RUN@), and the table below splits its
+clean-clone run of this landing (127.1 min, 742.5 CPU-minutes), and the table below splits its
 CPU by bench. Deck benches are timed from the sign-off run folders (first
 file written to last, one ngspice thread each, so wall time is CPU time
 with up to eight runs side by side); command benches print their own CPU
 (cpu_min: the bench's process and the runs it waited for).
 
-@CPU_TABLE@
+| Bench | Points | CPU-minutes |
+|-------|--------|-------------|
+| modulator (command) | 4 | 278.1 |
+| offset | 30 | 356.7 |
+| transition | 3 | 38.8 |
+| loop (command) | 6 | 32.9 |
+| model (command) | 1 | 21.2 |
+| wakeup | 1 | 16.8 |
+| clkgen | 3 | 11.3 |
+| supply | 1 | 9.4 |
+| chopflow (folder time) | 1 | 4.1 |
+| powerdown | 3 | 2.7 |
+| bins | 3 | 0.5 |
+| modelcheck (folder time) | 1 | 0.4 |
+| flicker, startup, chopgen | 7 | 0.2 |
+| tupchop faults: bias_quarter, swapped_cosim, startup_tied_off, lfsr_wrong_tap | 4 | 25.1 (17.9, 7.1, 0.1, 0.0) |
+| integ1 transition | 1 | 17.7 |
+| integ1 fault crossed_overlap | 1 | 10.8 |
+
+The split sums to about 827 minutes against the 742.5 measured: folder time
+is wall time, and early in the run more than eight ngspice runs went side by
+side (load about 15), because the modulator bench runs its block decks beside
+its transistor deck. The slow-mode modulator point at tt started about 65
+minutes in and ran 44 minutes alone, and the faults ran after it, which sets
+the wall time.
+
+This run was made on a machine about 3.5 times slower than the earlier rows'
+(AMD EPYC family 23 model 1 at 2.0 GHz, 8 cores, no steal): the 30 offset
+samples took 356.7 minutes of run-folder time against 94, 93 and 117 before,
+and the four modulator runs 221 minutes of folder time against 49, 64 and 60,
+with the same decks. On this machine the run exceeds CI's 120-minute cut as
+well as the 40-minute and 200 CPU-minute budgets.
 
 The CPU budget is not held, so ci_budget stays in `signoff/pending` with
-these figures. The modulator deck costs 2.2 to 2.3 s of CPU per clock cycle with eight runs side by side,
+these figures. On the earlier machines the modulator deck cost 2.2 to 2.3 s of CPU per clock cycle with eight runs side by side,
 and no faster setting holds against the reference runs (failure note 3.18);
 a cheaper offset deck with the comparator's clock held moved the residual by
 hundreds of microvolts and was dropped (failure note 4.11). Failure notes
