@@ -169,11 +169,10 @@ def run_track(folder, params, x, y, ch, loads=None, v1_0=None, v2_0=None):
     if not np.all(np.abs(ch) == 1):
         raise ModelError("ch must be +1 or -1")
     params = dict(params, cycles=count)
-    cycles = count
     rows = "".join(f"{x_n!r} {y_n!r} {int(ch_n)} {int(load)} {a!r} {b!r}\n" for x_n, y_n, ch_n, load, a, b
                    in zip(x.tolist(), y.tolist(), ch.tolist(), loads.tolist(), v1_0.tolist(), v2_0.tolist()))
     simulate(folder, "tupchop_track", params, "drive.txt", rows)
-    table = read_table(pathlib.Path(folder) / "track.txt", TRACK_COLUMNS, cycles)
+    table = read_table(pathlib.Path(folder) / "track.txt", TRACK_COLUMNS, count)
     table["n"] = table["n"].astype(int)
     return table
 

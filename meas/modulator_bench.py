@@ -38,7 +38,7 @@ class BenchError(RuntimeError):
 # ---------------------------------------------------------------------------
 # block runs
 # ---------------------------------------------------------------------------
-def block_parameters(folder, temperature, speed):
+def block_parameters(folder, temperature):
     """Model parameters from the block decks at this corner, with their printed forms."""
     block_deck = decks.prepare("integ1_blocks", folder / "blocks", blocks.deck_names())
     transition_deck = decks.prepare("transition", folder / "transition")
@@ -242,7 +242,7 @@ def figures(folder, with_transistors):
         deck = transistor_deck(folder)
         running = decks.start(deck)
     try:
-        params, printed = block_parameters(folder, temperature, speed)
+        params, printed = block_parameters(folder, temperature)
     finally:
         if with_transistors:
             decks.finish(running, deck)
