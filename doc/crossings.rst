@@ -67,7 +67,8 @@ signoff/tupchop.toml without integ1's layout, logs in ``build/xc/`` and
 come from the earlier runs of ``make -j2 crossings``, and the bias cell has
 not changed since. The clkgen runs were made before the deck's input
 chopper lines took the load of the resized switches, which moved the
-margin at ss from 2.81 to 2.72 ns.
+margin at ss from 2.81 to 2.72 ns (``clkgen`` at ss, ``signoff sim``,
+schematic).
 
 .. list-table::
    :header-rows: 1
@@ -145,12 +146,13 @@ margin at ss from 2.81 to 2.72 ns.
 
 One row misses. At ss_rc_low (ss, -40 C, 1.7 V, resistors and capacitors
 low) OTA1's phase margin in phi1 reads 52.8 deg in fast mode against 60 deg,
-and 60.8 deg in slow mode. The bias current is set by a resistor, so low
-resistors raise it, and low capacitors lighten OTA1's load. The crossover
-in phi1 reaches 192.5 MHz there, against 151.3 MHz at ss_hot_low and
-106.2 MHz at ff_rc_high, close to the amplifier's higher poles. The case cannot be an own row of
-signoff/tupchop.toml, because a row cannot add a corner, so it is listed in
-signoff/pending with failure note 2.7. The delta figures are the
+and 60.8 deg in slow mode (``loop`` at that crossing, schematic integ1).
+The bias current is set by a resistor, so low resistors raise it, and low
+capacitors lighten OTA1's load. The crossover in phi1 reaches 192.5 MHz
+there, against 151.3 MHz at ss_hot_low and 106.2 MHz at ff_rc_high in the
+same runs, close to the amplifier's higher poles. The case cannot be an own
+row of signoff/tupchop.toml, because a row cannot add a corner, so it is
+listed in signoff/pending with failure note 2.7. The delta figures are the
 schematic's and sit within integ1's own target of 5e-4 at every crossing.
 
 After the layout was drawn, ``loop`` was run again at the two crossings

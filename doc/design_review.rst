@@ -50,14 +50,14 @@ plan, not simulations.
      - OTA1 tail at least 70 uA at ss.
      - OTA1 sizing runs at ss. The model settles each phi2 step with
        OTA1's slew rate and time constant from the block deck's step of
-       the size that phi2 brings (35.6 V/us and 4.35 ns at tt,
-       ``model`` bench run).
+       the size that phi2 brings (35.6 V/us and 4.35 ns, ``model`` bench
+       at tt in the sign-off run, extracted integ1).
    * - 4
      - SNDR budget low by about 2 dB (var(v1), tone dependence, offset
        spread missing).
      - serious
-     - Budget rebuilt on the feed-forward loop, 82 dB with the offset at its
-       bound and abs(delta) at 3e-4.
+     - Budget rebuilt on the feed-forward loop, 82 dB computed with the
+       offset at its bound and abs(delta) at 3e-4.
      - Row sndr (model SNDR at -6 dBFS at each corner, own parameters and
        bounds). SNDR against delta and against OTA1's offset are longer
        records outside CI and have not been run.
@@ -68,11 +68,14 @@ plan, not simulations.
      - serious
      - integ1's own configuration holds delta to 5e-4 (finding 24), the
        layout fault is an unshielded overlap of about 2 fF from op to sump,
-       and the transition bench reads v1 across the flip and resolves 1e-6.
+       and the transition bench reads v1 across the flip and resolves 1e-6
+       (reltol 1e-4 against 1e-6, ``transition`` at tt on the schematic,
+       failure note 3.11).
      - ``transition`` on the extracted integ1 in integ1's own configuration
        (rows delta and delta_tt), and the planted layout fault
        ``crossed_overlap`` on delta_tt. A mirrored 1 fF pair from op to sump
-       and on to sumn reads 5.6e-4 on the schematic (failure note 3.10).
+       and on to sumn reads 5.6e-4 on the schematic (``transition`` at tt
+       with the pair added, failure note 3.10).
    * - 6
      - The modulator deck measured during start-up and read 2 to 6.5% FS off.
      - serious
@@ -97,7 +100,8 @@ plan, not simulations.
      - Interphase timing checked with no logic delay.
      - moderate
      - The clock bridge into chopgen carries the slow corner's clock-to-output
-       delay (0.91 ns) at every corner.
+       delay at every corner (0.91 ns, the library's figure for dfrtp_1 at
+       ss_n40C_1v60).
      - ``clkgen`` prints the chopper settling margin before phi1 (row
        chop_margin); ``chopflow`` holds ch to 3 ns after chclk at the slow
        and fast corners with a 5% derate.
@@ -117,7 +121,9 @@ plan, not simulations.
 ===============
 
 A second reading of the plan and the specification gave four cases. They are
-entered here as they stood against the plan.
+entered here as they stood against the plan. The figures in the failing
+cases were computed on the plan, those of finding 12 in the loop equations,
+and none comes from a circuit run.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +172,9 @@ entered here as they stood against the plan.
 
 The first cut was read as netlists and as waveforms of its sign-off run at
 tt, ss and ff, and the plan for drawing integ1 and for the model was read
-against the specification. The faults found are below, in the same form.
+against the specification. Every cell of the first cut was a schematic, and
+the figures in the failing cases below come from that run. The faults found
+are below, in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +200,7 @@ against the specification. The faults found are below, in the same form.
        C1's top-plate switches and the input chopper (failure note 4.3).
        Both now conduct mainly through their nfets (failure note 4.8).
      - Row offset over 30 samples on the extracted integ1: -140.0 to
-       121.7 uV at 3 sigma in the sign-off run.
+       121.7 uV at 3 sigma (sign-off run, offset, tt).
    * - 18
      - The kit's start-up file skips the model parameter check, and a device
        in an invalid bin ran silently.
@@ -206,8 +214,8 @@ against the specification. The faults found are below, in the same form.
      - moderate
      - transition, loop and offset load v1 with integ2 and comp. The
        offset deck runs at xtrtol 5, which reads the residual within
-       3.9 uV of reltol 1e-4 runs on seven seeds (failure notes 4.5, 4.9
-       and 4.10).
+       3.9 uV of reltol 1e-4 runs on seven seeds (``offset`` at tt,
+       extracted integ1, failure notes 4.5, 4.9 and 4.10).
      - ``transition``, ``loop`` and ``offset``.
    * - 20
      - C2's bottom plate was on the summing node.
@@ -219,15 +227,17 @@ against the specification. The faults found are below, in the same form.
      - moderate
      - xtrtol 7, device bypass and 10 ns steps between edges in the
        modulator deck (failure notes 3.13, 3.14 and 3.17). It costs about
-       1.9 s per cycle, and no setting tried reaches 1 s with the
+       1.9 s per cycle (``modulator`` at tt, fast mode, extracted integ1,
+       failure note 3.17), and no setting tried reaches 1 s with the
        densities held.
        The offset, supply, wake-up, clkgen and transition decks were made
        faster (notes 3.14 and 3.16), and the extracted integ1 has its
        fingers merged (note 3.15). The offset deck went to xtrtol 5 and
-       the transition deck to KLU (notes 3.17 and 4.10). The wall time is
-       within 40 minutes, but the CPU time of clean-clone runs moves with
-       the machine's speed about the 200 CPU-minute budget (README, Use),
-       so the budget and the modulator's 1 s per cycle are listed.
+       the transition deck to KLU (notes 3.17 and 4.10). The three
+       clean-clone runs of those decks stayed within 40 minutes of wall
+       time, but their CPU time moved with the machine's speed about the
+       200 CPU-minute budget (README, Use), so the budget and the
+       modulator's 1 s per cycle are listed.
      - Bench minutes of the whole sign-off run.
    * - 22
      - A half-width input chopper switch cannot move the model's SNDR.
@@ -252,8 +262,8 @@ against the specification. The faults found are below, in the same form.
        the halves (failure note 5.1). The input and output choppers now
        have separate phases, and the gate links are shielded from the
        output links in the layout (notes 5.2 to 5.4). The extracted integ1
-       reads 2.25e-4 at tt, 6.64e-5 at ss and 2.50e-4 at ff in the sign-off
-       run.
+       reads 2.25e-4 at tt, 6.64e-5 at ss and 2.50e-4 at ff (sign-off run,
+       transition).
      - Row delta of ``signoff/integ1.toml``, listed only while the cells
        around integ1 have no layout.
    * - 25
@@ -281,7 +291,9 @@ against the specification. The faults found are below, in the same form.
 
 The drawn integ1 was read in the sign-off runs of its landing: netlists,
 waveforms and run times of a clean-clone ``.ci/run`` at tt, ss and ff, and
-the loop bench at one crossing of the ranges. Findings 30 to 32 concern
+the loop bench at one crossing of the ranges. The simulated figures in this
+section are from the extracted integ1, with the other cells as schematics.
+Findings 30 to 32 concern
 OTA1 and stay open for its next pass; each is listed in
 ``signoff/pending`` with its figure.
 
@@ -297,7 +309,7 @@ OTA1 and stay open for its next pass; each is listed in
    * - 28
      - The modulator's speed bar asked for densities unchanged within
        0.02 % FS, below one step of the 128-cycle triangular window
-       (0.048 % FS), so any tolerance change failed it.
+       (2/4160 or 0.048 % FS, computed), so any tolerance change failed it.
      - moderate
      - A faster setting is judged against a reference run at xtrtol 1 and
        reltol 1e-4: each density within two steps, the chopper count
@@ -305,9 +317,10 @@ OTA1 and stay open for its next pass; each is listed in
        first 30 cycles, at tt, ss and ff.
      - The table of settings in failure note 3.18.
    * - 29
-     - CI took 227.7 CPU-minutes against 200 before the model was in, and
-       a separate agreement bench would have added three transistor
-       modulator runs.
+     - CI took 227.7 CPU-minutes against 200 before the model was in (the
+       clean-clone run of the landing with integ1 drawn, as the tupchop
+       design review, section 1, records it), and a separate agreement
+       bench would have added three transistor modulator runs.
      - serious
      - The modulator bench runs the model beside the transistors and prints
        the agreement; the transition deck runs once per corner for both
@@ -317,7 +330,7 @@ OTA1 and stay open for its next pass; each is listed in
    * - 30
      - At ss, -40 C, 1.7 V with resistors and capacitors low, OTA1's margin
        in phi1 reads 56 degrees at a 100 MHz crossover on the extracted
-       integ1.
+       integ1 (loop, ``signoff sim`` of build/cross_ss_rc_low.toml).
      - serious
      - A clock-free cure with less loop gain in phi1, with the margins at
        the three corners kept (finding 38).
@@ -325,25 +338,32 @@ OTA1 and stay open for its next pass; each is listed in
        run yet.
    * - 31
      - The densities at ss read a gain of 0.9952 against 1.000 at tt and
-       ff, while v1 settles within 0.1 mV at the end of phi2.
+       ff (``modulator`` bench in the sign-off run, computed from the three
+       densities), while v1 settles within 0.1 mV over the last 30 ns of
+       phi2 at ss (the same run, as the tupchop design review, section 1,
+       reads it).
      - moderate
      - Separate the causes by runs (input and reference sampling at the
        shared pins, phase order at ss, OTA1's recovery from the kick at the
        start of phi2, the CMFB's upset) and remove the one found.
      - Open: ``signoff/pending`` row ss_gain_error. The reference run at
        reltol 1e-4 halves it at +0.7 FS (failure note 3.18), so half is the
-       deck's tolerance. The tracking rows see it cycle by cycle at ss (failure note 7.7) and the same kind of
-       error, smaller, at tt (failure note 7.6).
+       deck's tolerance. The tracking rows see it cycle by cycle at ss
+       (failure note 7.7) and the same kind of error, smaller, at tt
+       (failure note 7.6).
    * - 32
-     - v1's peak meets its row on the sign-off trajectory only (0.380 V at
-       ff; 0.425 V on another trajectory of the same circuit, 0.418 V in
-       the reference run of failure note 3.18).
+     - v1's peak meets its row on the sign-off trajectory only. It reads
+       0.380 V at ff in the sign-off run, 0.425 V on another trajectory of
+       the same circuit (``modulator`` deck at ff with chgtol 1e-13,
+       failure note 6.2) and 0.418 V in the reference run of failure note
+       3.18.
      - moderate
      - OTA1's output range at each corner, where its incremental gain has
        fallen by 6 dB, exceeds the largest v1 over the model's long record
        by 10 %.
      - Open: ``signoff/pending`` row v1_swing_spread. The model bench
-       prints OTA1's 6 dB range (0.740 V at tt, ``model`` bench run).
+       prints OTA1's 6 dB range (0.740 V, ``model`` bench at tt in the
+       sign-off run).
    * - 33
      - integ1's delta rows are judged on a deck whose other cells are
        schematics, so the sign-off command does not count them as
@@ -390,7 +410,9 @@ were built into the benches of this landing.
      - Each bench's CPU from the sign-off logs (README, Use).
    * - 36
      - Comparing v1 and v2 peaks cannot judge the model: the same circuit's
-       v1 peak moves by 12 to 18 % with a solver tolerance alone.
+       v1 peak moves from 0.346 to 0.392 V at tt and from 0.380 to 0.425 V
+       at ff with a solver tolerance alone (``modulator`` deck, extracted
+       integ1, failure notes 3.17 and 6.2).
      - serious
      - The model is driven open-loop by the transistor run's own bits,
        input and chopper states, started from its v1 and v2 at each

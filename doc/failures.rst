@@ -18,25 +18,27 @@ sections 3 and 4 name the deck and corner of their runs.
 1.1 Slow diode start-up
    A diode-connected PMOS from the mirror gate to the NMOS gate stops
    conducting once the gate difference falls below the PMOS threshold, while
-   the core still runs at nanoamperes. Start-up from en took 7.9 us at tt, and
-   a supply ramp never started the core. The start-up now charges a kick node
-   that holds its charge through that gap and is cleared once the core runs.
-   Start-up is 0.13 to 0.29 us over tt, ss and ff (``startup`` bench).
+   the core still runs at nanoamperes. Start-up from en took 7.9 us at tt
+   (block run, schematic), and a supply ramp never started the core. The
+   start-up now charges a kick node that holds its charge through that gap and
+   is cleared once the core runs. Start-up is 0.13 to 0.29 us over tt, ss and
+   ff (``startup`` bench, schematic).
 
 1.2 False settling tail from trapezoidal integration
    The trapezoidal method left a slowly decaying 2% error in the sensed bias
-   current while every node was steady, which read as 3.2 us of start-up.
-   The benches use the Gear method.
+   current while every node was steady, which read as 3.2 us of start-up
+   (block run, schematic). The benches use the Gear method.
 
 1.3 Mirror ratios off by bin
    PMOS mirror devices of 4, 8, 12 and 24 um width fall into different model
-   bins, which gave ib2/ib1 = 0.534 and a slow-mode ib2 20% high. Every
-   mirror PMOS is now built from 4 um fingers, and the ratios are within
-   0.3%.
+   bins, which gave ib2/ib1 = 0.534 and a slow-mode ib2 20% high (block runs,
+   schematic). Every mirror PMOS is now built from 4 um fingers, and the
+   ratios are within 0.3%.
 
 1.4 Slow common-mode levels
    5 pF of decoupling on a 188 kohm divider took 4.9 us to settle to 1 mV at
-   ss. 3 pF on a 142 kohm divider settles in 2.6 us, at 3 uA more.
+   ss (block runs, schematic). 3 pF on a 142 kohm divider settles in 2.6 us,
+   at 3 uA more.
 
 2 OTAs
 ======
@@ -55,17 +57,18 @@ sections 3 and 4 name the deck and corner of their runs.
    The input chopper's switch capacitance on the summing nodes lowered the
    feedback factor's pole and cost phase margin in phi1. The input chopper
    was made smaller, as its on-resistance allows (about 1 kohm at ss), and
-   phi1 now has 74 degrees at ss.
+   phi1 now has 74 degrees at ss (block runs, schematic).
 
 2.4 Output chopper resistance
    The output chopper had 2.2 kohm of on-resistance, which put a pole with
    the load inside the loop. The switches were widened to under 460 ohm over
-   the output range at ss.
+   the output range at ss (block runs, schematic).
 
 2.5 Common-mode offset from the CMFB sink ratio
    The CMFB-controlled sink did not carry its share of the fold current at
    the nominal output level, so the output common mode sat tens of millivolts
-   from VCMO. The sink ratio now matches the fold current.
+   from VCMO (block run, schematic). The sink ratio now matches the fold
+   current.
 
 2.6 Loop gain overstated by an L/C break
    Breaking the loop with a large inductor and capacitor ignored the loading
@@ -78,10 +81,10 @@ sections 3 and 4 name the deck and corner of their runs.
    integ1, see the crossings table). Low resistors raise the bias current
    and low capacitors lighten the load, so the crossover in phi1 reaches
    192.5 MHz. The nfet-heavy summing-node switches of note 4.8 had already
-   taken the margin at the ss corner from 68.2 to 63.4 deg. No fix is made
-   yet. Either more load at OTA1's outputs or a bias current that depends
-   less on the resistor corner would mend it, and both change integ1's
-   layout or the bias cell.
+   taken the margin at the ss corner from 68.2 to 63.4 deg (``loop`` at ss,
+   schematic). No fix is made yet. Either more load at OTA1's outputs or a
+   bias current that depends less on the resistor corner would mend it, and
+   both change integ1's layout or the bias cell.
 
    On the extracted integ1 (``loop`` at ss_rc_low, ``signoff sim``) the
    margin reads 55.96 deg at a crossover of 100 MHz, against 61.84 deg at
@@ -103,13 +106,14 @@ sections 3 and 4 name the deck and corner of their runs.
 =============================
 
 3.1 Run time of the modulator deck
-   The first modulator deck took about 12 s per clock cycle at tt, so its 513
-   cycles needed over 100 minutes. Three changes bring it near 3 s per
-   cycle: the clock drivers are single sized transistor pairs in place of
-   multi-finger library inverters, which removed about 250 devices, the
-   global reltol of 1e-4 was moved into the transition and loop decks,
-   and the deck keeps only the recorded nodes and uses the KLU solver. The
-   settling before the windows went from 48 and 40 cycles to 24 and 8.
+   The first modulator deck took about 12 s per clock cycle at tt
+   (``modulator``, schematic), so its 513 cycles needed over 100 minutes.
+   Three changes bring it near 3 s per cycle: the clock drivers are single
+   sized transistor pairs in place of multi-finger library inverters, which
+   removed about 250 devices, the global reltol of 1e-4 was moved into the
+   transition and loop decks, and the deck keeps only the recorded nodes and
+   uses the KLU solver. The settling before the windows went from 48 and
+   40 cycles to 24 and 8.
 
 3.2 Multi-finger devices in bad model bins
    The first single-pair drivers used nf equal to the library cell's finger
@@ -119,9 +123,9 @@ sections 3 and 4 name the deck and corner of their runs.
 
 3.3 Time step collapse at a clock edge
    The transition deck stopped at the first phi1 edge with a time step of
-   1e-21 s. Its charge tolerance of 1e-18 C could not be met on nodes left
-   floating in power-down. The deck keeps reltol 1e-6 with the default
-   charge tolerance. The clkgen deck met the same failure with a 10 ps
+   1e-21 s on the schematic. Its charge tolerance of 1e-18 C could not be met
+   on nodes left floating in power-down. The deck keeps reltol 1e-6 with the
+   default charge tolerance. The clkgen deck met the same failure with a 10 ps
    print step and runs with 20 ps.
 
 3.4 Chopper stuck at mid-rail
@@ -136,9 +140,10 @@ sections 3 and 4 name the deck and corner of their runs.
    The wake-up deck first read the output common modes just before phi1
    rises, which is also just after the chopper switches. Each transition
    steps v1's common mode by up to 17 mV at that instant, and the step is
-   gone by the end of phi1 (1.4 mV peak to peak there, modulator run at tt).
-   The ``wakeup`` deck read 26.9 us at ss although the levels had settled. It now reads
-   them just before phi1 falls, where the adder and C3 sample v1 and v2.
+   gone by the end of phi1 (1.4 mV peak to peak there, modulator run at tt,
+   schematic). The ``wakeup`` deck read 26.9 us at ss (schematic) although the
+   levels had settled. It now reads them just before phi1 falls, where the
+   adder and C3 sample v1 and v2.
 
 3.6 Decks that ran twice
    The supply, powerdown and transition decks measured with .meas cards
@@ -148,36 +153,36 @@ sections 3 and 4 name the deck and corner of their runs.
    measures inside its .control block after a single run.
 
 3.7 Offset deck run time
-   The offset deck took 18 minutes per run with reltol 1e-5, too long for
-   30 mismatch samples. Its windows now start at cycle 12, and one mismatch
-   sample at tt (seed 7) gave a residual of 22.60 uV at reltol 1e-4 and 22.50 uV
-   at the default 1e-3, in 379 s and 194 s. The deck runs at the default
-   tolerances.
+   The offset deck took 18 minutes per run with reltol 1e-5 (schematic), too
+   long for 30 mismatch samples. Its windows now start at cycle 12, and one
+   mismatch sample at tt (seed 7) gave a residual of 22.60 uV at reltol 1e-4
+   and 22.50 uV at the default 1e-3, in 379 s and 194 s. The deck runs at the
+   default tolerances.
 
 3.8 Invalid model bins at ss, -40 C
-   The ``powerdown`` deck read 233 nA at ss against 0.7 nA at tt. It flowed
-   in clkgen's dlygate4sd3 delay cells, whose 0.42/0.5 um hvt PMOS falls in a
-   model bin with negative Pclm and Dsub at ss and -40 C. The kit's ngspice
-   start-up file skips the parameter check, so the run went on with that
-   bin. The delay cells are now clkdlybuf4s50, of the same delay, and the
+   The ``powerdown`` deck read 233 nA at ss against 0.7 nA at tt (schematic).
+   It flowed in clkgen's dlygate4sd3 delay cells, whose 0.42/0.5 um hvt PMOS
+   falls in a model bin with negative Pclm and Dsub at ss and -40 C. The kit's
+   ngspice start-up file skips the parameter check, so the run went on with
+   that bin. The delay cells are now clkdlybuf4s50, of the same delay, and the
    ``powerdown`` reads 0.35 nA at ss. A check of every leaf with the parameter check
    on found one more such device, OTA2's 1/6 um vbcp diode, now 0.84/5 um.
 
 3.9 Chopper count off by one at tt
-   With the new delay cells the tt modulator run read one transition fewer
-   than the seed gives. chrst_n rises 0.4 ns after the chclk edge that
-   releases it, and on the 2 ns grid of the recorded table both crossings
-   fell 15 fs apart, so the releasing edge was counted as the first edge of
-   the sequence. The count now starts a quarter period after the release,
-   and a test puts the release crossing 1.5 ns before that edge.
+   With the new delay cells the tt modulator run (schematic) read one
+   transition fewer than the seed gives. chrst_n rises 0.4 ns after the chclk
+   edge that releases it, and on the 2 ns grid of the recorded table both
+   crossings fell 15 fs apart, so the releasing edge was counted as the first
+   edge of the sequence. The count now starts a quarter period after the
+   release, and a test puts the release crossing 1.5 ns before that edge.
 
 3.10 Transition deck read one cycle of leakage
    The first transition deck read v1 at the end of phi1 in the cycle that
    starts just after the chopper flip and again one cycle later, so both
    readings lay after the flip, and its figure (-1.3e-4 at tt, -2.3e-4 at
-   ss) was the integrator's leakage over one phi2. A run at tt with 1 fF
-   added from op to sump and its mirror from on to sumn moved that figure by
-   2e-7. The deck now reads v1 in the cycle before each flip and in the
+   ss, schematic) was the integrator's leakage over one phi2. A run at tt with
+   1 fF added from op to sump and its mirror from on to sumn moved that figure
+   by 2e-7. The deck now reads v1 in the cycle before each flip and in the
    cycle after it, and divides out the leakage of the cycle before. On the
    schematic at tt (``transition`` run of this section, reltol 1e-4) the
    mirrored 1 fF pair moves delta from -4.691e-3 to -4.133e-3, that is by
@@ -206,17 +211,17 @@ sections 3 and 4 name the deck and corner of their runs.
 
 3.13 Run time of the modulator deck, second pass
    By the time the summing nodes moved to the top plates of C2, the deck took
-   about 9 s of CPU per cycle at tt, and ``signoff sim`` stopped both tt
-   runs at the 30-minute time-out. ngspice lowers trtol from 7 to 1 for the
-   whole circuit once an XSPICE device is present, so every clock edge took
-   about twice the time points it needs. The deck now sets xtrtol to 7,
-   bypasses idle devices and allows 10 ns steps between edges. That halves
-   the time points and halves the load time of each iteration, but the cost
-   is still about 3.6 s per cycle, because about 45 points of 20 to 40 ps
-   remain at each of the four phase edges. A trtol of 20, or a charge
-   tolerance of 1e-13 with abstol 1e-10, reaches about 1.3 to 1.9 s per
-   cycle and gives a different bitstream within 30 cycles, so neither is
-   used. The settling before the first window is back to 48 cycles.
+   about 9 s of CPU per cycle at tt (``modulator``, fast mode, schematic), and
+   ``signoff sim`` stopped both tt runs at the 30-minute time-out. ngspice
+   lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is
+   present, so every clock edge took about twice the time points it needs. The
+   deck now sets xtrtol to 7, bypasses idle devices and allows 10 ns steps
+   between edges. That halves the time points and halves the load time of each
+   iteration, but the cost is still about 3.6 s per cycle, because about 45
+   points of 20 to 40 ps remain at each of the four phase edges. A trtol of
+   20, or a charge tolerance of 1e-13 with abstol 1e-10, reaches about 1.3 to
+   1.9 s per cycle and gives a different bitstream within 30 cycles, so
+   neither is used. The settling before the first window is back to 48 cycles.
 
    .. list-table::
       :header-rows: 1
@@ -238,14 +243,15 @@ sections 3 and 4 name the deck and corner of their runs.
         - 0.700481, 0.130288, -0.369712
         - 166
 
-   With 48 settling cycles (449 cycles) the deck took 4.9 s per cycle at tt
-   in slow mode (37.9 minutes) and 4.7 s per cycle at ss in fast mode (36.3
-   minutes), so the bench's time-out is 45 minutes. Both met every row, with
-   176 chopper transitions each and no count error, and density errors of
-   0.048 and 0.192 % FS. No run of the earlier deck exists at those two
-   points to compare with. The other decks took, at tt from ``signoff sim``,
-   367.8 s (``clkgen``), 35.6 s (``powerdown``) and 3.7 s (``startup``) of
-   CPU per run.
+   With 48 settling cycles (449 cycles, ``modulator`` in ``signoff sim``,
+   schematic) the deck took 4.9 s per cycle at tt in slow mode (37.9 minutes)
+   and 4.7 s per cycle at ss in fast mode (36.3 minutes), so the bench's
+   time-out is 45 minutes. Both met every row, with 176 chopper transitions
+   each and no count error, and density errors of 0.048 and 0.192 % FS. No run
+   of the earlier deck exists at those two points to compare with. The other
+   decks took, at tt from ``signoff sim`` on the schematic, 367.8 s
+   (``clkgen``), 35.6 s (``powerdown``) and 3.7 s (``startup``) of CPU per
+   run.
 
    The two runs in the table still had 24 settling cycles. The figures are from the
    schematic. The first and third windows read the
@@ -362,15 +368,16 @@ sections 3 and 4 name the deck and corner of their runs.
         - 0.66618, 0.66640
         - -39.808, -39.767
 
-   Bypass is left off in this deck. On seed 1 it moved the residual from
-   -34.9 to +0.2 uV and the unchopped offset by 0.04 mV. The deck keeps its
-   94 cycles. In seed 1 the drift per cycle, which the unchopped window
-   averages to 643.4 uV, reads 671.4 uV in cycle 8, 647.0 uV in cycle 10 and
-   641.9 uV in cycle 12. A window from cycle 10 reads 0.0003, 0.0032 and
-   0.0001 mV from the present one over seeds 1 to 3, and one from cycle 8
-   up to 0.0062 mV, so the unchopped window could start two cycles earlier.
-   That saves 2% of the run, and the shift of the chopped window that would
-   go with it has not been run against the residual, so it is not made.
+   Bypass is left off in this deck. On seed 1 (``offset`` at tt, schematic) it
+   moved the residual from -34.9 to +0.2 uV and the unchopped offset by
+   0.04 mV. The deck keeps its 94 cycles. In seed 1 the drift per cycle, which
+   the unchopped window averages to 643.4 uV, reads 671.4 uV in cycle 8,
+   647.0 uV in cycle 10 and 641.9 uV in cycle 12. A window from cycle 10 reads
+   0.0003, 0.0032 and 0.0001 mV from the present one over seeds 1 to 3, and
+   one from cycle 8 up to 0.0062 mV, so the unchopped window could start two
+   cycles earlier. That saves 2% of the run, and the shift of the chopped
+   window that would go with it has not been run against the residual, so it
+   is not made.
 3.15 Extracted integ1 run time
    Simulated from Magic's extraction, one nominal offset run took 331 s of
    CPU at tt against 234 s from the schematic (``offset`` at tt, no
@@ -385,13 +392,14 @@ sections 3 and 4 name the deck and corner of their runs.
    own netlist (extracted).
 
    The first sign-off run with the merged netlist read OTA1's raw offset at
-   -8.89 to 8.60 mV over 30 samples (3 sigma, row offset_raw), against
-   -2.28 to 2.34 mV from the schematic over 10. The kit draws one mismatch
-   value per instance and scales it by 1/sqrt(l w mult), so with m alone
-   every finger of a merged device took the spread of a single finger. The
-   merged devices now carry mult equal to m, which gives the spread of
-   their total area. Over seeds 1 to 3 the raw offset then read -0.46 to
-   1.25 mV (``offset`` at tt, three samples, extracted).
+   -8.89 to 8.60 mV over 30 samples (3 sigma, row offset_raw, ``offset`` at
+   tt, extracted), against -2.28 to 2.34 mV from the schematic over 10
+   (``offset`` copy at tt, note 4.8). The kit draws one mismatch value per
+   instance and scales it by 1/sqrt(l w mult), so with m alone every finger of
+   a merged device took the spread of a single finger. The merged devices now
+   carry mult equal to m, which gives the spread of their total area. Over
+   seeds 1 to 3 the raw offset then read -0.46 to 1.25 mV (``offset`` at tt,
+   three samples, extracted).
 
 3.16 Run times of the supply, wake-up and clkgen decks
    The supply and wake-up decks simulate the whole modulator and had kept
@@ -604,37 +612,39 @@ sections 3 and 4 name the deck and corner of their runs.
    6.2, v1_swing_spread).
 
    The deck keeps its settings. The criterion over the first 30 cycles
-   falls inside the wake-up (7.44 us at ss in the sign-off run, 30
-   cycles), where the first decisions are taken on v2 near zero, so the
-   solver's tolerance picks the trajectory there. modulator_speed stays in
-   ``signoff/pending`` with this table. Slow mode was not judged against
-   a reference: a reference run in slow mode would take several hours.
+   falls inside the wake-up (7.44 us, ``wakeup`` at ss in the sign-off run,
+   extracted integ1, 30 cycles), where the first decisions are taken on v2
+   near zero, so the solver's tolerance picks the trajectory there.
+   modulator_speed stays in ``signoff/pending`` with this table. Slow mode was
+   not judged against a reference: a reference run in slow mode would take
+   several hours.
 
 4 Offset under mismatch
 =======================
 
 4.1 Raw and residual offset over 30 samples (attempt 1)
-   The ``offset`` deck's 30 mismatch samples at tt, in the sign-off run, gave a raw OTA1 offset of
-   sigma 1.97 mV (3 sigma -6.24 to 5.56 mV, against 5 mV) and a chopped
-   residual of sigma 72.6 uV (3 sigma -223.6 to 211.8 uV, against 200 uV).
-   The input pair was sized for 3.5 mV at 3 sigma by hand, without the fold
-   current sources and the CMFB devices, which add their own mismatch. The
-   residual does not follow the raw offset (correlation -0.02). Charge
-   injected by switches outside the chopper, such as C1's top-plate
-   switches, is never chopped and is the suspect, but no run has separated
-   it yet. Both rows are listed as unmet.
+   The ``offset`` deck's 30 mismatch samples at tt, in the sign-off run on the
+   schematic, gave a raw OTA1 offset of sigma 1.97 mV (3 sigma -6.24 to
+   5.56 mV, against 5 mV) and a chopped residual of sigma 72.6 uV (3 sigma
+   -223.6 to 211.8 uV, against 200 uV). The input pair was sized for 3.5 mV at
+   3 sigma by hand, without the fold current sources and the CMFB devices,
+   which add their own mismatch. The residual does not follow the raw offset
+   (correlation -0.02). Charge injected by switches outside the chopper, such
+   as C1's top-plate switches, is never chopped and is the suspect, but no run
+   has separated it yet. Both rows are listed as unmet.
 
 4.2 Fold sources and CMFB sinks resized (raw offset, attempt 2)
-   At the tt operating point the fold sources had nearly the input pair's
-   transconductance (0.76 against 0.77 mS) and the sinks half of it, so
-   with the pair's own 1.25 mV the expected sigma was 1.74 mV. The pair is
-   now 48/0.6 um, the fold sources 110/1.5 um at the same current and the
+   At the tt operating point of the schematic the fold sources had nearly the
+   input pair's transconductance (0.76 against 0.77 mS) and the sinks half of
+   it, so with the pair's own 1.25 mV the expected sigma was 1.74 mV. The pair
+   is now 48/0.6 um, the fold sources 110/1.5 um at the same current and the
    sinks 22/3 um, which carry the fold current at the ib gate voltage so the
    CMFB level is unchanged. The expected sigma is 1.08 mV. The unchopped
    window of the ``offset`` deck (cycles 12 to 24), run alone at tt over seeds 1 to 10 of the sign-off draw, gave a
    sigma of 0.76 mV, 3 sigma -2.26 to 2.28 mV (schematic). Seed 1 reads
-   the same 1.289 mV as the whole deck. The ``loop`` bench at ss gives pm_ota1 68.2 degrees
-   (fast, phi1) and 78.1 degrees (slow), and cm_ota1 74.2 degrees.
+   the same 1.289 mV as the whole deck. The ``loop`` bench at ss (schematic)
+   gives pm_ota1 68.2 degrees (fast, phi1) and 78.1 degrees (slow), and
+   cm_ota1 74.2 degrees.
 
 4.3 Residual offset by device group
    Each run confines the mismatch to one group of devices. The deck is a
@@ -677,19 +687,19 @@ sections 3 and 4 name the deck and corner of their runs.
 4.4 Offset deck tolerance
    A run of the deck with ngspice's trtol left at 7 for the XSPICE logic
    (set xtrtol) took a third less CPU, but moved the residual of seed 1 at
-   tt, with the resized OTA1, from -36.6 to -49.5 uV, so the deck keeps the
-   default of 1.
+   tt (``offset``, schematic), with the resized OTA1, from -36.6 to -49.5 uV,
+   so the deck keeps the default of 1.
 
 4.5 Offset deck loads and length (not adopted)
    A version of the deck loaded v1 with integ2 and comp in place of the
    ideal 0.7 pF capacitors, so that C3 and the adder's inputs load v1
    through their own switches in phi1 only. The drift per cycle is within 1% of its final value from cycle 10,
    so the unchopped window is cycles 10 to 22 and the chopped window 24 to
-   88, in 90 cycles in place of 94. One nominal run at tt took 17.5 minutes
-   of CPU against 9.5 minutes for the earlier deck on the same shared
-   machine, so the next stage's devices cost more than the shorter window
-   saves. Over 30 samples that exceeded the CI budget, so the deck kept
-   the ideal loads at the time. Note 4.9 brings the loads in.
+   88, in 90 cycles in place of 94. One nominal run at tt (no mismatch,
+   schematic) took 17.5 minutes of CPU against 9.5 minutes for the earlier
+   deck on the same shared machine, so the next stage's devices cost more than
+   the shorter window saves. Over 30 samples that exceeded the CI budget, so
+   the deck kept the ideal loads at the time. Note 4.9 brings the loads in.
 
 4.6 Smaller pfets in every summing-node switch (residual, attempt 2)
    The pfets of C1's top-plate switches were cut from 8/0.35 to 2/0.35 um
@@ -714,8 +724,8 @@ sections 3 and 4 name the deck and corner of their runs.
    nfet_01v8_lvt gives about twice the conductance of the pfet_01v8_lvt for
    the same spread of injected charge, so every summing-node switch now
    conducts mainly through its nfet. The sizes and their on-resistance at
-   ss, -40 C and 1.7 V are given in the table, with the charge spread in
-   units of Cox x 1 mV um.
+   ss, -40 C and 1.7 V (DC runs of each switch alone, not kept) are given
+   in the table, with the charge spread in units of Cox x 1 mV um.
 
    =====================  ==============  ===============  ==========  ======
    Switch                 nfet_01v8_lvt   pfet_01v8_lvt    R at ss     Spread
@@ -856,7 +866,7 @@ sections 3 and 4 name the deck and corner of their runs.
    Seven seeds were rerun with reltol 1e-4 and xtrtol 1 as references
    (about 655 s each). The table gives each reference residual and the
    error of the settings tried, in uV, all from ngspice on the ``signoff
-   sim`` decks.
+   sim`` decks at tt with the extracted integ1.
 
    .. list-table::
       :header-rows: 1
@@ -1003,10 +1013,10 @@ sections 3 and 4 name the deck and corner of their runs.
    logic threshold, so the order holds at every corner without a timed
    delay. The output switches' charge now lands on summing nodes that float
    with C2, and the input gates keep the voltages they had before the flip.
-   In a netlist copy of the ``transition`` deck at tt the two gates held
-   within 1 mV of each other at both output levels, against about 20 mV
-   before. The figures below are from ``signoff sim`` runs of
-   signoff/tupchop.toml with the driver of this attempt.
+   In a netlist copy of the ``transition`` deck at tt (schematic) the two
+   gates held within 1 mV of each other at both output levels, against about
+   20 mV before. The figures below are from ``signoff sim`` runs of
+   signoff/tupchop.toml with the driver of this attempt, on the schematic.
 
    .. list-table::
       :header-rows: 1
@@ -1035,9 +1045,9 @@ sections 3 and 4 name the deck and corner of their runs.
 
    The margin falls because a flip takes four steps in place of two. The
    ``clkgen`` deck now loads each line with the gate charge of OTA1's
-   switches over the 1.8 V swing, read from ota1 alone at tt (13, 34, 32 and
-   61 fF for the input nmos, input pmos, output nmos and output pmos
-   lines), plus about 50 fF of wire. Its earlier 150 fF per line held the
+   switches over the 1.8 V swing, read from ota1's schematic alone at tt (13,
+   34, 32 and 61 fF for the input nmos, input pmos, output nmos and output
+   pmos lines), plus about 50 fF of wire. Its earlier 150 fF per line held the
    combined lines, which carried 45 and 95 fF of gate charge. The extracted
    integ1 read -2.04e-3 at tt (``transition`` in signoff/integ1.toml,
    extracted), which section 5.3 explains.
@@ -1055,8 +1065,8 @@ sections 3 and 4 name the deck and corner of their runs.
    to op and 0.18 fF from gp to on. DRC, LVS and extraction stay clean, and
    the cell grows from 54237 to 54518 um2. The request gates of the driver
    are now drive 2 (nand3b_2, o21bai_2), which brings chop_margin at ss to
-   2.78 ns (``clkgen`` at ss). The table gives the figures with both
-   changes, from ``signoff sim`` runs.
+   2.78 ns (``clkgen`` at ss, schematic). The table gives the figures with
+   both changes, from ``signoff sim`` runs.
 
    .. list-table::
       :header-rows: 1
@@ -1083,8 +1093,9 @@ sections 3 and 4 name the deck and corner of their runs.
    schematic's figure at every corner, so a further coupling of about 0.5 fF
    between a chopped and an unchopped net is left to find in the extracted
    netlist. The planted layout fault (crossed_overlap) moves the extracted
-   figure at tt to 6.23e-4, so it fails row delta_tt, which it could not do
-   while the row missed.
+   figure at tt to 6.23e-4 (``transition`` at tt in signoff/integ1.toml,
+   extracted), so it fails row delta_tt, which it could not do while the row
+   missed.
 
 5.4 Nfet-heavy switches drawn (attempt 4, layout)
    With the sizes of section 4.8 the phi2 top-plate nfets have three
@@ -1176,13 +1187,14 @@ unless named, and from the model (``model/``) run by them.
 
 7.1 OTA range read as a clip
    The model first clipped each integrator at its OTA's output range where
-   the incremental gain has fallen by 6 dB (0.740 V differential for OTA1
-   at tt). v1 reaches that level at -6 dBFS while OTA1 still has more than
-   60 dB of gain, so the model cut v1 where the circuit does not and read
-   SNDR near 75 dB. The clip now sits where the block deck's ramp has lost
-   40 dB of gain (1.246 V for OTA1, 1.264 V for OTA2 at tt, ``model``
-   bench run). The 6 dB range is still printed (ota1_range_v,
-   ota2_range_v), for OTA1's range against v1 in the next pass.
+   the incremental gain has fallen by 6 dB (0.740 V differential for OTA1,
+   ``model`` bench at tt in the sign-off run, extracted integ1). v1 reaches
+   that level at -6 dBFS while OTA1 still has more than 60 dB of gain, so the
+   model cut v1 where the circuit does not and read SNDR near 75 dB. The clip
+   now sits where the block deck's ramp has lost 40 dB of gain (1.246 V for
+   OTA1, 1.264 V for OTA2 at tt, ``model`` bench run, extracted integ1). The
+   6 dB range is still printed (ota1_range_v, ota2_range_v), for OTA1's range
+   against v1 in the next pass.
 
 7.2 Ramp short of the 40 dB point under the bias fault
    With the planted bias fault (note 7.4) OTA1's gain never fell by 40 dB
@@ -1191,8 +1203,9 @@ unless named, and from the model (``model/``) run by them.
    rather than as a failed row. ``meas/blocks.py`` (clip_level) now takes
    the ramp's largest level where the 40 dB point is not reached, which
    only moves the clip outward, where the loop with the fault does not go
-   (1.59 V under the fault). ``tests/test_blocks.py`` holds both cases and
-   a ramp in the falling direction.
+   (1.59 V under the fault, ``model`` bench at tt on the patched copy,
+   extracted integ1). ``tests/test_blocks.py`` holds both cases and a ramp in
+   the falling direction.
 
 7.3 Tracking drive one cycle short
    The open-loop top read its drive file for the default 65536 cycles and
@@ -1205,13 +1218,13 @@ unless named, and from the model (``model/``) run by them.
    ``tests/faults/bias_quarter.patch`` ties the gate of M10 in the bias
    cell, the six units switched in for fast mode, to vdd, so OTA1's bias
    branch keeps two of its eight units. In the
-   ``model`` bench at tt on the patched copy it moved OTA1's slew rate from
-   35.6 to 9.1 V/us and its DC gain from 75.2 to 60.0 dB, the injection per
-   transition from -3.5 to -28.3 uV and the noise floor from 12.3 to
-   20.0 nV/sqrt(Hz). The model's SNDR at the bounds fell from 81.65 to
-   79.11 dB, which fails the own row model_sndr (80 dB). The first run of
-   the fault stopped on note 7.2, a re-analysis of its saved decks after
-   the fix gave these figures, and the sign-off run's faults check
+   ``model`` bench at tt on the patched copy (extracted integ1) it moved
+   OTA1's slew rate from 35.6 to 9.1 V/us and its DC gain from 75.2 to
+   60.0 dB, the injection per transition from -3.5 to -28.3 uV and the noise
+   floor from 12.3 to 20.0 nV/sqrt(Hz). The model's SNDR at the bounds fell
+   from 81.65 to 79.11 dB, which fails the own row model_sndr (80 dB). The
+   first run of the fault stopped on note 7.2, a re-analysis of its saved
+   decks after the fix gave these figures, and the sign-off run's faults check
    repeats it.
 
 7.5 Transistor record one cycle short
@@ -1224,7 +1237,8 @@ unless named, and from the model (``model/``) run by them.
 7.6 v2 in the tracking rows (attempts 1 to 3)
    The model is driven open-loop by the transistors' bits, input and
    chopper states and loaded with their v1 and v2 at the first cycle of
-   each 128-cycle window (``modulator`` bench at tt, speed 1).
+   each 128-cycle window (``modulator`` bench at tt, speed 1, extracted
+   integ1).
 
    Attempt 1 compared the model's state entering each cycle with v1 and v2
    1 ns before phi1, after the output chopper had moved in the interphase.
@@ -1253,9 +1267,9 @@ unless named, and from the model (``model/``) run by them.
    from a block deck, brings v2 to 7.9 % rms. Meeting 3 % would need the
    input and reference paths matched to about 2e-5 in the model, that is
    measured in a block deck to that accuracy. The gain error at ss
-   (0.9952) is the same kind of error, larger, and is separated by runs in
-   OTA1's next pass; track_v2 and track_v2_peak stay listed with 23.4 %
-   and 53.1 % until then.
+   (0.9952, ``modulator`` bench in the sign-off run) is the same kind of
+   error, larger, and is separated by runs in OTA1's next pass; track_v2 and
+   track_v2_peak stay listed with 23.4 % and 53.1 % until then.
 
 7.7 OTA2's ramp at ss, and tracking at ss
    The first ``modulator`` bench run at ss read OTA2's 6 dB range as
@@ -1268,10 +1282,10 @@ unless named, and from the model (``model/``) run by them.
    of the ss run's saved decks, extracted integ1).
 
    At ss the tracking rows miss for v1 too: 43.0 % rms and 77.3 % at its
-   largest, and v2 449 % and 838 % (``modulator`` bench at ss, speed 1).
-   A fit of the transistors' per-cycle step of v1 at +0.7 FS gives an
-   input gain of 0.489 against the model's 0.4999, with the loop's
-   feedback gain at 0.4913 and 1.7 mV left per cycle: this is the gain
+   largest, and v2 449 % and 838 % (``modulator`` bench at ss, speed 1,
+   extracted integ1). A fit of the transistors' per-cycle step of v1 at
+   +0.7 FS gives an input gain of 0.489 against the model's 0.4999, with the
+   loop's feedback gain at 0.4913 and 1.7 mV left per cycle: this is the gain
    error of finding 31 (the densities' gain of 0.9952 at ss), seen cycle
    by cycle. v2 at ss reaches about 0.29 V differential, at the edge of
    OTA2's 6 dB range there (0.297 V), which is one of the causes the next

@@ -79,9 +79,9 @@ described in `doc/design_review.rst` and `doc/failures.rst`.
 | v1_swing, v2_swing | v1 and v2 peak per side (own) | <= 0.40 V | 0.380 V, 0.189 V at ff | extracted | sign-off run, modulator, tt, ss, ff | met |
 | latch_levels | latch outputs at mid-rail in power-down (own) | 0 | 0 | schematic integ1 | powerdown, six crossings | met |
 | chop_margin | chopper settled before phi1 (own) | >= 2 ns | 2.72 ns | schematic | sign-off run, clkgen, ss | met |
-| chopgen_bench, chopgen_reset | self-check failures, unknowns after reset | 0, 0 | 0, 0 | RTL | chopgen | met |
+| chopgen_bench, chopgen_reset | self-check failures, unknowns after reset | 0, 0 | 0, 0 | RTL | sign-off run, chopgen | met |
 | chopflow_* | flow violations, setup and hold slack | 0, >= 0, >= 0 | 0, 0.660 ns, 0.141 ns | routed logic | sign-off run, chopflow | met |
-| integ1 DRC, LVS | KLayout and Magic rules, netgen match | clean | clean, 56493 um^2 | layout | signoff/integ1.toml, drawn | met |
+| integ1 DRC, LVS | KLayout and Magic rules, netgen match | clean | clean, 56493 um^2 | layout | sign-off run, signoff/integ1.toml | met |
 | agreement | model against transistors, triangular-weighted densities at three DC inputs | <= 2 % FS | 0.433 % FS at ss | model and extracted | sign-off run, modulator, tt both speeds, ss, ff | met |
 | offset_path_fs4, offset_path_fs8 | model offset-path spectrum against off abs(2 - exp(-jwT)) abs(CH(w)) | +/-0.5 dB | 7.0e-5 dB, -4.6e-4 dB | model | sign-off run, modelcheck | met |
 | ct_rate | model's count of ct less the sequence's transitions | 0 | 0 (rate 0.37488 over 262144 cycles) | model | sign-off run, modelcheck | met |
@@ -172,13 +172,15 @@ family 23 model 1 at 2.0 GHz, 8 cores, no steal); the 43.1-minute run on an
 AMD EPYC family 25 model 1 with 8 cores. The 30 offset samples took 120.4
 and 356.7 minutes of run-folder time, against 94, 93 and 117 in the earlier
 rows, and the four modulator transistor runs 73.8 and 221 minutes of folder
-time against 49, 64 and 60, with the same decks. Both runs read the same
-figures in the table of rows above. On the slower machine the run exceeds CI's 120-minute cut as well
-as the 40-minute and 200 CPU-minute budgets.
+time against 49, 64 and 60, with the same decks. Both runs read the figures
+of the results table. On the slower machine the run exceeds CI's 120-minute
+cut as well as the 40-minute and 200 CPU-minute budgets.
 
 The CPU budget is not held, so ci_budget stays in `signoff/pending` with
-these figures. On the earlier machines the modulator deck cost 2.2 to 2.3 s of CPU per clock cycle with eight runs side by side,
-and no faster setting holds against the reference runs (failure note 3.18);
+these figures. On the earlier machines the modulator deck cost 2.2 to 2.3 s
+of CPU per clock cycle with up to eight runs side by side (the present
+settings at tt, ss and ff in the runs of failure note 3.18), and no faster
+setting holds against the reference runs;
 a cheaper offset deck with the comparator's clock held moved the residual by
 hundreds of microvolts and was dropped (failure note 4.11). Failure notes
 3.17, 3.18, 4.10 and 4.11 give the settings tried and their errors.
