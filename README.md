@@ -115,7 +115,7 @@ Two commands do all the work on a fresh machine of this kind:
 signoff/integ1.toml side by side. The whole run must stay within 40 minutes
 on 8 cores and 200 CPU-minutes, so that a 2-core machine still finishes it
 within CI's 120 minutes. The table gives clean-clone runs of `.ci/run` (user
-and system time from `/usr/bin/time` around it).
+and system time from `/usr/bin/time` or the shell's `time` around it).
 
 | Decks | Wall time | CPU-minutes |
 |-------|-----------|-------------|
@@ -124,6 +124,7 @@ and system time from `/usr/bin/time` around it).
 | the same decks | 33.1 min | 190.8 |
 | the same decks | 34.9 min | 210.8 |
 | with the model: modulator bench with block decks and model, model and modelcheck benches | 43.1 min | 246.5 |
+| the same decks, with the locked limits beside the clone | 45.0 min | 237.3 |
 | the same, on a machine about 3.5 times slower | 127.1 min | 742.5 |
 
 The three runs of the same decks read the same figures, but the machine's
@@ -132,57 +133,60 @@ of run-folder time, and the unchanged modulator runs 49, 64 and 60 minutes.
 
 With the model in, the modulator bench runs the block decks, the transistor
 modulator and the model at each of its four points, and the model and
-modelcheck benches run at tt. The last two rows of the table above are
+modelcheck benches run at tt. The last three rows of the table above are
 clean-clone runs of this landing's decks, and the table below splits their
 CPU by bench. Deck benches are timed from the sign-off run folders (first
 file written to last, one ngspice thread each, so wall time is CPU time
 with up to eight runs side by side); command benches print their own CPU
 (cpu_min: the bench's process and the runs it waited for).
 
-| Bench | Points | CPU-minutes, 43.1-minute run | CPU-minutes, 127.1-minute run |
-|-------|--------|------------------------------|-------------------------------|
-| offset | 30 | 120.4 | 356.7 |
-| modulator (command) | 4 | 93.4 | 278.1 |
-| transition | 3 | 10.2 | 38.8 |
-| loop (command) | 6 | 10.1 | 32.9 |
-| model (command) | 1 | 6.7 | 21.2 |
-| wakeup | 1 | 4.9 | 16.8 |
-| clkgen | 3 | 3.2 | 11.3 |
-| supply | 1 | 2.7 | 9.4 |
-| chopflow (folder time) | 1 | 1.8 | 4.1 |
-| powerdown | 3 | 0.8 | 2.7 |
-| bins | 3 | 0.2 | 0.5 |
-| modelcheck (folder time) | 1 | 0.2 | 0.4 |
-| flicker, startup, chopgen | 7 | 0.2 | 0.2 |
-| tupchop faults: bias_quarter, swapped_cosim, startup_tied_off, lfsr_wrong_tap | 4 | 9.8 (6.7, 3.1, 0.0, 0.0) | 25.1 (17.9, 7.1, 0.1, 0.0) |
-| integ1 transition | 1 | 6.3 | 17.7 |
-| integ1 fault crossed_overlap | 1 | 4.4 | 10.8 |
+CPU-minutes per bench:
 
-The splits sum to about 275 and 827 minutes against the 246.5 and 742.5
-measured: folder time is wall time, and early in each run more than eight
-ngspice runs went side by side (load about 15), because the modulator bench
-runs its block decks beside its transistor deck. In both runs the sign-off
-command started the slow-mode modulator point at tt late (24 minutes in,
-ending at 38.8 minutes, in the shorter run; about 65 minutes in, running 44
-minutes alone, in the longer), and the faults ran after it, which sets the
-wall time.
+| Bench | Points | 43.1-minute run | 45.0-minute run | 127.1-minute run |
+|---|---|---|---|---|
+| offset | 30 | 120.4 | 106.3 | 356.7 |
+| modulator (command) | 4 | 93.4 | 89.0 | 278.1 |
+| transition | 3 | 10.2 | 13.3 | 38.8 |
+| loop (command) | 6 | 10.1 | 9.6 | 32.9 |
+| model (command) | 1 | 6.7 | 9.0 | 21.2 |
+| wakeup | 1 | 4.9 | 6.2 | 16.8 |
+| clkgen | 3 | 3.2 | 4.6 | 11.3 |
+| supply | 1 | 2.7 | 3.1 | 9.4 |
+| chopflow (folder time) | 1 | 1.8 | 2.0 | 4.1 |
+| powerdown | 3 | 0.8 | 0.9 | 2.7 |
+| bins | 3 | 0.2 | 0.3 | 0.5 |
+| modelcheck (folder time) | 1 | 0.2 | 0.2 | 0.4 |
+| flicker, startup, chopgen | 7 | 0.2 | 0.1 | 0.2 |
+| tupchop faults: bias_quarter, swapped_cosim, startup_tied_off, lfsr_wrong_tap | 4 | 9.8 (6.7, 3.1, 0.0, 0.0) | 10.3 (7.2, 3.1, 0.0, 0.0) | 25.1 (17.9, 7.1, 0.1, 0.0) |
+| integ1 transition | 1 | 6.3 | 5.2 | 17.7 |
+| integ1 fault crossed_overlap | 1 | 4.4 | 3.5 | 10.8 |
+
+The splits sum to about 275, 264 and 827 minutes against the 246.5, 237.3
+and 742.5 measured: folder time is wall time, and early in each run more
+than eight ngspice runs went side by side (load about 15), because the
+modulator bench runs its block decks beside its transistor deck. In every
+run the sign-off command started the slow-mode modulator point at tt late
+(24 and 21 minutes in, in the 43.1- and 45.0-minute runs, and about 65
+minutes in, running 44 minutes alone, in the longest), and the faults ran
+after it, which sets the wall time.
 
 The 127.1-minute run was made on a machine about 3.5 times slower (AMD EPYC
-family 23 model 1 at 2.0 GHz, 8 cores, no steal); the 43.1-minute run on an
-AMD EPYC family 25 model 1 with 8 cores. The 30 offset samples took 120.4
-and 356.7 minutes of run-folder time, against 94, 93 and 117 in the earlier
-rows, and the four modulator transistor runs 73.8 and 221 minutes of folder
-time against 49, 64 and 60, with the same decks. Both runs read the figures
-of the results table. On the slower machine the run exceeds CI's 120-minute
+family 23 model 1 at 2.0 GHz, 8 cores, no steal); the 43.1- and
+45.0-minute runs on an AMD EPYC family 25 model 1 with 8 cores. The 30
+offset samples took 120.4, 106.3 and 356.7 minutes of run-folder time,
+against 94, 93 and 117 in the earlier rows, and the four modulator points
+73.8, 69.9 and 221 minutes of folder time against 49, 64 and 60 for the
+transistor runs alone before the model. All three runs read the figures of
+the results table. On the slower machine the run exceeds CI's 120-minute
 cut as well as the 40-minute and 200 CPU-minute budgets.
 
 The CPU budget is not held, so ci_budget stays in `signoff/pending` with
 these figures. On the earlier machines the modulator deck cost 2.2 to 2.3 s
 of CPU per clock cycle with up to eight runs side by side (the present
 settings at tt, ss and ff in the runs of failure note 3.18), and no faster
-setting holds against the reference runs;
-a cheaper offset deck with the comparator's clock held moved the residual by
-hundreds of microvolts and was dropped (failure note 4.11). Failure notes
+setting holds against the reference runs. A cheaper offset deck with the
+comparator's clock held moved the residual by hundreds of microvolts and
+was dropped (failure note 4.11). Failure notes
 3.17, 3.18, 4.10 and 4.11 give the settings tried and their errors.
 
 The project needs these tools from the machine: ngspice 45 with d_cosim and
