@@ -724,8 +724,9 @@ sections 3 and 4 name the deck and corner of their runs.
    nfet_01v8_lvt gives about twice the conductance of the pfet_01v8_lvt for
    the same spread of injected charge, so every summing-node switch now
    conducts mainly through its nfet. The sizes and their on-resistance at
-   ss, -40 C and 1.7 V (DC runs of each switch alone, not kept) are given
-   in the table, with the charge spread in units of Cox x 1 mV um.
+   ss, -40 C and 1.7 V (schematic devices, from a sweep whose deck is not
+   recorded) are given in the table, with the charge spread in units of
+   Cox x 1 mV um.
 
    =====================  ==============  ===============  ==========  ======
    Switch                 nfet_01v8_lvt   pfet_01v8_lvt    R at ss     Spread
