@@ -52,6 +52,38 @@ modulator: netlist rtl layout
 	signoff sim signoff/tupchop.toml modulator --corner tt --at speed=1,0
 
 # ---------------------------------------------------------------------------
+# long model records at tt and ss, and the datasheet's plots, outside CI
+# ---------------------------------------------------------------------------
+RECORDS_CORNERS ?= tt ss
+RECORDS_DIR     ?= build/records
+SIGNOFF_RUN     ?= build/signoff/tupchop
+INTEG1_RUN      ?= build/signoff/integ1
+CROSSING_RUN    ?= build/signoff/crossing
+RUN_NAME        ?= sign-off run
+RECORDS_NAME    ?= records run
+
+.PHONY: records plots datasheet
+
+# Each corner runs in a folder of its own. A corner that fails does not stop
+# the next one, and fails the target at the end.
+records: netlist rtl layout
+	@mkdir -p $(RECORDS_DIR)
+	cp bench/records.toml build/records.toml
+	status=0; for corner in $(RECORDS_CORNERS); do \
+	  signoff sim build/records.toml records --corner $$corner --out $(RECORDS_DIR)/$$corner \
+	    > $(RECORDS_DIR)/$$corner.log 2>&1 || status=1; \
+	  cat $(RECORDS_DIR)/$$corner.log; \
+	done; exit $$status
+
+plots:
+	python3 doc/plots.py --records $(RECORDS_DIR) --signoff $(SIGNOFF_RUN) --out doc
+
+datasheet: plots
+	python3 doc/characteristics.py --tupchop $(SIGNOFF_RUN) --integ1 $(INTEG1_RUN) \
+	  --crossing $(CROSSING_RUN) \
+	  --records $(RECORDS_DIR) --run "$(RUN_NAME)" --records-run "$(RECORDS_NAME)"
+
+# ---------------------------------------------------------------------------
 # tests and sign-off
 # ---------------------------------------------------------------------------
 check: test signoff
@@ -59,13 +91,17 @@ check: test signoff
 test: netlist rtl
 	python3 -m pytest -q tests
 
-# Both configurations run side by side, and either one failing fails the target.
+# The three configurations run side by side, and any one failing fails the
+# target.
 signoff: netlist rtl layout
 	@mkdir -p build
 	signoff run signoff/integ1.toml > build/integ1_signoff.log 2>&1 & integ1=$$!; \
+	signoff run signoff/crossing.toml > build/crossing_signoff.log 2>&1 & crossing=$$!; \
 	status=0; signoff run signoff/tupchop.toml || status=1; \
 	wait $$integ1 || status=1; \
-	echo; echo "signoff/integ1.toml:"; cat build/integ1_signoff.log; exit $$status
+	wait $$crossing || status=1; \
+	echo; echo "signoff/integ1.toml:"; cat build/integ1_signoff.log; \
+	echo; echo "signoff/crossing.toml:"; cat build/crossing_signoff.log; exit $$status
 
 # ---------------------------------------------------------------------------
 # leaf netlists

@@ -164,3 +164,10 @@ row still misses. At tt_rc_low it reads 69.89 deg in fast mode and
 70.59 deg in slow mode. The crossover at ss_rc_low is 100 MHz on the
 extracted integ1 against 192.5 MHz on the schematic, which has no wire
 capacitance.
+
+OTA1 now switches one 1 pF MIM unit per side onto its outputs in phi1
+(failure note 2.7), and the bias cell's ib1 mirror was widened for OTA1's
+slew at ss (failure note 8.6). The crossing is held by its own
+configuration, signoff/crossing.toml, whose one corner is ss_rc_low and
+which ``make check`` runs beside the other two. The other crossings were
+not run again after these changes.

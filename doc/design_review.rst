@@ -67,8 +67,9 @@ plan, not simulations.
        0.3 mV.
      - serious
      - integ1's own configuration holds delta to 5e-4 (finding 24), the
-       layout fault is an unshielded overlap of about 2 fF from op to sump,
-       and the transition bench reads v1 across the flip and resolves 1e-6
+       layout fault is an unshielded overlap of about 6 fF from op to sump
+       (1.41e-3 at tt, failure note 5.5), so it fails delta_tt from any
+       baseline within the target, and the transition bench reads v1 across the flip and resolves 1e-6
        (reltol 1e-4 against 1e-6, ``transition`` at tt on the schematic,
        failure note 3.11).
      - ``transition`` on the extracted integ1 in integ1's own configuration
@@ -294,7 +295,7 @@ waveforms and run times of a clean-clone ``.ci/run`` at tt, ss and ff, and
 the loop bench at one crossing of the ranges. The simulated figures in this
 section are from the extracted integ1, with the other cells as schematics.
 Findings 30 to 32 concern
-OTA1 and stay open for its next pass; each is listed in
+OTA1 and were taken up in its next pass. A finding still open is listed in
 ``signoff/pending`` with its figure.
 
 .. list-table::
@@ -332,10 +333,14 @@ OTA1 and stay open for its next pass; each is listed in
        in phi1 reads 56 degrees at a 100 MHz crossover on the extracted
        integ1 (loop, ``signoff sim`` of build/cross_ss_rc_low.toml).
      - serious
-     - A clock-free cure with less loop gain in phi1, with the margins at
-       the three corners kept (finding 38).
-     - Open: ``signoff/pending`` row cross_ss_rc_low_pm_ota1, no attempt
-       run yet.
+     - A 1 pF MIM unit per side switched onto v1p and v1n in phi1 only,
+       which tracks the capacitor corner and needs no clock (failure notes
+       2.7 and 5.5).
+     - Own configuration signoff/crossing.toml, corner ss, -40 C, 1.7 V
+       with resistors and capacitors low, rows pm_ota1, pm_ota2, cm_ota1
+       and cm_ota2 at both speeds, run by ``make check``. OTA1 reads
+       73.16 deg at 54.6 MHz in phi1, fast mode (``loop``, ``signoff sim``
+       of that configuration, extracted integ1).
    * - 31
      - The densities at ss read a gain of 0.9952 against 1.000 at tt and
        ff (``modulator`` bench in the sign-off run, computed from the three
@@ -343,14 +348,13 @@ OTA1 and stay open for its next pass; each is listed in
        phi2 at ss (the same run, as the tupchop design review, section 1,
        reads it).
      - moderate
-     - Separate the causes by runs (input and reference sampling at the
-       shared pins, phase order at ss, OTA1's recovery from the kick at the
-       start of phi2, the CMFB's upset) and remove the one found.
-     - Open: ``signoff/pending`` row ss_gain_error. The reference run at
-       reltol 1e-4 halves it at +0.7 FS (failure note 3.18), so half is the
-       deck's tolerance. The tracking rows see it cycle by cycle at ss
-       (failure note 7.7) and the same kind of error, smaller, at tt
-       (failure note 7.6).
+     - The causes were separated by runs (failure notes 8.1 to 8.5): at
+       ss OTA1 has not finished the large steps when phi2 ends, because
+       ib1 falls to 6.95 uA there. The bias cell's ib1 mirror now uses
+       5/2 um units, 1.16 times ib1 (failure note 8.6).
+     - Row function at ss against function_tt, in the sign-off run, and
+       the tracking rows at ss. Runs of failure notes 8.6 and 8.8 read the
+       densities at ss within two steps of tt's.
    * - 32
      - v1's peak meets its row on the sign-off trajectory only. It reads
        0.380 V at ff in the sign-off run, 0.425 V on another trajectory of
@@ -361,9 +365,11 @@ OTA1 and stay open for its next pass; each is listed in
      - OTA1's output range at each corner, where its incremental gain has
        fallen by 6 dB, exceeds the largest v1 over the model's long record
        by 10 %.
-     - Open: ``signoff/pending`` row v1_swing_spread. The model bench
-       prints OTA1's 6 dB range (0.740 V, ``model`` bench at tt in the
-       sign-off run).
+     - Own row v1_range on the modulator bench at tt, ss and ff. A
+       resize of OTA1's fold cascodes and their bias met it at ss and ff
+       but brought back the gain error at ss and broke v1_swing there, and
+       was taken back (failure note 2.8). Open: ``signoff/pending`` rows
+       tupchop:spec:v1_range and v1_swing_spread.
    * - 33
      - integ1's delta rows are judged on a deck whose other cells are
        schematics, so the sign-off command does not count them as
@@ -434,5 +440,5 @@ were built into the benches of this landing.
        the fast bias, and the start-up bench runs without clocks.
      - serious
      - The cure for finding 30 needs no clock.
-     - Open with finding 30; rows startup and function_tt at speed 0 stay
-       in force.
+     - Rows startup and function_tt at speed 0, and the crossing
+       configuration at speed 0.

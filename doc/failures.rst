@@ -75,16 +75,16 @@ sections 3 and 4 name the deck and corner of their runs.
    of the summing node and overstated the loop gain. The loop bench now
    injects voltage and current at the break and combines both.
 
-2.7 OTA1 phase margin at ss with low resistors and capacitors (open)
+2.7 OTA1 phase margin at ss with low resistors and capacitors
    At ss, -40 C, 1.7 V with resistors and capacitors low, OTA1 reads 52.8 deg
    of phase margin in phi1 in fast mode (``loop`` at that crossing, schematic
    integ1, see the crossings table). Low resistors raise the bias current
    and low capacitors lighten the load, so the crossover in phi1 reaches
    192.5 MHz. The nfet-heavy summing-node switches of note 4.8 had already
    taken the margin at the ss corner from 68.2 to 63.4 deg (``loop`` at ss,
-   schematic). No fix is made yet. Either more load at OTA1's outputs or a
-   bias current that depends less on the resistor corner would mend it, and
-   both change integ1's layout or the bias cell.
+   schematic). Either more load at OTA1's outputs or a bias current that
+   depends less on the resistor corner would mend it, and both change
+   integ1's layout or the bias cell.
 
    On the extracted integ1 (``loop`` at ss_rc_low, ``signoff sim``) the
    margin reads 55.96 deg at a crossover of 100 MHz, against 61.84 deg at
@@ -100,7 +100,160 @@ sections 3 and 4 name the deck and corner of their runs.
    switched-capacitor resistor in the multiplier) would hold the crossover
    over both corners, but at 4 MHz the multiplier's 35 kohm would need
    about 7 pF; a wider fold cascode raises the fold pole but changes
-   integ1's layout. No attempt has been run yet.
+   integ1's layout.
+
+   The cure taken is a load switched onto v1p and v1n in phi1 only: one
+   1 pF MIM unit per side to vss through an lvt transmission gate (nfet
+   4/0.15, pfet 8/0.35) driven by p1 and p1b. It needs no clock-derived
+   bias, tracks the capacitor corner of the load it adds to, and is off in
+   phi2, where OTA1's step is slew-limited. The table gives OTA1's margin
+   in phi1 in fast mode at ss_rc_low (``loop``, ``signoff sim`` of copies
+   of the crossing configuration with the devices added to both views of
+   integ1; the first three rows on the extraction before the load was
+   drawn, with the devices appended to it, the last on the redrawn
+   layout).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Load per side
+        - phi1 crossover
+        - phi1 margin
+        - phi2 crossover
+      * - none
+        - 100.0 MHz
+        - 55.96 deg
+        - 90.3 MHz
+      * - 0.5 pF in phi1
+        - 75.9 MHz
+        - 65.26 deg
+        - 90.1 MHz
+      * - 0.5 pF in both phases
+        - 76.2 MHz
+        - 62.20 deg
+        - 64.6 MHz
+      * - 1 pF in phi1
+        - 62.6 MHz
+        - 73.58 deg
+        - 90.1 MHz
+      * - 1 pF in phi1, drawn
+        - 54.6 MHz
+        - 73.16 deg
+        - 74.6 MHz
+
+   A fixed load costs phi2 as much crossover as phi1, so the switched unit
+   was kept. With 1 pF the phi1 margins at the locked corners read
+   81.3 deg at tt, 77.4 deg at ss and 80.9 deg at ff (same copies, fast
+   mode, before drawing), and 75.33 deg in slow mode at ss_rc_low on the
+   drawn layout. The crossing is now held by its own configuration
+   (signoff/crossing.toml), which ``make check`` runs.
+
+2.8 OTA1's output range against v1 (three attempts, open)
+   OTA1's output range, read where the block deck's ramp has lost 6 dB of
+   incremental gain, was 0.740 V differential at tt (``model`` bench at tt
+   with the phi1 load of note 2.7, extracted integ1), and the model's
+   largest v1 over its 2^16-cycle records at -6 dBFS was 0.812 V there, so
+   the range sat 8.8 % below v1 against the 10 % above it that row v1_range
+   asks for. The ramp showed the low side limiting: the fold cascode nc
+   leaves saturation once its drain falls below vbcn less its threshold
+   (vbcn 1.07 V at tt), while the sinks below it still had about 0.1 V to
+   spare. At ff, where VCMO follows the supply and the output common mode
+   sits near 0.93 V, the high side limits: the fold cascode pc leaves
+   saturation above vbcp plus its threshold, and vbcp (0.34 V) hardly
+   moves with the corner.
+
+   The runs are ngspice on copies of the ``model`` bench's integ1_blocks
+   deck at each corner, with the device sizes changed in the extracted
+   netlist and OTA1's bias and fold nodes saved. The figures are the 6 dB
+   range, the centre gain and OTA1's slew as meas.blocks reads them. The
+   first seven rows ran with the bias cell as signed off, the last two with
+   the widened ib1 mirror of note 8.6, which raises every OTA1 current by
+   1.16 times.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change (cumulative unless named)
+        - Range tt
+        - Range ss
+        - Range ff
+        - Gain tt, ss
+      * - none
+        - 0.740 V
+        - 0.800 V
+        - not run
+        - 75.1, 71.5 dB
+      * - vbcn diode L 6 to 4 um, nc twice as wide
+        - 0.795 V
+        - 0.902 V
+        - not run
+        - 74.0, 71.0 dB
+      * - the same with the CMFB sinks twice as wide
+        - 0.745 V
+        - 0.761 V
+        - not run
+        - 75.3, 71.2 dB
+      * - vbcn diode L 3 um, nc three times as wide
+        - 0.825 V
+        - 0.909 V
+        - 0.618 V
+        - 72.1, 70.4 dB
+      * - vbcp diode L 4 to 2.5 um
+        - 0.931 V
+        - 0.970 V
+        - 0.783 V
+        - 66.0, 60.6 dB
+      * - vbcp diode L 2 um, pc twice as wide
+        - 0.938 V
+        - 0.967 V
+        - 0.845 V
+        - 67.9, 62.3 dB
+      * - vbcn diode L 2.5 um, top sources and their diode 1.5 times as
+          wide, 1/8 mirror of vbp 1.5 times as wide
+        - 0.963 V
+        - 0.982 V
+        - 0.915 V
+        - 66.1, 63.1 dB
+      * - the same, drawn, with the widened ib1 mirror
+        - 0.942 V
+        - 0.936 V
+        - 0.828 V
+        - 65.8, 63.5 dB
+      * - vbcn diode L 2.15 um, vbcp diode L 1.7 um
+        - 0.982 V
+        - 0.962 V
+        - 0.901 V
+        - 62.1, 60.1 dB
+
+   Twice as wide sinks moved the output common mode down by 80 mV at tt,
+   because the CMFB's sink ratio sets it (note 2.5), and were dropped. A
+   lower vbcn and wider nc extend the low side until the sinks near
+   saturation. A stronger vbcp diode raises vbcp most at ff, where its
+   overdrive is largest (0.7 V against 0.3 V at ss), and wider pc and top
+   devices keep the fold nodes in saturation at ss, where the top sources
+   have 0.16 V of headroom. The centre gain falls to about 60 to 66 dB,
+   which the model carries. OTA1's slew at ss, which sets the gain error of
+   note 8.6, is the limit of this trade: each step of vbcp that widens ff
+   narrows the top sources' headroom at ss and costs slew there
+   (22.9 V/us drawn with vbcp's diode at 2 um, 21.2 V/us at 1.7 um).
+
+   The sizes of the last row, with the vbcp diode at 1.6 um and the vbcn
+   diode at 2.15 um, were drawn (DRC and LVS clean, 74012 um2) and run.
+   OTA1's margins held (78.8, 75.4 and 79.5 deg in phi1 at tt, ss and ff,
+   71.5 and 74.4 deg at ss_rc_low in fast and slow mode, ``loop``,
+   ``signoff sim``), and row v1_range read 18.5 % at ss and 14.3 % at ff
+   (``modulator`` at ss and ``model`` at ff, ``signoff sim``, extracted
+   integ1). But the transistor modulator at ss read densities of 0.69664,
+   0.12933 and -0.36827, the gain error of note 8.1 back at 0.337 % FS,
+   and v1 peaked at 0.462 V per side against row v1_swing's 0.40 V (v2 at
+   0.272 V): the block deck read OTA1's slew at 20.5 V/us at ss, against
+   22.9 V/us with the vbcp diode at 2 um, and the large steps again left
+   charge on C1. The resize was therefore taken back, and OTA1 keeps the
+   sizes of its first pass beside the phi1 load and the widened ib1
+   mirror. Row v1_range stays listed with its figure. Widening the range
+   without costing slew at ss needs the top sources' headroom at ss kept
+   while vbcp rises at ff, for example a vbcp that follows the top
+   sources' own gate rather than a diode from vdd, which was not run.
 
 3 Clock generator and benches
 =============================
@@ -981,6 +1134,174 @@ sections 3 and 4 name the deck and corner of their runs.
    cycles before the unchopped window, fewer time points at the logic
    edges) were not tried in this pass.
 
+4.12 Offset deck with the comparator cut to its adder (not adopted)
+   A copy of the offset deck loaded v1 with integ2 and a copy of the
+   comparator's adder in place of the whole comparator. The adder kept
+   Cx, Cv1 and Cv2 with their tracking and reset switches, and the
+   StrongARM, the latch and the bs buffer were left out. An inverter, a
+   buffer and the and3 from clkc stand in for the decision, so the tracking
+   switches still opened in the interphase and never into phi2 (note 4.11).
+   On sample 1 they open 0.9 to 1.9 ns after phi1 falls, against 1.0 to
+   2.0 ns with the latch, and VCMI stays within 0.2 mV of the present
+   deck's. The StrongARM's gates stayed on clkc.
+
+   The runs are ngspice on the ``signoff sim`` decks of ``offset`` at tt,
+   with signoff's start-up file, the extracted integ1 with the phi1 load
+   on OTA1's outputs (before the resize of note 2.8, LVS matching) and the other
+   cells as schematics. Both decks ran on one copy of that build, three
+   runs at a time, a present and a proposed run of each sample started
+   side by side, on a machine shared with other work. CPU is user and
+   system time of ngspice from ``/usr/bin/time``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sample
+        - Unchopped, present (mV)
+        - Unchopped, adder (mV)
+        - Residual, present (uV)
+        - Residual, adder (uV)
+        - CPU, present (s)
+        - CPU, adder (s)
+      * - 1
+        - -0.586327
+        - -0.586326
+        - 24.684
+        - 24.687
+        - 163.7
+        - 153.6
+      * - 2
+        - 0.061373
+        - 0.061908
+        - -83.805
+        - -83.403
+        - 190.2
+        - 160.4
+      * - 3
+        - -0.605646
+        - -0.605825
+        - -49.236
+        - -48.764
+        - 189.7
+        - 176.8
+      * - 4
+        - 1.531740
+        - 1.530330
+        - 18.185
+        - 18.111
+        - 169.6
+        - 162.5
+      * - 5
+        - 0.610227
+        - 0.609972
+        - -31.860
+        - -31.729
+        - 213.4
+        - 188.7
+      * - 6
+        - -1.690040
+        - -1.690100
+        - 37.038
+        - 36.782
+        - 195.8
+        - 182.9
+      * - 7
+        - 0.615923
+        - 0.615862
+        - 29.840
+        - 30.713
+        - 213.3
+        - 198.2
+      * - 8
+        - 0.746632
+        - 0.746710
+        - 71.433
+        - 71.467
+        - 196.1
+        - 202.6
+      * - 9
+        - -0.332461
+        - -0.332530
+        - -6.592
+        - -6.657
+        - 185.9
+        - 192.8
+      * - 10
+        - -0.165405
+        - -0.165531
+        - -19.597
+        - -19.276
+        - 188.6
+        - 179.0
+      * - 11
+        - 1.262890
+        - 1.262690
+        - 82.633
+        - 82.207
+        - 185.3
+        - 174.0
+      * - 12
+        - 0.786776
+        - 0.786946
+        - -43.518
+        - -43.350
+        - 179.2
+        - 168.2
+      * - 13
+        - 0.101458
+        - 0.101338
+        - -27.070
+        - -27.178
+        - 206.2
+        - 176.9
+      * - 14
+        - 2.489990
+        - 2.489990
+        - 39.184
+        - 39.008
+        - 189.1
+        - 188.4
+
+   Over samples 1 to 14 the residual differs by 0.34 uV rms and at most
+   0.87 uV, and the unchopped offset by 0.42 uV rms and at most 1.41 uV,
+   against the 3 uV rms of note 4.10. The 14 samples took 2505 s against
+   2666 s, 6.0% less, about 11.5 s a sample or 6 CPU-minutes over the 30
+   samples. The pairs scatter by 5.6% (samples 8 and 9 ran slower with the
+   adder), so the cut is known to about 1.5%. The solver's own
+   counts on sample 1 agree with a small cut: 23527 accepted and 8070
+   rejected time points and 140017 iterations, against 23604, 8124 and
+   140750, with 138.5 s of device evaluation against 140.9 s. The 34
+   transistors left out are few beside clkgen, which holds 294 of the
+   deck's 523 and switches stage by stage at each phase edge, so the
+   comparator was never the deck's main cost. The cut alone does not bring
+   CI within its 200 CPU-minutes, and the copied adder would not follow a
+   change of comp's own, so the deck keeps comp whole.
+
+   A copy that also left out OTA2 and C4 (C3 and its switches kept, C3's
+   top plates at VCMI in both phases, v2 held at VCMO, ib2 loaded by a
+   diode) read the residual of samples 1 and 2 at 25.101 and -84.362 uV,
+   within 0.6 uV, but the unchopped offset at -0.571684 and 0.053741 mV,
+   14.6 and 7.6 uV off. Sample 1 took 140.5 s against 164 to 173 s for the
+   present deck in runs of the same hour, with 115.7 s of device
+   evaluation against 140.9 s and nearly the same time points (23539
+   accepted against 23604). The unchopped offset moves because VCMI and
+   VCMO are still settling in the unchopped window, and OTA2 loads them
+   there through C3, its CMFB and the adder's v2 inputs. Which of these
+   carries the change was not separated. In the present deck VCMI reads
+   0.863 V at the end of phi1 in cycle 13 and 0.968 V in cycle 21, and it
+   settles at 0.991 V from about cycle 45. Without OTA2 it read 41 mV
+   higher in cycle 13 and 15 mV higher in cycle 21. That copy was dropped
+   after two samples.
+
+   For the same reason a deck with fewer cycles before the unchopped window
+   or with VCMI and VCMO started settled would move the unchopped offset,
+   so neither was run. Two solver changes were tried on sample 1 and
+   dropped. itl4 raised from 10 to 40 left every count unchanged, so no
+   time point reaches the iteration limit and the rejected points are
+   rejected by the truncation test. chgtol 1e-12 up to the start of cycle 11
+   and the default after, switched by stop and resume in the control block, failed
+   to converge at the stop and left no usable record.
+
 5 Transition gain step
 ======================
 
@@ -1143,6 +1464,26 @@ sections 3 and 4 name the deck and corner of their runs.
    layout fault (crossed_overlap) moves the figure at tt to 7.21e-4, so it
    still fails row delta_tt.
 
+5.5 phi1 load drawn, and the layout fault resized
+   The phi1 load of note 2.7 is drawn in row 5 beside the CMFB: the two
+   switch pairs, then one 1 pF MIM unit per side outermost, with the
+   switched plates (clp, cln) on tracks of their own in channel 5 between
+   vss shields. DRC, LVS and extraction are clean and the cell grows from
+   56493 to 73558 um2. delta at tt reads 1.71e-4 on the extracted integ1
+   (``transition`` at tt in signoff/integ1.toml, ``signoff sim``).
+
+   The planted overlap of about 2 fF from op to sump moved delta at tt by
+   about 5e-4, so it failed delta_tt only while delta sat above zero. On a
+   patched copy with the new load the extracted coupling from op to sump
+   reads 3.91 fF with the strap's overlap widened to 2.8 um, and delta at
+   tt 1.091e-3, a step of 9.2e-4 (2.4e-4 per fF, below the 2.8e-4 of note
+   3.10), which would not fail the row from a baseline near -5e-4. The
+   strap is now 3.5 um by 16 um under the sump plate (5.97 fF extracted),
+   and delta at tt reads 1.585e-3, a step of 1.41e-3, which fails the row
+   from any baseline within the design target. DRC and LVS of the patched
+   copy are clean (``signoff run signoff/integ1.toml --only drc,lvs`` and
+   ``transition`` at tt on that copy).
+
 6 Loop scaling
 ==============
 
@@ -1292,3 +1633,221 @@ unless named, and from the model (``model/``) run by them.
    OTA2's 6 dB range there (0.297 V), which is one of the causes the next
    pass separates. The model is not fitted to it; track_v1 and
    track_v1_peak are listed with the ss figures.
+
+8 Gain error at ss
+==================
+
+The runs below are named r01 to r22. Except for r04 (the bias cell's
+operating point) and r15 (a ``model`` bench at tt on a patched copy) they
+are copies of the sign-off run's own decks (``modulator``, ``loop`` and
+``supply`` of the clean clone of the model's landing, fast mode), edited as
+named and run by ``ngspice -b`` on one thread, and their folders were not
+kept. Those decks hold the extracted integ1 (capacitance only) and the
+other cells as schematics, so every modulator and loop figure here is from
+the extracted integ1. The copies freeze the cells of that run, so the phi1
+load of note 2.7 is in none of them before note 8.8. The probe decks stop
+after the first window (177 cycles at +0.70 FS, window over cycles 48 to
+175) and also save the phases, pins, plates and summing nodes. The full
+decks run all 449 cycles. Densities are triangular over 128 cycles, and a
+step is 0.048 % FS.
+
+8.1 Charge left on C1 at the end of phi2
+   Each cycle at +0.70 FS in which the bit opposes the input moves C1's
+   bottom plates by 0.765 V per side (1.53 V differential), and at ss OTA1
+   has not finished the transfer when phi2 ends. A probe of the ss deck
+   (``r01_ss_probe``) reads the first window at 0.696154, exactly as the
+   sign-off run. In the 20 large-step cycles of that window the voltage
+   across C1 just before p2 falls is 22.44 mV short of the reference
+   (0.014 mV in the other cycles), against -0.05 mV at tt
+   (``r02_tt_probe``). The shortfall is lost, because
+   the top plate is reset to VCMI in the next phi1. The window's density
+   computed from the charges on C1 alone is 0.696200, so this term accounts
+   for the whole gain error at +0.70 FS. In one such cycle (cycle 55) v1
+   is kicked from -0.26 to -0.96 V differential, ramps at about 16 V/us
+   until 90 ns into phi2, and still moves by about 10 mV over the last
+   4 ns. 2 ns before p2 falls the summing nodes are 1.9 mV apart and refp
+   is 10 mV low. At tt the same ramp runs at about 26 V/us and ends 55 ns
+   into phi2.
+
+   The per-cycle step of v1 (end of phi1 to end of phi1) shows the same
+   loss as a gain on the large steps alone.
+
+   ==========================  ===========  ===========  ============  ============
+   Run                         Step, y=+1   Step, y=-1   b1, input     b1, reference
+   ==========================  ===========  ===========  ============  ============
+   ``r02_tt_probe``, tt        -134.84 mV   764.23 mV    0.49951       0.49949
+   ``r01_ss_probe``, ss        -134.77 mV   753.87 mV    0.49135       0.49369
+   ==========================  ===========  ===========  ============  ============
+
+   b1 is read assuming no offset, from the mean step of each bit. The
+   small steps (0.27 V differential) match tt to 0.05 %, and the large ones
+   are 1.4 % short, which the linear fit reads as an input path 0.5 % weaker
+   than the reference path, the gain of 0.9952.
+
+8.2 Phase order at ss
+   The clkgen outputs in ``r01_ss_probe`` and ``r02_tt_probe`` keep their
+   order and non-overlap (medians over the window).
+
+   ==========================  ========  ========
+   Edge                        ss        tt
+   ==========================  ========  ========
+   p1d fall after p1 fall      1.13 ns   0.88 ns
+   clkc rise after p1 fall     0.24 ns   0.23 ns
+   p2 rise after p1d fall      9.73 ns   10.18 ns
+   p2d rise after p2 rise      0.89 ns   0.62 ns
+   p2d fall after p2 fall      1.11 ns   0.85 ns
+   p1 rise after p2d fall      9.69 ns   10.18 ns
+   ==========================  ========  ========
+
+   The phases are not the cause.
+
+8.3 Pins
+   When p1 falls, inp and inn are within 0.1 mV of their sources at ss, and
+   C1 holds the input to 0.001 mV (``r01_ss_probe``), so input sampling is
+   exact. At the end of phi2 refp is up to 8.1 mV low in the large-step
+   cycles, because OTA1's ramp still draws current through the 1 kohm pin.
+   With all four pin resistors at 1 mohm (``r03_ss_pins0``) the window reads
+   0.699038 and the shortfall falls to 12.52 mV. The pin resistance adds a
+   series term to a transfer that OTA1 has not finished. It does not cause
+   it, and the specification's 1 kohm stays.
+
+8.4 OTA2's range
+   With integ2 alone on a 1.9 V supply (``r07_ss_ota2_1v9``) the window
+   reads 0.696429 and the shortfall 22.23 mV, unchanged. v2 reaches 0.260 V
+   differential there and 0.265 V in ``r01_ss_probe``, and a fit of v2's
+   per-cycle step against v1 gives b2 = 0.2512 at ss and 0.2498 at tt, so
+   OTA2 is linear over its swing. v2 does not enter the charge balance of
+   C1, and the density from C1's charges alone (note 8.1) leaves nothing
+   for it.
+
+8.5 CMFB upset
+   Over the large-step cycles at ss the common mode of v1 moves from -120.5
+   to +82.8 mV about VCMO and OTA1's CMFB gate from 0.681 to 0.747 V, against
+   -81.5 to +87.2 mV at tt (``r01_ss_probe``, ``r02_tt_probe``). It is back
+   within 8 mV of VCMO on average (19 mV at worst) when p2 falls, and v2's
+   common mode stays within -45 to +33 mV. No run was made with the CMFB
+   changed. Its upset lasts as long as the ramp and is part of it, and the
+   charge balance of note 8.1 leaves no separate share for it.
+
+8.6 OTA1's slew current at ss
+   The bias cell's beta multiplier gives ib1 = 10.17 uA at tt and 6.95 uA
+   at ss, -40 C in fast mode (0.683 times, operating point of the bias
+   cell alone into a 4/1 nfet diode, ``r04_bias_op``), and OTA1's tail and
+   fold currents follow it. The block deck reads OTA1's slew at 35.6 V/us at
+   tt and 21.6 V/us at ss, and its time constant at 4.3 and 8.5 ns (sign-off
+   run). With the ramp of note 8.1 at ss, about 15 ns of phi2 are left for
+   two such time constants. M9 and M10, which mirror ib1, were widened in
+   copies of the ss probe.
+
+   ==========================  ==================  =========  ========  =========
+   Run                         M9, M10 (pfet L=2)  ib1 at ss  Window    Shortfall
+   ==========================  ==================  =========  ========  =========
+   ``r01_ss_probe``            8/2, 24/2           6.95 uA    0.696154  22.44 mV
+   ``r05_ss_bias10_30``        10/2, 30/2          8.03 uA    0.700000  7.96 mV
+   ``r06_ss_bias12_36``        12/2, 36/2          8.96 uA    0.700481  3.46 mV
+   ==========================  ==================  =========  ========  =========
+
+   As note 1.3 found for mirror fingers of other widths, the 5 um and
+   6 um fingers do not scale with the core's 4 um units. The widths give
+   1.16 times ib1 (8.03 against 6.95 uA at ss, 11.83 against 10.17 uA at
+   tt) and 1.29 to 1.33 times, not 1.25 and 1.5 times. The fast to slow
+   ratio stays 4.00 at ss and 3.99 at tt. At tt the supply deck reads
+   265.17 uA with 10/2 and 30/2, against 234.97 uA in the sign-off run
+   (``r10_supply_tt_bias10_30``), so the 1.3 times step would take the
+   supply near 295 uA against the specification's 300 uA. The bias cell
+   now has M9 at 10/2 and M10 at 30/2, and its netlist from xschem matches
+   the edited copies device for device.
+
+   The full decks with 10/2 and 30/2 read these densities. The sign-off
+   run's figures are given for comparison.
+
+   ==============================  ==========  ==========  ==========  =======
+   Run                             +0.70 FS    +0.13 FS    -0.37 FS    Error
+   ==============================  ==========  ==========  ==========  =======
+   sign-off run, ss                0.696154    0.129808    -0.36875    0.385 %
+   ``r12_ss_full_bias``, ss        0.700000    0.129808    -0.369231   0.077 %
+   sign-off run, tt                0.700000    0.130288    -0.369712   0.029 %
+   ``r13_tt_full_bias``, tt        0.699519    0.130288    -0.370192   0.048 %
+   ==============================  ==========  ==========  ==========  =======
+
+   The gain at ss is 0.9993 against 0.9952, and each density at ss is
+   within two steps of tt's (+1, -1 and +2 steps). Both runs count 176
+   chopper transitions with no error. v1 and v2 peak at 0.355 and 0.165 V
+   per side at ss and 0.375 and 0.126 V at tt.
+
+   The extra current costs OTA1 phase margin. In a copy of the sign-off
+   run's loop deck at ss (``r09_loop_ss_bias10_30``) OTA1 reads 60.40 deg at
+   73.1 MHz in phi1 in fast mode, against 61.84 deg at 64.3 MHz, and 86.5
+   deg in phi2. At the ss_rc_low crossing (``r14_loop_ssrclow_base`` and
+   ``r14_loop_ssrclow_bias``, the same deck with the kit's low resistor and
+   capacitor files) the margin in phi1 falls from 55.96 deg at 100 MHz to
+   53.78 deg at 112.6 MHz. That crossing is already listed, and the phi1
+   load of note 2.7 must now cover the lower figure.
+
+   The planted bias fault still fails its row. On a copy of the project
+   with the new widths and ``tests/faults/bias_quarter.patch`` applied,
+   the ``model`` bench at tt (``signoff sim``, run
+   ``r15_fault_model_tt``, extracted integ1 as drawn with the phi1 load)
+   reads OTA1's slew at 9.62 V/us and model.sndr_db at 79.76 dB against
+   the row's 80 dB, where the fault gave 79.11 dB before (note 7.4).
+
+8.7 Summing-node switch of phi2
+   6 ns before p2 falls in a large step, the top plate whose bottom plate
+   rose (topn for y = -1) sits 27 mV above its summing node, while the
+   other side is within 2 mV (cycle 55 of ``r01_ss_probe``). That switch
+   conducts mainly through its nfet_01v8_lvt (24/0.15, three fingers),
+   1.91 kohm at ss near 0.94 V (note 4.8). During the kick both of its
+   terminals sit between 1.2 and 1.47 V, where the nfet is near cut-off and
+   the 2/0.35 pfet carries the current.
+   Two runs on copies of the extracted integ1 with the bias as signed off
+   show the effect. No product file of integ1 was changed.
+
+   =============================  ==============================  ========  =========
+   Run                            Change to X49, X58 or X37, X76  Window    Shortfall
+   =============================  ==============================  ========  =========
+   ``r08_ss_topswitch2``          nfet 24/0.15 to 48/0.15         0.697596  13.94 mV
+   ``r11_ss_toppfet4``            pfet 2/0.35 to 8/0.35           0.699519  7.40 mV
+   =============================  ==============================  ========  =========
+
+   With the 8/0.35 pfet the full deck at ss (``r16_ss_full_toppfet4``,
+   bias as signed off) reads 0.699519, 0.129808 and -0.370192, 0.048 % FS,
+   with 176 chopper transitions. Its v1 peaks at 0.404 V per side on that
+   trajectory, above the v1_swing row's 0.40 V (note 6.2 gives the spread
+   of v1's peak across trajectories).
+
+   In a copy of the loop deck at ss with the 8/0.35 pfet and the bias as
+   signed off (``r20_loop_ss_toppfet4``) OTA1 reads 62.17 deg in phi1 and
+   98.3 deg in phi2. The pfet cuts the shortfall as much as the 1.16 times
+   bias with no supply current, but it adds the pfet's injection spread
+   that note 4.8 removed, and the offset samples were not rerun with it.
+   It is a change to integ1's schematic and layout and was not made.
+
+8.8 With the phi1 load drawn
+   The same decks were run with integ1 replaced by its present extraction,
+   which holds the phi1 load of note 2.7 before the output-range resize of
+   note 2.8 (the other cells as in note 8.6).
+
+   ===================================  ==========  ==========  ==========  =======
+   Run                                  +0.70 FS    +0.13 FS    -0.37 FS    Error
+   ===================================  ==========  ==========  ==========  =======
+   ``r19_ss_full_integ1now``, ss        0.695673    0.129327    -0.36875    0.433 %
+   ``r17_ss_full_bias_integ1now``, ss   0.699038    0.129327    -0.369231   0.096 %
+   ``r18_tt_full_bias_integ1now``, tt   0.699519    0.130288    -0.369712   0.048 %
+   ===================================  ==========  ==========  ==========  =======
+
+   The first row has the bias as signed off and the other two have M9 at
+   10/2 and M10 at 30/2. The phi1 load alone leaves the gain error in
+   place (gain 0.9948). With the new widths each density at ss is within
+   two steps of tt's (-1, -2 and +1 steps), both runs count 176 chopper
+   transitions with no error, and v1 and v2 peak at 0.364 and 0.127 V per
+   side at ss and 0.335 and 0.163 V at tt. The loop deck with this integ1
+   and the new widths reads OTA1 at 76.45 deg in phi1 and 87.7 deg in phi2
+   at ss (``r21_loop_ss_bias_integ1now``), and 72.28 deg in phi1 and
+   74.1 deg in phi2 at the ss_rc_low crossing
+   (``r22_loop_ssrclow_bias_integ1now``).
+
+8.9 Model
+   The model takes OTA1's slew from the block deck, 21.6 V/us at ss, while
+   the modulator's large steps ramp at about 16 V/us, so the model settles
+   where the transistors do not. Why the block deck reads the faster slew
+   was not run, and the block deck was not changed.

@@ -41,6 +41,9 @@ size tp_p    pfet_01v8_lvt   2     0.35  1
 size ccm     mim             7     7     1    ;# Cc about 100 fF
 size csm     mim             5     5     1    ;# Cs/Cc about 1/2
 size unit    mim             22.2  22.2  1    ;# 1 pF unit of C1 and C2
+size lsw_n   nfet_01v8_lvt   4     0.15  1    ;# phi1 load switch, about 1 kohm with lsw_p
+size lsw_p   pfet_01v8_lvt   8     0.35  1
+size load    mim             22.2  22.2  1    ;# phi1 load, one unit per side
 
 # ---------------------------------------------------------------------------
 # drawing rules
@@ -355,7 +358,7 @@ set chnets(1) {en enb vbcn cmfb ib xp xn tail vss}
 set chnets(2) {vss gn gp vss fn op on fp vbcn vbp vbcp enb vdd}
 set chnets(3) {vbp vbcp en fn op on fp vss gp gn vss sump sumn vss topp topn vss vcmi vss vdd}
 set chnets(4) {chia chiab chib chibb p1 p1b p2 p2b vss gp gn vss op on vss v1n v1p vss vdd}
-set chnets(5) {v1p v1n vss choa choab chob chobb vss op on vss vdd cbp cbn ctp ctn vcmo ib cmfb vss}
+set chnets(5) {v1p v1n vss choa choab chob chobb vss op on vss vdd cbp cbn ctp ctn vcmo ib cmfb vss clp cln vss}
 set chnets(6) {p1 p1b p2 p2b}
 
 # ---------------------------------------------------------------------------
@@ -437,7 +440,7 @@ set rows(4,pairs) [concat \
     [fingers {xmob1n chout_h chob op v1p vss} {xmob2n chout_h chob on v1n vss} {a b}] \
     [fingers {xmoa1n chout_h choa op v1n vss} {xmoa2n chout_h choa on v1p vss} {a b}]]
 
-# CMFB, switches in the middle, capacitors outside
+# CMFB, switches in the middle, capacitors outside, then the phi1 load
 set rows(5,centre) {
     {xms3pp cms_p p2b ctp op vdd}
     {xms1pp cms_p p1b ctp vcmo vdd}
@@ -451,6 +454,9 @@ set rows(5,pairs) {
     {{xms2p cms_b p1 cbp ib vss}     {xms2n cms_b p1 cbn ib vss}}
     {{xccp ccm op cmfb}              {xccn ccm on cmfb}}
     {{xcsp csm ctp cbp}              {xcsn csm ctn cbn}}
+    {{xslp1n lsw_n p1 v1p clp vss}   {xsln1n lsw_n p1 v1n cln vss}}
+    {{xslp1p lsw_p p1b v1p clp vdd}  {xsln1p lsw_p p1b v1n cln vdd}}
+    {{xclp load clp vss}             {xcln load cln vss}}
 }
 
 # derived sizes: input pair halves, their dummies, switch fingers
@@ -668,7 +674,7 @@ foreach side {1 -1} sfx {p n} {
 # ===========================================================================
 # Tracks of chopped and unchopped pairs run symmetric about the axis, so that
 # any link crossing one net of a pair crosses the other too.
-set symmetric {gp gn op on sump sumn v1p v1n topp topn fn fp vss vdd}
+set symmetric {gp gn op on sump sumn v1p v1n topp topn fn fp clp cln vss vdd}
 foreach key [array names extent] {
     lassign [split $key ,] chan net
     set xs $extent($key)

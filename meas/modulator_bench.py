@@ -132,10 +132,19 @@ def tone(speed):
 
 
 def model_sndr(folder, params, speed, band):
+    """SNDR of the long record, and the largest differential v1 anywhere in it."""
     x, frequency = tone(speed)
     run = model.run_loop(folder, dict(params, cycles=len(x)), x)
     bits = 2.0 * run["bit"][WARM_UP:] - 1.0
-    return sndr.analyse(bits, RATE[speed], band, tone_hz=frequency)["sndr_db"]
+    peak = float(np.max(np.abs(run["v1"])))
+    return sndr.analyse(bits, RATE[speed], band, tone_hz=frequency)["sndr_db"], peak
+
+
+def range_margin(ota_range, v1_peak):
+    """How far OTA1's 6 dB range lies beyond the model's largest v1, in percent."""
+    if not v1_peak > 0:
+        raise BenchError("the model's v1 never left zero")
+    return 100.0 * (ota_range / v1_peak - 1.0)
 
 
 def transition_rate(edges=4 * 4092):
@@ -252,15 +261,19 @@ def figures(folder, with_transistors):
     result["delta_model"] = model_delta(model_folder, params)
     result["delta_misfit"] = delta_misfit(result["delta_model"], params["delta"])
 
+    peaks = []
     for band, prefix in ((BAND[1], "sndr"), (BAND[0], "sndr_4k")):
         if band < BAND[speed]:
             continue
-        own = model_sndr(model_folder, params, speed, band)
-        bound = model_sndr(model_folder, bound_parameters(params), speed, band)
+        own, own_peak = model_sndr(model_folder, params, speed, band)
+        bound, bound_peak = model_sndr(model_folder, bound_parameters(params), speed, band)
+        peaks += [own_peak, bound_peak]
         result[f"{prefix}_own_db"] = own
         result[f"{prefix}_bound_db"] = bound
         if prefix == "sndr" and speed == 1 or prefix == "sndr_4k" and speed == 0:
             result[f"{prefix}_db"] = lowest(own, bound)
+    result["v1_model_peak_v"] = max(peaks)
+    result["v1_range_margin_pct"] = range_margin(printed["ota1_range_v"], max(peaks))
 
     if with_transistors:
         path = folder / "modulator" / "modulator.dat"

@@ -52,4 +52,18 @@ xsp2p topp p2b sump vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 xsn2n topn p2  sumn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xsn2p topn p2b sumn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* ---------------------------------------------------------------------------
+* phi1 load, one 1 pF unit per side
+* ---------------------------------------------------------------------------
+* In phi1 only C2 closes OTA1's loop (feedback factor near 0.93), so with
+* resistors and capacitors low at ss the crossover reached 100 MHz at 56 deg.
+* The unit tracks the capacitor corner of the load it adds to and needs no
+* clocked bias. It is off in phi2, where the settling is slew-limited.
+xslp1n v1p p1  clp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xslp1p v1p p1b clp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsln1n v1n p1  cln vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsln1p v1n p1b cln vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclp clp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcln cln vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
 .ends integ1

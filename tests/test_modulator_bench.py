@@ -55,6 +55,17 @@ def test_lowest_in_both_orders():
     assert modulator_bench.lowest(80.2, 81.5) == 80.2
 
 
+def test_range_margin_reads_percent_beyond_the_peak():
+    assert modulator_bench.range_margin(0.88, 0.80) == pytest.approx(10.0)
+    assert modulator_bench.range_margin(0.80, 0.88) == pytest.approx(-9.0909, rel=1e-4)
+
+
+@pytest.mark.parametrize("peak", [0.0, -0.1, float("nan")])
+def test_range_margin_refuses_an_empty_record(peak):
+    with pytest.raises(modulator_bench.BenchError):
+        modulator_bench.range_margin(0.74, peak)
+
+
 def test_bounds_move_offset_and_injection_only():
     params = {"off": 1e-4, "inj": 2e-6, "delta": 2e-4}
     bound = modulator_bench.bound_parameters(params)

@@ -355,7 +355,7 @@ T {2 uA copy of M1 clears kick} 920 -215 0 0 0.25 0.25 {}
 T {output mirrors, 4:1 with speed} 1300 -1120 0 0 0.35 0.35 {}
 L 4 1300 -1095 2200 -1095 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -1000 0 0 {name=M9
-W=8
+W=10
 L=2
 nf=2
 mult=1
@@ -372,9 +372,9 @@ C {devices/lab_pin.sym} 1360 -970 0 1 {name=l72 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 1320 -1000 0 0 {name=l73 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1360 -1030 0 1 {name=l74 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1360 -1000 0 1 {name=l75 sig_type=std_logic lab=vdd}
-T {two units, always on} 1320 -955 0 0 0.25 0.25 {}
+T {two units of 5/2, always on} 1320 -955 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 -1000 0 0 {name=M10
-W=24
+W=30
 L=2
 nf=6
 mult=1
@@ -900,3 +900,4 @@ value=10f
 lvs_ignore=open}
 C {devices/lab_pin.sym} 640 10 0 1 {name=l228 sig_type=std_logic lab=vddl}
 C {devices/lab_pin.sym} 640 70 0 1 {name=l229 sig_type=std_logic lab=vss}
+T {5/2 units raise ib1 16 % above 4/2 units, for OTA1 slew at ss} 1300 -1080 0 0 0.25 0.25 {}

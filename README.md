@@ -54,7 +54,11 @@ schematics. Figures marked "sign-off run" come from a whole clean-clone
 new switches. Figures marked model come from the real-number model with the
 parameters of the block decks at that corner, and every unmet row is listed
 in `signoff/pending`. The chopping technique and the layout of integ1 are
-described in `doc/design_review.rst` and `doc/failures.rst`.
+described in `doc/design_review.rst` and `doc/failures.rst`. The datasheet,
+`doc/datasheet.rst`, gives every row with its source and run beside the pins,
+modes and timing (`make datasheet` refreshes its tables and plots from a
+sign-off run), and `doc/records.rst` holds the long model records of
+`make records`.
 
 | Row | Figure | Limit | Worst figure | Source | Run | Status |
 |---|---|---|---|---|---|---|
