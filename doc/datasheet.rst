@@ -225,9 +225,10 @@ and reads the triangular-weighted density over 128 cycles at each. The plot
 gives the density less the input for the transistors (extracted, sign-off
 run, fast mode) and for the model at the same inputs and chopper sequence
 (records run, tt and ss). One step of the 128-cycle window is 0.048 % FS.
-At ss the transistors read a gain of about 0.995, which is within the
-function row but level-dependent, and its cause has not been separated
-(listed as ss_gain_error).
+At ss OTA1's bias current falls to about 0.7 of its typical value, and
+before the bias cell's ib1 mirror was widened OTA1 left charge on C1 after
+the large steps, which read as a gain of 0.9952 there (tupchop design
+failures, sections 8.1 and 8.6).
 
 .. image:: density.png
    :alt: density less input at the three DC inputs
@@ -369,13 +370,15 @@ delta (transition)            2.45e-4     2.43e-4     2.50e-4       1.94e-4     
 wakeup (wakeup)               6.46 us     6.70 us     6.70 us       7.19 us     7.44 us            5.97 us
 ============================  ==========  ==========  ============  ==========  =================  ==========
 
-The common-mode margins are in degrees. One row misses. At ss_rc_low, low
-resistors raise the bias current and low capacitors lighten OTA1's load,
-so OTA1's crossover in phi1 rises and its phase margin in fast mode falls
-under 60 deg, on the schematic and on the extracted integ1. A row cannot add
-a corner, so the case is listed in ``signoff/pending`` as
-cross_ss_rc_low_pm_ota1, and its cure is a capacitive load switched onto
-OTA1's outputs in phi1 (tupchop design failures, section 2.7).
+The common-mode margins are in degrees. At ss_rc_low, low resistors raise
+the bias current and low capacitors lighten OTA1's load, so OTA1's
+crossover in phi1 rose and its phase margin in fast mode fell under 60 deg,
+on the schematic and on the extracted integ1. The cure is one 1 pF MIM unit
+per side switched onto OTA1's outputs in phi1, which tracks the capacitor
+corner and needs no clock (tupchop design failures, section 2.7). That
+crossing is now an own configuration, signoff/crossing.toml, which CI runs
+with rows pm_ota1, pm_ota2, cm_ota1 and cm_ota2 at both speeds (section
+5.3). The other crossings were not run again after the change.
 
 10 Layout of integ1
 ===================
@@ -389,7 +392,9 @@ pair as a common-centroid ABBA row with dummies at both ends. Each MIM unit
 is 22.2 um square (1 pF), and C1 (2 units) and C2 (4 units) of each side
 sit in one array with a ring of dummy units. The summing node is on the top
 plate (capm) of C1 and C2, and the low-impedance nodes (DAC side, v1) are
-on the bottom plates (met3).
+on the bottom plates (met3). The phi1 load, one more 1 pF unit per side with
+its transmission gate, sits in the top row of OTA1 beside the CMFB, with
+its switched plate on a track of its own between grounded shields.
 
 The chopped pairs run in a cross-coupled ABBA order against the unchopped
 pairs, or a grounded shield lies between chopped and unchopped nets, so
