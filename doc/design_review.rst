@@ -339,8 +339,8 @@ OTA1 and were taken up in its next pass. A finding still open is listed in
      - Own configuration signoff/crossing.toml, corner ss, -40 C, 1.7 V
        with resistors and capacitors low, rows pm_ota1, pm_ota2, cm_ota1
        and cm_ota2 at both speeds, run by ``make check``. OTA1 reads
-       73.16 deg at 54.6 MHz in phi1, fast mode (``loop``, ``signoff sim``
-       of that configuration, extracted integ1).
+       72.28 deg in fast mode and 75.05 deg in slow mode (``loop`` of that
+       configuration in the sign-off run, extracted integ1).
    * - 31
      - The densities at ss read a gain of 0.9952 against 1.000 at tt and
        ff (``modulator`` bench in the sign-off run, computed from the three
@@ -352,9 +352,10 @@ OTA1 and were taken up in its next pass. A finding still open is listed in
        ss OTA1 has not finished the large steps when phi2 ends, because
        ib1 falls to 6.95 uA there. The bias cell's ib1 mirror now uses
        5/2 um units, 1.16 times ib1 (failure note 8.6).
-     - Row function at ss against function_tt, in the sign-off run, and
-       the tracking rows at ss. Runs of failure notes 8.6 and 8.8 read the
-       densities at ss within two steps of tt's.
+     - Row function at ss against function_tt: in the sign-off run the
+       densities at ss read 0.699038, 0.129327 and -0.369231, within two
+       steps of tt's (0.096 % FS against 0.048 % FS). track_v1 at ss falls
+       from 43.0 to 13.98 % and stays listed (failure note 8.9).
    * - 32
      - v1's peak meets its row on the sign-off trajectory only. It reads
        0.380 V at ff in the sign-off run, 0.425 V on another trajectory of

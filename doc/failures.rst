@@ -146,7 +146,10 @@ sections 3 and 4 name the deck and corner of their runs.
    81.3 deg at tt, 77.4 deg at ss and 80.9 deg at ff (same copies, fast
    mode, before drawing), and 75.33 deg in slow mode at ss_rc_low on the
    drawn layout. The crossing is now held by its own configuration
-   (signoff/crossing.toml), which ``make check`` runs.
+   (signoff/crossing.toml), which ``make check`` runs. With the widened ib1
+   mirror of note 8.6 it reads 72.28 deg in fast mode and 75.05 deg in slow
+   mode, and the locked corners' worst is 76.45 deg at ss (``loop`` in the
+   sign-off run, extracted integ1).
 
 2.8 OTA1's output range against v1 (three attempts, open)
    OTA1's output range, read where the block deck's ramp has lost 6 dB of
@@ -759,8 +762,8 @@ sections 3 and 4 name the deck and corner of their runs.
    At ss the present deck reads the density at +0.7 FS four steps below
    the reference (0.696154 against 0.698077): half of the gain error of
    finding 31 at that input comes from the deck's tolerances, and the
-   reference still reads a gain of about 0.997 there (ss_gain_error in
-   ``signoff/pending``). The reference reads v1's peak at 0.418 V at ff,
+   reference still reads a gain of about 0.997 there, whose cause is
+   found in note 8.1. The reference reads v1's peak at 0.418 V at ff,
    above the row's 0.40 V that the present deck meets at 0.380 V (note
    6.2, v1_swing_spread).
 

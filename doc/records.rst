@@ -27,28 +27,33 @@ run at noise seeds 1 to 4, and its SNDR is read from the four records'
 signal and noise powers taken together. Seed 1 alone is the modulator
 bench's own record, and its SNDR is given beside the pooled one.
 
-The records run was made once, at tt and then at ss, by this command, in a
-copy of the landing's files with the records bench added.
+The records run was made once, on the landed design (OTA1 with its phi1
+load and the widened ib1 mirror), at tt and at ss side by side, by these
+two commands.
 
 ::
 
-    make records RECORDS_DIR=/work/runs/records/run
+    make records RECORDS_CORNERS=tt
+    make records RECORDS_CORNERS=ss
 
-Both corners finished without error. The table gives their cost.
+Both corners finished without error. The table gives their cost (wall
+time from the run folder's first file to its last).
 
 ======  ====================  ==========================  ==========
 Corner  Wall time             CPU-minutes (bench's own)   Exit
 ======  ====================  ==========================  ==========
-tt      10.7 min              12.6                        0
-ss      11.7 min              14.2                        0
+tt      10.1 min              12.2                        0
+ss      10.4 min              12.8                        0
 ======  ====================  ==========================  ==========
 
 The block runs read the same parameters, to the six digits printed, as the
 modulator bench of the sign-off run at the same corner. Seed 1 at -6 dBFS
-gives that run's SNDR exactly (83.74 dB at the corner's own parameters and
-81.68 dB at the bounds at tt, 84.13 and 81.03 dB at ss), and the model's
+gives that run's SNDR exactly (84.26 dB at the corner's own parameters and
+81.36 dB at the bounds at tt, 83.37 and 81.07 dB at ss), and the model's
 densities at the three DC inputs give that run's agreement figures
-(section 5).
+(section 5). An earlier run of the same bench on the design before the
+phi1 load and the bias change read 83.74 and 81.68 dB at tt and 84.13 and
+81.03 dB at ss.
 
 2 SNDR against input level
 ==========================
@@ -63,20 +68,20 @@ injection that gives the 200 uV residual).
 Level      tt own      tt seed 1   tt bounds   ss own      ss seed 1   ss bounds
 (dBFS)     (dB)        (dB)        (dB)        (dB)        (dB)        (dB)
 =========  ==========  ==========  ==========  ==========  ==========  ==========
--100       -9.7        -5.4        -12.6       -5.2        -5.1        -12.8
--90        0.5         4.2         -3.1        5.5         5.8         -2.8
--80        9.7         13.9        7.4         13.2        14.0        7.7
--70        20.4        22.8        17.9        22.5        21.6        18.4
--60        30.8        31.6        27.2        32.7        33.0        27.6
--50        38.5        39.5        36.2        39.6        39.7        36.3
--40        50.7        49.8        47.5        50.4        49.7        47.6
--30        60.3        61.4        57.9        62.0        61.5        58.5
--20        71.7        71.2        68.2        72.7        73.4        68.2
--10        81.1        80.7        78.4        81.6        80.6        78.2
--6.02      83.6        83.7        80.8        84.1        84.1        81.2
--3         83.9        83.0        81.6        83.1        82.6        82.0
--1         73.5        74.1        73.5        73.7        73.5        73.5
-0          47.0        46.9        45.4        45.6        45.7        44.2
+-100       -10.4       -5.8        -13.5       -4.2        -3.2        -13.0
+-90        0.9         3.9         -2.9        4.8         5.7         -2.1
+-80        10.1        13.9        7.5         15.0        15.2        8.5
+-70        21.1        22.6        18.2        22.5        21.9        17.9
+-60        30.5        31.4        27.2        33.7        35.0        27.6
+-50        38.5        40.3        36.2        40.2        40.5        36.3
+-40        50.5        49.8        47.2        50.1        49.4        47.6
+-30        60.8        60.9        57.9        63.1        63.5        58.3
+-20        71.4        71.7        68.0        71.9        71.2        68.7
+-10        80.4        80.6        77.7        81.0        80.9        78.4
+-6.02      83.9        84.3        81.4        84.0        83.4        81.2
+-3         83.9        83.5        81.7        83.7        83.3        82.1
+-1         73.6        73.8        73.5        73.3        73.1        73.0
+0          47.0        46.9        45.4        45.6        45.6        44.2
 =========  ==========  ==========  ==========  ==========  ==========  ==========
 
 The dynamic range is read from the pooled SNDR. The noise-limited points
@@ -91,20 +96,19 @@ lobe holds the reading up there. The readings are these.
 ==========================  ==========  ==========  ==========  ==========
 Reading                     tt own      tt bounds   ss own      ss bounds
 ==========================  ==========  ==========  ==========  ==========
-Peak SNDR                   83.9 dB     81.6 dB     84.1 dB     82.0 dB
+Peak SNDR                   83.9 dB     81.7 dB     84.0 dB     82.1 dB
 Level of the peak           -3 dBFS     -3 dBFS     -6.02 dBFS  -3 dBFS
-Level at 0 dB SNDR          -90.4 dBFS  -87.5 dBFS  -91.9 dBFS  -87.8 dBFS
-Dynamic range               90.4 dB     87.5 dB     91.9 dB     87.8 dB
-Free slope                  1.020       1.014       0.983       1.010
-Noise-limited points        6           6           7           6
+Level at 0 dB SNDR          -90.4 dBFS  -87.4 dBFS  -92.4 dBFS  -87.7 dBFS
+Dynamic range               90.4 dB     87.4 dB     92.4 dB     87.7 dB
+Free slope                  1.012       1.006       0.958       1.021
+Noise-limited points        7           6           7           6
 ==========================  ==========  ==========  ==========  ==========
 
-SNDR peaks between -6 and -3 dBFS, falls to about 73.5 dB at -1 dBFS, and
+SNDR peaks between -6 and -3 dBFS, falls to about 73 dB at -1 dBFS, and
 the loop overloads at full scale (44 to 47 dB). Pooled over four seeds, the
-bounds read 80.8 dB at -6 dBFS at tt and 81.2 dB at ss, against 81.68 and
-81.03 dB from seed 1 alone. The sndr row's margin is therefore of the order
-of one record's spread, and tt is not better than ss once the seeds are
-pooled.
+bounds read 81.4 dB at -6 dBFS at tt and 81.2 dB at ss, against 81.36 and
+81.07 dB from seed 1 alone. The sndr row's margin is therefore of the order
+of one record's spread.
 
 3 SNDR against delta and offset
 ===============================
@@ -117,18 +121,17 @@ delta reads as follows.
 ============  ==========  ==========  ==========  ==========
 delta         tt (dB)     tt seed 1   ss (dB)     ss seed 1
 ============  ==========  ==========  ==========  ==========
-0             83.7        84.7        84.6        84.6
-2.5e-4        83.2        83.5        84.1        84.6
-5e-4          83.7        83.2        83.8        84.3
-1e-3          83.3        83.3        83.8        83.7
-2e-3          83.2        82.9        84.2        85.6
-5e-3          83.1        82.8        84.4        83.7
-1e-2          83.0        83.8        83.5        84.0
+0             83.1        83.6        83.7        84.2
+2.5e-4        83.4        83.4        83.6        83.6
+5e-4          83.5        83.0        84.3        84.0
+1e-3          83.5        84.0        83.8        83.4
+2e-3          82.9        83.0        83.4        83.0
+5e-3          83.8        84.9        83.7        83.2
+1e-2          83.1        84.3        83.7        83.3
 ============  ==========  ==========  ==========  ==========
 
 Over the whole range up to the specification's limit of 0.01, delta moves
-the pooled SNDR by about 1 dB at most, and below 5e-3 by no more than the
-spread between seeds. In tupchop the input is fed forward, so v1 carries
+the pooled SNDR by less than 1 dB, no more than the spread between seeds. In tupchop the input is fed forward, so v1 carries
 only shaped quantization error, and the gain step has no signal-dependent
 part to modulate (see "Random chopping in Sigma-Delta modulators",
 section III). The design target of 5e-4 on delta is therefore not set by
@@ -139,15 +142,15 @@ SNDR against OTA1's unchopped offset reads as follows.
 ============  ==========  ==========  ==========  ==========
 Offset (mV)   tt (dB)     tt seed 1   ss (dB)     ss seed 1
 ============  ==========  ==========  ==========  ==========
-0             83.6        83.8        83.9        84.4
-1             82.6        82.2        83.9        84.5
-2             83.3        83.7        83.4        83.4
-5             82.5        82.1        82.4        81.9
-10            80.2        79.6        80.1        80.6
-20            75.5        75.1        75.4        75.3
+0             83.8        83.8        83.8        83.0
+1             83.8        83.4        83.7        83.7
+2             83.0        82.6        83.4        82.9
+5             81.9        81.5        82.3        81.8
+10            80.0        80.0        80.0        80.2
+20            75.4        75.5        75.6        76.3
 ============  ==========  ==========  ==========  ==========
 
-The offset costs about 1 dB at its 5 mV bound, and SNDR reaches 80 dB near
+The offset costs about 2 dB at its 5 mV bound, and SNDR reaches 80 dB near
 10 mV. The bounds, which add the injection of the 200 uV residual to the
 5 mV offset, read a further 1.2 to 1.7 dB lower (section 2).
 
@@ -174,17 +177,16 @@ from the sign-off run (extracted).
 ======  ============  ============  ============  ============
 Corner  Input (FS)    Transistors   Model         Difference
 ======  ============  ============  ============  ============
-tt      +0.70         0.700000      0.700481      0.048 % FS
+tt      +0.70         0.699519      0.700481      0.096 % FS
 tt      +0.13         0.130288      0.130288      0
 tt      -0.37         -0.369712     -0.369712     0
-ss      +0.70         0.696154      0.700481      0.433 % FS
-ss      +0.13         0.129808      0.130769      0.096 % FS
-ss      -0.37         -0.368750     -0.369712     0.096 % FS
+ss      +0.70         0.699038      0.700000      0.096 % FS
+ss      +0.13         0.129327      0.129808      0.048 % FS
+ss      -0.37         -0.369231     -0.370192     0.096 % FS
 ======  ============  ============  ============  ============
 
 The largest differences are the sign-off run's agreement figures at both
-corners. At ss the model does not carry the transistors' gain error of
-about 0.995.
+corners (0.096 % FS, two steps of the window).
 
 6 What was not run
 ==================

@@ -46,7 +46,7 @@ by the same bench at the same corner.
 The table gives the rows of the specification and the project's own rows
 with the latest figure of each and the run that made it (tt: 1.8 V, 27 C;
 ss: 1.7 V, -40 C; ff: 1.9 V, 85 C). integ1 is drawn (`layout/integ1.tcl`),
-and both configurations simulate its extracted netlist (capacitance only,
+and every configuration simulates its extracted netlist (capacitance only,
 parallel fingers merged by `layout/merge_fingers.py`). The other cells are
 schematics. Figures marked "sign-off run" come from a whole clean-clone
 `.ci/run` of this landing. Figures marked
@@ -62,41 +62,45 @@ sign-off run), and `doc/records.rst` holds the long model records of
 
 | Row | Figure | Limit | Worst figure | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| sndr | model SNDR at -6 dBFS, fast mode, the lower of the corner's own parameters and the bounds (5 mV unchopped offset, 200 uV residual) | >= 80 dB | 81.03 dB at ss | model | sign-off run, modulator, tt, ss, ff | met |
-| offset | residual offset, chopped, 3 sigma | +/-200 uV | -140.0 to 121.7 uV (30 samples) | extracted | sign-off run, offset, tt | met |
-| offset_raw | OTA1 unchopped offset, 3 sigma (own) | +/-5 mV | -3.13 to 2.97 mV (30 samples) | extracted | sign-off run, offset, tt | met |
-| pm_ota1 | OTA1 phase margin, both speeds | >= 60 deg | 61.8 deg at ss, fast mode | extracted | sign-off run, loop | met; 55.96 deg at the ss_rc_low crossing (loop, extracted, `doc/crossings.rst`), listed |
-| pm_ota2 | OTA2 phase margin, both speeds | >= 60 deg | 82.9 deg at ss | extracted | sign-off run, loop | met |
-| cm_ota1 | OTA1 common-mode loop margin, by injection | >= 45 deg | 90.4 deg at ss | extracted | sign-off run, loop | met |
-| cm_ota2 | OTA2 common-mode loop margin, by injection | >= 45 deg | 83.7 deg at tt | extracted | sign-off run, loop | met |
-| wakeup | wake-up, fast mode | <= 10 us | 7.44 us | extracted | sign-off run, wakeup, ss | met |
-| idd | supply current, fast mode | <= 300 uA | 235.0 uA | extracted | sign-off run, supply, tt | met |
-| ipd | power-down current | <= 200 nA | 7.51 nA | extracted | sign-off run, powerdown, ff | met |
-| delta | transition gain step, specification limit | +/-0.01 | 2.50e-4 at ff | extracted | sign-off run, transition | met |
-| delta_target | transition gain step, design target (own) | +/-5e-4 | 2.50e-4 at ff | extracted | sign-off run, transition | met; as delta_tt in signoff/integ1.toml, listed while the cells around are schematics |
+| sndr | model SNDR at -6 dBFS, fast mode, the lower of the corner's own parameters and the bounds (5 mV unchopped offset, 200 uV residual) | >= 80 dB | 81.07 dB at ss | model | sign-off run, modulator, tt, ss, ff | met |
+| offset | residual offset, chopped, 3 sigma | +/-200 uV | -139.6 to 133.7 uV (30 samples) | extracted | sign-off run, offset, tt | met |
+| offset_raw | OTA1 unchopped offset, 3 sigma (own) | +/-5 mV | -2.72 to 3.04 mV (30 samples) | extracted | sign-off run, offset, tt | met |
+| pm_ota1 | OTA1 phase margin, both speeds | >= 60 deg | 76.45 deg at ss, fast mode; 72.28 deg at the ss_rc_low crossing, fast mode | extracted | sign-off run, loop, and loop of signoff/crossing.toml | met |
+| pm_ota2 | OTA2 phase margin, both speeds | >= 60 deg | 77.16 deg at ss, slow mode; 75.0 deg at ss_rc_low | extracted | sign-off run, loop, and signoff/crossing.toml | met |
+| cm_ota1 | OTA1 common-mode loop margin, by injection | >= 45 deg | 91.21 deg at tt, slow mode | extracted | sign-off run, loop, and signoff/crossing.toml | met |
+| cm_ota2 | OTA2 common-mode loop margin, by injection | >= 45 deg | 83.75 deg at ss, slow mode | extracted | sign-off run, loop, and signoff/crossing.toml | met |
+| wakeup | wake-up, fast mode | <= 10 us | 7.68 us | extracted | sign-off run, wakeup, ss | met |
+| idd | supply current, fast mode | <= 300 uA | 266.3 uA | extracted | sign-off run, supply, tt | met |
+| ipd | power-down current | <= 200 nA | 7.52 nA | extracted | sign-off run, powerdown, ff | met |
+| delta | transition gain step, specification limit | +/-0.01 | 2.69e-4 at ff | extracted | sign-off run, transition | met |
+| delta_target | transition gain step, design target (own) | +/-5e-4 | 2.69e-4 at ff | extracted | sign-off run, transition | met; as delta_tt (2.07e-4) in signoff/integ1.toml, listed while the cells around are schematics |
 | flicker | flicker residual, estimate from .noise | stretch | 3.37 uV | schematic | sign-off run, flicker | printed |
-| function_tt | density error, both speeds | <= 1 % FS | 0.048 % FS | extracted | sign-off run, modulator, tt, both speeds | met |
-| function | density error, fast mode | <= 1 % FS | 0.385 % FS at ss | extracted | sign-off run, modulator, tt, ss, ff | met |
-| startup | bias start-up | <= 5 us | 0.293 us | schematic | sign-off run, startup, ss | met |
+| function_tt | density error, both speeds | <= 1 % FS | 0.096 % FS (slow mode) | extracted | sign-off run, modulator, tt, both speeds | met |
+| function | density error, fast mode | <= 1 % FS | 0.096 % FS at ss | extracted | sign-off run, modulator, tt, ss, ff | met |
+| startup | bias start-up | <= 5 us | 0.317 us at ss | schematic | sign-off run, startup | met |
 | model_bins | devices rejected by the parameter check (own) | 0 | 0 | schematic integ1 | bins, tt and six crossings | met |
 | chop_count | chopper transitions less the seed's (own) | 0 | 0 | extracted | sign-off run, modulator, tt, ss, ff | met |
-| v1_swing, v2_swing | v1 and v2 peak per side (own) | <= 0.40 V | 0.380 V, 0.189 V at ff | extracted | sign-off run, modulator, tt, ss, ff | met |
+| v1_swing, v2_swing | v1 and v2 peak per side (own) | <= 0.40 V | 0.433 V at ff (v1), 0.163 V at tt (v2) | extracted | sign-off run, modulator, tt, ss, ff | v2 met; v1 pending at ff (failure note 2.8) |
+| v1_range | OTA1's 6 dB output range beyond the model's largest v1 at -6 dBFS (own) | >= 10 % | -13.7 % at tt, -8.4 % at ss, -39.3 % at ff | model and extracted | sign-off run, modulator | pending, three attempts (failure note 2.8) |
 | latch_levels | latch outputs at mid-rail in power-down (own) | 0 | 0 | schematic integ1 | powerdown, six crossings | met |
 | chop_margin | chopper settled before phi1 (own) | >= 2 ns | 2.72 ns | schematic | sign-off run, clkgen, ss | met |
 | chopgen_bench, chopgen_reset | self-check failures, unknowns after reset | 0, 0 | 0, 0 | RTL | sign-off run, chopgen | met |
 | chopflow_* | flow violations, setup and hold slack | 0, >= 0, >= 0 | 0, 0.660 ns, 0.141 ns | routed logic | sign-off run, chopflow | met |
-| integ1 DRC, LVS | KLayout and Magic rules, netgen match | clean | clean, 56493 um^2 | layout | sign-off run, signoff/integ1.toml | met |
-| agreement | model against transistors, triangular-weighted densities at three DC inputs | <= 2 % FS | 0.433 % FS at ss | model and extracted | sign-off run, modulator, tt both speeds, ss, ff | met |
+| integ1 DRC, LVS | KLayout and Magic rules, netgen match | clean | clean, 73558 um^2 | layout | sign-off run, signoff/integ1.toml | met |
+| agreement | model against transistors, triangular-weighted densities at three DC inputs | <= 2 % FS | 0.096 % FS | model and extracted | sign-off run, modulator, tt both speeds, ss, ff | met |
 | offset_path_fs4, offset_path_fs8 | model offset-path spectrum against off abs(2 - exp(-jwT)) abs(CH(w)) | +/-0.5 dB | 7.0e-5 dB, -4.6e-4 dB | model | sign-off run, modelcheck | met |
 | ct_rate | model's count of ct less the sequence's transitions | 0 | 0 (rate 0.37488 over 262144 cycles) | model | sign-off run, modelcheck | met |
-| model_sndr | model SNDR from the model bench's own block runs (own) | >= 80 dB | 81.68 dB | model | sign-off run, model, tt | met |
-| delta_model | model's delta from the transition stimulus against the deck's, over 10 % or 2e-5 (own) | <= 1 | 0.00125 at ff | model | sign-off run, modulator, tt, ss, ff | met |
-| track_v1, track_v1_peak | model driven by the transistors' bits, rms and largest difference of v1 per window over the transistors' rms (own) | <= 3 %, <= 10 % | 0.60 %, 1.25 % at tt; 43.0 %, 77.3 % at ss | model and extracted | sign-off run, modulator | met at tt and ff; pending at ss (failure note 7.7) |
-| track_v2, track_v2_peak | the same for v2 (own) | <= 3 %, <= 10 % | 23.4 %, 53.1 % at tt; 449 %, 838 % at ss | model and extracted | sign-off run, modulator | pending (failure note 7.6) |
+| model_sndr | model SNDR from the model bench's own block runs (own) | >= 80 dB | 81.36 dB | model | sign-off run, model, tt | met |
+| delta_model | model's delta from the transition stimulus against the deck's, over 10 % or 2e-5 (own) | <= 1 | 0.00135 at ff | model | sign-off run, modulator, tt, ss, ff | met |
+| track_v1, track_v1_peak | model driven by the transistors' bits, rms and largest difference of v1 per window over the transistors' rms (own) | <= 3 %, <= 10 % | 1.99 %, 3.16 % at tt; 13.98 %, 25.1 % at ss | model and extracted | sign-off run, modulator | met at tt and ff; pending at ss (failure notes 7.7 and 8.9) |
+| track_v2, track_v2_peak | the same for v2 (own) | <= 3 %, <= 10 % | 55.2 %, 116 % at tt; 293 %, 517 % at ss | model and extracted | sign-off run, modulator | pending (failure note 7.6) |
 
-In slow mode the model reads 81.25 dB SNDR in the 4 kHz band at tt, the
-lower of its own parameters (82.74 dB) and the bounds (sign-off run,
-modulator, tt, speed 0); the sndr row applies to fast mode.
+In slow mode the model reads 80.83 dB SNDR in the 4 kHz band at tt, the
+lower of its own parameters (82.90 dB) and the bounds (sign-off run,
+modulator, tt, speed 0); the sndr row applies to fast mode. The crossing of
+the ranges at ss, -40 C, 1.7 V with resistors and capacitors low runs in
+CI as its own configuration, signoff/crossing.toml, with the four loop rows
+at both speeds (SIGNOFF PASS in the sign-off run).
 
 The delta rows read the step of v1's gain across a chopper flip, that is
 2 (Cpp - Cpn) / C2 with Cpp and Cpn taken per half. A mirrored 1 fF pair
@@ -115,8 +119,8 @@ Two commands do all the work on a fresh machine of this kind:
 | `make check` | runs the tests and `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs jq and the Python packages, calls `make check`, and prints
-`signoff/pending`. `make check` runs signoff/tupchop.toml and
-signoff/integ1.toml side by side. The whole run must stay within 40 minutes
+`signoff/pending`. `make check` runs signoff/tupchop.toml,
+signoff/integ1.toml and signoff/crossing.toml side by side. The whole run must stay within 40 minutes
 on 8 cores and 200 CPU-minutes, so that a 2-core machine still finishes it
 within CI's 120 minutes. The table gives clean-clone runs of `.ci/run` (user
 and system time from `/usr/bin/time` or the shell's `time` around it).
@@ -130,6 +134,8 @@ and system time from `/usr/bin/time` or the shell's `time` around it).
 | with the model: modulator bench with block decks and model, model and modelcheck benches | 43.1 min | 246.5 |
 | the same decks, with the locked limits beside the clone | 45.0 min | 237.3 |
 | the same, on a machine about 3.5 times slower | 127.1 min | 742.5 |
+| phi1 load, widened ib1 mirror and the crossing configuration (this landing) | 42.7 min | 247.5 |
+| the same decks, after v1_swing at ff was listed | 38.7 min | 212.6 |
 
 The three runs of the same decks read the same figures, but the machine's
 speed moved between them: the 30 offset samples took 94, 93 and 117 minutes
@@ -146,24 +152,25 @@ with up to eight runs side by side); command benches print their own CPU
 
 CPU-minutes per bench:
 
-| Bench | Points | 43.1-minute run | 45.0-minute run | 127.1-minute run |
-|---|---|---|---|---|
-| offset | 30 | 120.4 | 106.3 | 356.7 |
-| modulator (command) | 4 | 93.4 | 89.0 | 278.1 |
-| transition | 3 | 10.2 | 13.3 | 38.8 |
-| loop (command) | 6 | 10.1 | 9.6 | 32.9 |
-| model (command) | 1 | 6.7 | 9.0 | 21.2 |
-| wakeup | 1 | 4.9 | 6.2 | 16.8 |
-| clkgen | 3 | 3.2 | 4.6 | 11.3 |
-| supply | 1 | 2.7 | 3.1 | 9.4 |
-| chopflow (folder time) | 1 | 1.8 | 2.0 | 4.1 |
-| powerdown | 3 | 0.8 | 0.9 | 2.7 |
-| bins | 3 | 0.2 | 0.3 | 0.5 |
-| modelcheck (folder time) | 1 | 0.2 | 0.2 | 0.4 |
-| flicker, startup, chopgen | 7 | 0.2 | 0.1 | 0.2 |
-| tupchop faults: bias_quarter, swapped_cosim, startup_tied_off, lfsr_wrong_tap | 4 | 9.8 (6.7, 3.1, 0.0, 0.0) | 10.3 (7.2, 3.1, 0.0, 0.0) | 25.1 (17.9, 7.1, 0.1, 0.0) |
-| integ1 transition | 1 | 6.3 | 5.2 | 17.7 |
-| integ1 fault crossed_overlap | 1 | 4.4 | 3.5 | 10.8 |
+| Bench | Points | 43.1-minute run | 45.0-minute run | 127.1-minute run | 42.7-minute run | 38.7-minute run |
+|---|---|---|---|---|---|---|
+| offset | 30 | 120.4 | 106.3 | 356.7 | 120.4 | 99.7 |
+| modulator (command) | 4 | 93.4 | 89.0 | 278.1 | 94.8 | 79.7 |
+| transition | 3 | 10.2 | 13.3 | 38.8 | 10.9 | 10.0 |
+| loop (command) | 6 | 10.1 | 9.6 | 32.9 | 9.8 | 9.2 |
+| model (command) | 1 | 6.7 | 9.0 | 21.2 | 7.0 | 6.5 |
+| wakeup | 1 | 4.9 | 6.2 | 16.8 | 4.8 | 4.8 |
+| clkgen | 3 | 3.2 | 4.6 | 11.3 | 3.9 | 3.5 |
+| supply | 1 | 2.7 | 3.1 | 9.4 | 2.4 | 2.3 |
+| chopflow (folder time) | 1 | 1.8 | 2.0 | 4.1 | 2.1 | 1.8 |
+| powerdown | 3 | 0.8 | 0.9 | 2.7 | 0.8 | 0.9 |
+| bins | 3 | 0.2 | 0.3 | 0.5 | 0.2 | 0.2 |
+| modelcheck (folder time) | 1 | 0.2 | 0.2 | 0.4 | 0.1 | 0.1 |
+| flicker, startup, chopgen | 7 | 0.2 | 0.1 | 0.2 | 0.1 | 0.1 |
+| tupchop faults: bias_quarter, swapped_cosim, startup_tied_off, lfsr_wrong_tap | 4 | 9.8 (6.7, 3.1, 0.0, 0.0) | 10.3 (7.2, 3.1, 0.0, 0.0) | 25.1 (17.9, 7.1, 0.1, 0.0) | 8.2 (5.6, 2.6, 0.0, 0.0) | 7.6 (5.2, 2.4, 0.0, 0.0) |
+| integ1 transition | 1 | 6.3 | 5.2 | 17.7 | 7.3 | 5.6 |
+| integ1 fault crossed_overlap | 1 | 4.4 | 3.5 | 10.8 | 4.6 | 2.9 |
+| crossing loop (command) | 2 | | | | 4.9 | 3.6 |
 
 The splits sum to about 275, 264 and 827 minutes against the 246.5, 237.3
 and 742.5 measured: folder time is wall time, and early in each run more
@@ -184,6 +191,13 @@ transistor runs alone before the model. All three runs read the figures of
 the results table. On the slower machine the run exceeds CI's 120-minute
 cut as well as the 40-minute and 200 CPU-minute budgets.
 
+The last two rows are clean-clone runs of this landing's decks, made one
+after the other on the same machine (the second with v1_swing at ff listed,
+so that it ended SIGNOFF OPEN and `.ci/run` returned 0; the first ended
+SIGNOFF FAIL on that row alone). They read the same figures, and the
+second ran about 15 % faster on every deck, the machine's speed moving
+between them as in the earlier rows.
+
 The CPU budget is not held, so ci_budget stays in `signoff/pending` with
 these figures. On the earlier machines the modulator deck cost 2.2 to 2.3 s
 of CPU per clock cycle with up to eight runs side by side (the present
@@ -192,6 +206,12 @@ setting holds against the reference runs. A cheaper offset deck with the
 comparator's clock held moved the residual by hundreds of microvolts and
 was dropped (failure note 4.11). Failure notes
 3.17, 3.18, 4.10 and 4.11 give the settings tried and their errors.
+
+Outside CI, `make records` runs the model's long records at tt and ss
+(`doc/records.rst`), and `make datasheet` writes the datasheet's tables
+(`doc/characteristics.rst`, by `doc/characteristics.py`) and plots (by
+`doc/plots.py`, which needs matplotlib) from a sign-off run and the
+records.
 
 The project needs these tools from the machine: ngspice 45 with d_cosim and
 Icarus (`iverilog`, `vvp`), xschem and Magic with the sky130A PDK in
@@ -210,9 +230,9 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 | `rtl`     | chopgen.sv and its self-checking testbench |
 | `layout`  | Magic Tcl script of integ1 |
 | `flow`    | chopgen through the stock OpenROAD flow, and its timing script |
-| `bench`   | ngspice decks, one per bench, and their shared includes |
+| `bench`   | ngspice decks, one per bench, their shared includes, and the configurations of the crossings and the long records |
 | `meas`    | Python measurement code used by the benches |
-| `signoff` | configuration, the copied limits, the pending list |
+| `signoff` | configurations of the modulator, integ1 and the ss crossing, the copied limits, the pending list |
 | `tests`   | pytest, cases, fixtures, fault patches |
 | `model`   | real-number SystemVerilog model of the loop, closed-loop and open-loop tops |
-| `doc`     | design review, failure notes |
+| `doc`     | datasheet and its generated tables and plots (with their generators), long records, crossings, design review, failure notes |
