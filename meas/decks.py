@@ -146,3 +146,10 @@ def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
     runs = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60.0
+
+
+def print_figures(result):
+    """Print a command bench's figures with its CPU as 'name = value' lines."""
+    result["cpu_min"] = cpu_minutes()
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")

@@ -295,9 +295,7 @@ def main(argv=None):
             BenchError, OSError) as error:
         print(f"modulator_bench: {error}", file=sys.stderr)
         return 1
-    result["cpu_min"] = decks.cpu_minutes()
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    decks.print_figures(result)
     return 0
 
 

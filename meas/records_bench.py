@@ -265,9 +265,7 @@ def main():
             modulator_bench.BenchError, RecordError, OSError) as error:
         print(f"records_bench: {error}", file=sys.stderr)
         return 1
-    result["cpu_min"] = decks.cpu_minutes()
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    decks.print_figures(result)
     return 0
 
 

@@ -41,3 +41,11 @@ def test_unfilled_name_fails():
 def test_missing_include_fails(tmp_path):
     with pytest.raises(decks.DeckError):
         decks.inline(".include absent.inc\n", tmp_path, tmp_path)
+
+
+def test_figures_print_in_order_with_cpu(capsys):
+    decks.print_figures({"delta": 2.07463e-4, "sndr_db": 81.3587})
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["delta = 0.000207463", "sndr_db = 81.3587"]
+    name, value = lines[2].split(" = ")
+    assert name == "cpu_min" and float(value) >= 0 and len(lines) == 3
