@@ -68,7 +68,8 @@ plan, not simulations.
      - serious
      - integ1's own configuration holds delta to 5e-4 (finding 24), the
        layout fault is an unshielded overlap of about 6 fF from op to sump
-       (1.41e-3 at tt, failure note 5.5), so it fails delta_tt from any
+       (a step of 1.41e-3 at tt, ``transition`` on the patched copy, extracted,
+       failure note 5.5), so it fails delta_tt from any
        baseline within the target, and the transition bench reads v1 across the flip and resolves 1e-6
        (reltol 1e-4 against 1e-6, ``transition`` at tt on the schematic,
        failure note 3.11).

@@ -41,7 +41,7 @@ size tp_p    pfet_01v8_lvt   2     0.35  1
 size ccm     mim             7     7     1    ;# Cc about 100 fF
 size csm     mim             5     5     1    ;# Cs/Cc about 1/2
 size unit    mim             22.2  22.2  1    ;# 1 pF unit of C1 and C2
-size lsw_n   nfet_01v8_lvt   4     0.15  1    ;# phi1 load switch, about 1 kohm with lsw_p
+size lsw_n   nfet_01v8_lvt   4     0.15  1    ;# phi1 load switch
 size lsw_p   pfet_01v8_lvt   8     0.35  1
 size load    mim             22.2  22.2  1    ;# phi1 load, one unit per side
 

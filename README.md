@@ -136,6 +136,7 @@ and system time from `/usr/bin/time` or the shell's `time` around it).
 | the same, on a machine about 3.5 times slower | 127.1 min | 742.5 |
 | phi1 load, widened ib1 mirror and the crossing configuration (this landing) | 42.7 min | 247.5 |
 | the same decks, after v1_swing at ff was listed | 38.7 min | 212.6 |
+| the same decks, with the figure printing shared (`time` around `.ci/run`) | 37.0 min | 203.6 |
 
 The three runs of the same decks read the same figures, but the machine's
 speed moved between them: the 30 offset samples took 94, 93 and 117 minutes
@@ -191,8 +192,9 @@ transistor runs alone before the model. All three runs read the figures of
 the results table. On the slower machine the run exceeds CI's 120-minute
 cut as well as the 40-minute and 200 CPU-minute budgets.
 
-The last two rows are clean-clone runs of this landing's decks, made one
-after the other on the same machine (the second with v1_swing at ff listed,
+The last three rows are clean-clone runs of this landing's decks, made one
+after the other on the same machine, and all three read the same figures.
+The first two are compared here (the second with v1_swing at ff listed,
 so that it ended SIGNOFF OPEN and `.ci/run` returned 0; the first ended
 SIGNOFF FAIL on that row alone). They read the same figures, and the
 second ran about 15 % faster on every deck, the machine's speed moving
