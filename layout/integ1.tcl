@@ -409,7 +409,12 @@ proc fingers {left right suffixes} {
     return $pairs
 }
 
-# input chopper in the middle, top-plate switches outside. Fingers of L 0.15
+# input chopper in the middle, top-plate switches outside. The off switches
+# from each summing node to the other side's top plate match the stripes of
+# the phi2 switches, so that the kick of C1's floating plates after phi2
+# reaches both summing nodes alike. Five dummy fingers against three also
+# balance the buses and entries, to 1.1 fF on the p side and 0.02 fF on the
+# n side in the extraction. Fingers of L 0.15
 # get alternate top and bottom gate contacts from the generator, so each
 # multi-finger nfet is drawn as single fingers. The single-finger pfets keep
 # their gp and gn stripes outermost, which leaves 0.12 fF of imbalance
@@ -425,7 +430,9 @@ set rows(3,pairs) [concat \
     [fingers {xmib2n chin_h chib sumn gp vss} {xmib1n chin_h chib sump gn vss} {a b c}] \
     [fingers {xmia1n chin_h chia sump gp vss} {xmia2n chin_h chia sumn gn vss} {a b c}] \
     [fingers {xsp2n tp2_h p2 sump topp vss}   {xsn2n tp2_h p2 sumn topn vss}   {a b c}] \
+    [fingers {xsx2n tp2_h vss sump topn vss}  {xsy2n tp2_h vss sumn topp vss}  {a b c d e}] \
     {{{xsp2p tp_p p2b sump topp vdd}  {xsn2p tp_p p2b sumn topn vdd}} \
+     {{xsx2p tp_p vdd sump topn vdd}  {xsy2p tp_p vdd sumn topp vdd}} \
      {{xsp1n tp1_n p1 vcmi topp vss}  {xsn1n tp1_n p1 vcmi topn vss}} \
      {{xsp1p tp_p p1b vcmi topp vdd}  {xsn1p tp_p p1b vcmi topn vdd}}}]
 

@@ -17,6 +17,10 @@ SOURCES = [ROOT / "model" / name for name in (
 
 # Units are SI, with differential volts, sr in V/s and tau and t2 in s. A gain
 # of 0 is an ideal amplifier, and an sr, tau or range of 0 turns that limit off.
+# square1 and cube1 bend OTA1's transfer of u = x - y as u (1 + square1 |u| +
+# cube1 u^2). At a chopper transition v1 takes the gain step (1 + flip_gain)
+# in either direction and the step b1 (flip_input x + flip_ref y) of the
+# last transfer's input and reference.
 DEFAULTS = {
     "vref":    0.9,
     "b1":      0.5,
@@ -43,6 +47,11 @@ DEFAULTS = {
     "seed":    1,
     "release": 0,
     "cycles":  65536,
+    "square1":   0.0,
+    "cube1":     0.0,
+    "flip_gain":  0.0,
+    "flip_input": 0.0,
+    "flip_ref":   0.0,
 }
 INTEGERS = ("seed", "release", "cycles")
 

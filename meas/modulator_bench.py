@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from meas import blocks, chopseq, decks, density, model, modulator_post, sndr, waves
+from meas import blocks, chopseq, decks, density, model, modulator_post, sndr, steps, waves
 
 BOLTZMANN = 1.380649e-23
 C1 = 2e-12
@@ -161,6 +161,40 @@ def lowest(*figures):
     return min(figures)
 
 
+def model_sndr_pair(folder, params, speed, band):
+    """SNDR at the corner's own parameters and at the bounds, and the largest v1 of either."""
+    own, own_peak = model_sndr(folder, params, speed, band)
+    bound, bound_peak = model_sndr(folder, bound_parameters(params), speed, band)
+    return own, bound, max(own_peak, bound_peak)
+
+
+# ---------------------------------------------------------------------------
+# OTA1's own steps at a -6 dBFS tone
+# ---------------------------------------------------------------------------
+def step_parameters(params, terms):
+    """The block runs' parameters with the step error and transition terms of the
+    transistors' steps. Their signed step replaces the transition deck's delta,
+    which cannot tell a signed step from one of either direction."""
+    return dict(params, square1=terms["square"], cube1=terms["cube"],
+                flip_gain=terms["flip_gain"], flip_input=terms["flip_input"],
+                flip_ref=terms["flip_ref"], delta=terms["flip_delta"])
+
+
+def step_figures(folder, params, path, speed):
+    terms, left = steps.fit(steps.record(path, speed))
+    own, bound, _ = model_sndr_pair(folder, step_parameters(params, terms), speed, BAND[speed])
+    result = {f"step_{name}": value for name, value in terms.items()}
+    result.update({
+        "step_fit_rms_mv": left * 1e3,
+        "step_shortfall_low_mv": steps.shortfall(terms, TONE_AMPLITUDE) * 1e3,
+        "step_shortfall_high_mv": steps.shortfall(terms, TONE_AMPLITUDE + VREF) * 1e3,
+        "sndr_steps_own_db": own,
+        "sndr_steps_bound_db": bound,
+        "sndr_steps_db": lowest(own, bound),
+    })
+    return result
+
+
 # ---------------------------------------------------------------------------
 # model beside the transistors
 # ---------------------------------------------------------------------------
@@ -234,9 +268,9 @@ def tracking(folder, params, record):
 # ---------------------------------------------------------------------------
 # bench
 # ---------------------------------------------------------------------------
-def transistor_deck(folder):
-    deck = decks.prepare("modulator", folder / "modulator")
-    logic = decks.copy_logic(folder / "modulator")
+def transistor_deck(folder, bench="modulator"):
+    deck = decks.prepare(bench, folder / bench)
+    logic = decks.copy_logic(folder / bench)
     text = deck.read_text().replace(str(decks.ROOT / "build" / "chopgen.vvp"), logic.name)
     deck.write_text(text)
     return deck
@@ -247,14 +281,18 @@ def figures(folder, with_transistors):
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     result = {}
 
+    # The tone runs in fast mode alone, where the SNDR rows apply.
+    transistor_decks = []
     if with_transistors:
-        deck = transistor_deck(folder)
-        running = decks.start(deck)
+        transistor_decks.append(transistor_deck(folder))
+        if speed == 1:
+            transistor_decks.append(transistor_deck(folder, "tone"))
+    running = [(decks.start(deck), deck) for deck in transistor_decks]
     try:
         params, printed = block_parameters(folder, temperature)
     finally:
-        if with_transistors:
-            decks.finish(running, deck)
+        for process, deck in running:
+            decks.finish(process, deck)
     result.update(printed)
 
     model_folder = folder / "model"
@@ -265,9 +303,8 @@ def figures(folder, with_transistors):
     for band, prefix in ((BAND[1], "sndr"), (BAND[0], "sndr_4k")):
         if band < BAND[speed]:
             continue
-        own, own_peak = model_sndr(model_folder, params, speed, band)
-        bound, bound_peak = model_sndr(model_folder, bound_parameters(params), speed, band)
-        peaks += [own_peak, bound_peak]
+        own, bound, peak = model_sndr_pair(model_folder, params, speed, band)
+        peaks.append(peak)
         result[f"{prefix}_own_db"] = own
         result[f"{prefix}_bound_db"] = bound
         if prefix == "sndr" and speed == 1 or prefix == "sndr_4k" and speed == 0:
@@ -281,6 +318,8 @@ def figures(folder, with_transistors):
         record = transistor_record(path)
         result["agreement_pct_fs"] = agreement(model_folder, params, record)
         result.update(tracking(model_folder, params, record))
+        if speed == 1:
+            result.update(step_figures(model_folder, params, folder / "tone" / "tone.dat", speed))
     return result
 
 
@@ -292,7 +331,7 @@ def main(argv=None):
     try:
         result = figures(folder, not arguments.model)
     except (decks.DeckError, waves.WaveError, model.ModelError, sndr.SndrError,
-            BenchError, OSError) as error:
+            steps.StepError, BenchError, OSError) as error:
         print(f"modulator_bench: {error}", file=sys.stderr)
         return 1
     decks.print_figures(result)

@@ -22,6 +22,11 @@ module integ1_model (
   input  real    tau1,
   input  real    t2,
   input  real    range1,
+  input  real    square1,
+  input  real    cube1,
+  input  real    flip_gain,
+  input  real    flip_input,
+  input  real    flip_ref,
   input  integer seed,
   output real    v1,
   output real    ct,
@@ -34,10 +39,16 @@ module integ1_model (
 
   real    ch_now;
   real    ch_last;
+  real    last_x;
+  real    last_y;
   integer state;
   bit     started = 1'b0;
 
-  initial v1 = 0.0;
+  initial begin
+    v1     = 0.0;
+    last_x = 0.0;
+    last_y = 0.0;
+  end
 
   // chopper transition in the interphase, seen at phi1
   always @(posedge phi1) begin
@@ -51,22 +62,26 @@ module integ1_model (
 
     ct = (1.0 - ch_now * ch_last) / 2.0;
     if (ct != 0.0)
-      v1 = v1 * cfb(delta, ch_last) / cfb(delta, ch_now) + off * (ch_now - ch_last);
+      v1 = v1 * cfb(delta, ch_last) / cfb(delta, ch_now) * (1.0 + flip_gain)
+           + b1 * (flip_input * last_x + flip_ref * last_y) + off * (ch_now - ch_last);
     path = off * ch_now + 2.0 * off * ch_now * ct;
     ch_last = ch_now;
   end
 
   // charge transfer
   always @(posedge phi2) begin
-    real sigma, noise, pole, gain, u1, target;
+    real sigma, noise, pole, gain, u1, size, target;
     sigma = $sqrt(ktc1 * ktc1 + vn1 * vn1);
     noise = (sigma == 0.0) ? 0.0 : sigma * $itor($dist_normal(state, 0, NORMAL_SCALE)) / NORMAL_SCALE;
 
     pole   = 1.0 - b1 * inverse_gain(a1);
     gain   = b1 / cfb(delta, ch_now) * (1.0 - (1.0 + b1) * inverse_gain(a1));
     u1     = x - y + off * ch_now + inj * ct + noise;
-    target = pole * v1 + gain * u1;
+    size   = (u1 < 0.0) ? -u1 : u1;
+    target = pole * v1 + gain * u1 * (1.0 + square1 * size + cube1 * u1 * u1);
     v1     = clip(settle(v1, target, sr1, tau1, t2), range1);
+    last_x = x;
+    last_y = y;
   end
 
 endmodule

@@ -9,13 +9,16 @@
   // parameters
   real    vref, b1, b2, wx, w1, w2, a1, a2, range1, range2;
   real    sr1, tau1, sr2, tau2, t2, off, inj, delta, ktc1, vn1, ktc2, cmp_off;
+  real    square1, cube1, flip_gain, flip_input, flip_ref;
   integer seed, release_cycle, cycles;
 
   loop_params params (
     .vref(vref), .b1(b1), .b2(b2), .wx(wx), .w1(w1), .w2(w2), .a1(a1), .a2(a2),
     .range1(range1), .range2(range2), .sr1(sr1), .tau1(tau1), .sr2(sr2), .tau2(tau2),
     .t2(t2), .off(off), .inj(inj), .delta(delta), .ktc1(ktc1), .vn1(vn1), .ktc2(ktc2),
-    .cmp_off(cmp_off), .seed(seed), .release_cycle(release_cycle), .cycles(cycles)
+    .cmp_off(cmp_off), .square1(square1), .cube1(cube1), .flip_gain(flip_gain),
+    .flip_input(flip_input), .flip_ref(flip_ref), .seed(seed), .release_cycle(release_cycle),
+    .cycles(cycles)
   );
 
   // phases
@@ -34,7 +37,8 @@
   integ1_model integ1 (
     .phi1(phi1), .phi2(phi2), .ch(ch), .x(x), .y(y), .load(load), .v_load(v1_load),
     .b1(b1), .a1(a1), .delta(delta), .off(off), .inj(inj), .ktc1(ktc1), .vn1(vn1),
-    .sr1(sr1), .tau1(tau1), .t2(t2), .range1(range1), .seed(seed),
+    .sr1(sr1), .tau1(tau1), .t2(t2), .range1(range1), .square1(square1), .cube1(cube1),
+    .flip_gain(flip_gain), .flip_input(flip_input), .flip_ref(flip_ref), .seed(seed),
     .v1(v1), .ct(ct), .path(path)
   );
 

@@ -26,18 +26,24 @@ module loop_params (
   output real    vn1,
   output real    ktc2,
   output real    cmp_off,
+  output real    square1,
+  output real    cube1,
+  output real    flip_gain,
+  output real    flip_input,
+  output real    flip_ref,
   output integer seed,
   output integer release_cycle,
   output integer cycles
 );
 
-  localparam int COUNT = 25;
+  localparam int COUNT = 30;
   localparam string FILE = "params.txt";
 
   string names [COUNT] = '{
     "vref", "b1", "b2", "wx", "w1", "w2", "a1", "a2", "range1", "range2",
     "sr1", "tau1", "sr2", "tau2", "t2", "off", "inj", "delta", "ktc1", "vn1",
-    "ktc2", "cmp_off", "seed", "release", "cycles"
+    "ktc2", "cmp_off", "seed", "release", "cycles", "square1", "cube1", "flip_gain",
+    "flip_input", "flip_ref"
   };
 
   string nonnegative_names [12] = '{
@@ -120,6 +126,11 @@ module loop_params (
     seed    = $rtoi(values[22]);
     release_cycle = $rtoi(values[23]);
     cycles  = $rtoi(values[24]);
+    square1    = values[25];
+    cube1      = values[26];
+    flip_gain  = values[27];
+    flip_input = values[28];
+    flip_ref   = values[29];
   end
 
 endmodule

@@ -53,6 +53,22 @@ xsn2n topn p2  sumn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=3 ad=4.64 as=
 xsn2p topn p2b sumn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------------------
+* crossed dummies of the phi2 switches
+* ---------------------------------------------------------------------------
+* When the DAC opens after phi2, its channel charge kicks the floating plates
+* of C1 by about 0.13 V per side, with opposite signs set by the bit. Through
+* the phi2 switch's own stripes the kick reached its summing node, and the
+* chopper then moved gate charge while the summing nodes were still upset,
+* which stepped v1 by 4.2e-4 of b1 y at each transition at tt. These off
+* switches couple each top plate to the other summing node as well, so the
+* kick is common-mode there. The nfet has five fingers against three, to
+* balance the buses as well (layout/integ1.tcl).
+xsx2n topn vss sump vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
+xsx2p topn vdd sump vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsy2n topp vss sumn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
+xsy2p topp vdd sumn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---------------------------------------------------------------------------
 * phi1 load, one 1 pF unit per side
 * ---------------------------------------------------------------------------
 * In phi1 only C2 closes OTA1's loop (feedback factor near 0.93), so with

@@ -104,6 +104,44 @@ def test_finite_gain_scales_the_straight_step(tmp_path):
     assert v[22] == pytest.approx(gain * 0.6, rel=1e-12)
 
 
+# ---------------------------------------------------------------------------
+# step error and transition terms
+# ---------------------------------------------------------------------------
+STEP_TERMS = {"square1": 3e-3, "cube1": -2e-3, "flip_gain": -4e-4, "flip_input": 1e-4,
+              "flip_ref": 6e-4}
+
+
+def stepped_equations(x, y, ch, terms):
+    """v1 entering each cycle, with the step error and the transition terms."""
+    v, out = 0.0, []
+    for n in range(len(x)):
+        if n and ch[n] != ch[n - 1]:
+            v = v * (1 + terms["flip_gain"]) \
+                + 0.5 * (terms["flip_input"] * x[n - 1] + terms["flip_ref"] * y[n - 1])
+        out.append(v)
+        u = x[n] - y[n]
+        v += 0.5 * u * (1 + terms["square1"] * abs(u) + terms["cube1"] * u * u)
+    return np.array(out)
+
+
+def test_step_terms_follow_their_equations(tmp_path):
+    x, ch = transition_drive()
+    x, y = x + 0.1, np.where(np.arange(len(x)) % 3 == 0, 0.9, -0.9)
+    v = track(tmp_path, x, ch, y=y, **STEP_TERMS)["v1"]
+    assert np.allclose(v, stepped_equations(x, y, ch, STEP_TERMS), rtol=0, atol=1e-12)
+
+
+@pytest.mark.parametrize("name", sorted(STEP_TERMS))
+def test_each_step_term_moves_v1(tmp_path, name):
+    x, ch = transition_drive()
+    x, y = x + 0.1, np.where(np.arange(len(x)) % 3 == 0, 0.9, -0.9)
+    plain = track(tmp_path / "plain", x, ch, y=y)["v1"]
+    one = track(tmp_path / "one", x, ch, y=y, **{name: STEP_TERMS[name]})["v1"]
+    expected = stepped_equations(x, y, ch, dict.fromkeys(STEP_TERMS, 0.0) | {name: STEP_TERMS[name]})
+    assert np.abs(one - plain).max() > 1e-5
+    assert np.allclose(one, expected, rtol=0, atol=1e-12)
+
+
 def test_load_restarts_both_integrators(tmp_path):
     cycles = 12
     x = np.full(cycles, 0.2)

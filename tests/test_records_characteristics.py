@@ -100,3 +100,13 @@ def test_simple_table_columns_hold_their_text():
     assert rule == last == "==========  ========"
     assert first.startswith("sndr        81.03 dB")
     assert second.startswith("offset_raw  3 mV")
+
+
+@pytest.mark.parametrize("figures, expected", [
+    ([(81.2, "tt speed=1"), (74.2, "ss speed=1"), (79.9, "ff speed=1")], ["ss", "ff"]),
+    ([(79.9, "ff speed=1"), (74.2, "ss speed=1"), (81.2, "tt speed=1")], ["ff", "ss"]),
+    ([(81.2, "tt speed=1"), (80.0, "ss speed=1")], []),
+])
+def test_missed_corners_of_a_checking_row(figures, expected):
+    assert characteristics.missed_at({"min": 80}, figures) == expected
+    assert characteristics.missed_at({"max": -80}, [(-value, where) for value, where in figures]) == expected
