@@ -33,8 +33,9 @@ BLOCK_FIGURES = (
     ("transition_delta",    "transition gain step delta",                "",        ".3g"),
     ("ota1_noise_nv_rthz",  "OTA1 input noise floor, estimate from .noise", "nV/rtHz", ".1f"),
     ("ktc1_uv",             "kT/C noise per C1 sample",                  "uV",      ".1f"),
-    ("sndr_own_db",         "model SNDR, own parameters, 16 kHz",        "dB",      ".2f"),
-    ("sndr_bound_db",       "model SNDR, bounds, 16 kHz",                "dB",      ".2f"),
+    ("sndr_own_db",         "model SNDR, own parameters, 16 kHz, four seeds", "dB", ".2f"),
+    ("sndr_bound_db",       "model SNDR, bounds, 16 kHz, four seeds",    "dB",      ".2f"),
+    ("sndr_bound_seed1_db", "model SNDR, bounds, 16 kHz, seed 1 alone",  "dB",      ".2f"),
     ("sndr_4k_own_db",      "model SNDR, own parameters, 4 kHz",         "dB",      ".2f"),
     ("sndr_4k_bound_db",    "model SNDR, bounds, 4 kHz",                 "dB",      ".2f"),
     ("step_shortfall_high_mv", "OTA1 step shortfall at abs(x - y) = 1.35 V, tone run", "mV", ".3f"),
@@ -43,7 +44,7 @@ BLOCK_FIGURES = (
     ("sndr_steps_own_db",   "model SNDR with the tone run's steps, own parameters", "dB", ".2f"),
     ("sndr_steps_bound_db", "model SNDR with the tone run's steps, bounds", "dB",  ".2f"),
 )
-WIDE_BAND = ("sndr_own_db", "sndr_bound_db")
+WIDE_BAND = ("sndr_own_db", "sndr_bound_db", "sndr_bound_seed1_db")
 RECORD_FIGURES = (
     ("peak_sndr_db",           "peak SNDR, own parameters",            "dB",   ".1f"),
     ("peak_level_dbfs",        "level of the peak",                    "dBFS", ".1f"),

@@ -152,8 +152,15 @@ instantiates integ1. "Model" figures come from the real-number
 SystemVerilog model in Icarus, with the parameters that the same bench's
 block decks measure at that corner (OTA gains, ranges, slew and settling,
 offset, injection, delta and noise). The model's SNDR is the lower of two
-runs, one at the corner's own parameters and one at the bounds (OTA1's
-unchopped offset at 5 mV and an injection that gives the 200 uV residual).
+figures, one at the corner's own parameters and one at the bounds (OTA1's
+unchopped offset at 5 mV and an injection that gives the 200 uV residual),
+each pooled over noise seeds 1 to 4, because one record's SNDR moves by
+about 1 dB with the seed.
+At ss the model settles OTA1's largest steps faster than the transistor
+modulator, and it carries no step error at chopper transitions, so its SNDR
+there is not a bound for the circuit. Row sndr_steps runs the same model with
+the step error and the transition terms fitted to the transistor
+modulator's own steps (section 5.7).
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise figures are estimates from .noise.
 
@@ -235,6 +242,25 @@ failures, sections 8.1 and 8.6).
 
 .. image:: density.png
    :alt: density less input at the three DC inputs
+
+5.7 Steps at a -6 dBFS tone
+---------------------------
+
+In fast mode the modulator bench also runs the whole modulator over half a
+period of a 16 kHz tone at -6 dBFS (``bench/tone.sp``), so that x - y sweeps
++/-1.35 V, and fits the step of v1 in every cycle from the 40th
+(``meas/steps.py``). The fit takes an odd step error in x - y, a leak, the
+chopped offset, and at each chopper transition a gain step of v1 in either
+direction, a gain step by the state entered and steps in proportion to the
+last input and reference. The model then runs with these terms in place of
+the transition deck's delta (row sndr_steps). The fitted shortfall of the
+largest step, the transition terms and the model's SNDR with them are in the
+table of section 5.4.
+
+At ss OTA1 falls short on the largest steps, because it slews back from the
+kick of the bottom plates with the cascode branches' current, which falls
+with the bias current there, so the step error is third-order distortion
+and row sndr_steps is unmet at ss (tupchop design failures, section 9.5).
 
 6 Timing
 ========

@@ -444,3 +444,9 @@ were built into the benches of this landing.
      - The cure for finding 30 needs no clock.
      - Rows startup and function_tt at speed 0, and the crossing
        configuration at speed 0.
+   * - 39
+     - The model meets sndr at ss; with OTA1's steps fitted from the
+       transistor modulator at -6 dBFS it reads 74.2 dB (failure note 9.1).
+     - serious
+     - Crossed phi2-switch dummies; OTA1's current at ss still open.
+     - Row sndr_steps, listed at ss.

@@ -1854,3 +1854,154 @@ step is 0.048 % FS.
    the modulator's large steps ramp at about 16 V/us, so the model settles
    where the transistors do not. Why the block deck reads the faster slew
    was not run, and the block deck was not changed.
+
+9 SNDR on the circuit's own steps
+=================================
+
+The runs below are named s01 to s08. s01 (the first form of
+``bench/tone.sp``, 265 cycles with the modulator deck's settings) and s03
+(the deck as committed) are ``signoff sim`` runs of the tone deck as a deck
+bench of a scratch copy of signoff/tupchop.toml. s02, s04 and s05 are
+``ngspice -b`` runs of copies of their folders (one thread each), edited as
+named. s06 to s08 are ``signoff sim`` runs of the ``modulator`` and
+``offset`` benches of signoff/tupchop.toml. None of the folders was kept. Every run holds integ1 extracted (capacitance only)
+and the other cells as schematics. Steps are fitted by ``meas/steps.py``
+over the cycles from 40 on, and SNDR comes from the model with the fitted
+terms and the block decks' parameters of the same corner, as the
+``modulator`` bench computes it (row sndr_steps).
+
+9.1 The model's SNDR against the transistors' steps
+   The sndr row read 81.07 dB at ss in the sign-off run, from the model with
+   the block decks' parameters. The block deck moves C1's bottom plates in
+   the gap before phi2 with ideal sources, so it sees neither the kick of
+   the DAC's own edges nor a chopper transition after a large transfer, and
+   the model settled OTA1's largest steps where the transistors do not (note
+   8.9). The ``modulator`` bench now also runs the whole modulator over half
+   a period of a 16 kHz tone at -6 dBFS in fast mode, so that x - y sweeps
+   +/-1.35 V, fits every cycle's step of v1 and runs the model with the
+   fit. With the integ1 of the sign-off run (``s06_mod_ss``, ``modulator``
+   at ss) the fit leaves 0.059 mV rms of each step, the step falls
+   2.11 mV short of b1 (x - y) at abs(x - y) = 1.35 V against 0.24 mV at
+   0.45 V, and at each transition v1 steps by 6.0e-4 of b1 y. The model
+   with these terms reads 74.21 dB at the bounds and 74.61 dB at the
+   corner's own parameters, against 81.07 and 83.37 dB without them.
+
+9.2 Reading v1 in the record
+   The first fits left 0.69, 0.39 and 0.82 mV rms of each step at tt, ss
+   and ff (``s01``, 265 cycles). The residuals of neighbouring cycles
+   correlated at -0.51, the mark of a reading error. v1 was read 1 ns
+   before phi1 falls, and the record is linearised on a 2 ns grid, so the
+   point after the read could already hold the latch's kick of up to
+   0.7 mV at the fall. v1 and x are now read 4 ns before the fall, and a
+   slope term takes up the instant at which C1 really samples x. The same
+   records then leave 0.044, 0.091 and 0.056 mV rms, and the fitted terms no
+   longer move with the instant at which x is read.
+
+9.3 Solver settings of the tone deck
+   Over 110 cycles at tt the fitted step on b1 (x - y) at a transition read
+   -4.95e-4 with the modulator deck's settings, -4.28e-4 without bypass,
+   -4.90e-4 with xtrtol 1 and -4.13e-4 with reltol 1e-4, no bypass, xtrtol 1
+   and a 0.6 ns largest step (``s02``, 5.7, 7.3, 11.2 and 30.0 minutes of
+   run time, five runs side by side). The tone deck runs without bypass,
+   within 4 % of the finest run at 1.27 times the run time of the
+   modulator deck's settings.
+
+9.4 Step at chopper transitions (attempt 1, layout)
+   At every corner v1 stepped at a transition by 1.5 to 6.3e-4 of b1 y, the
+   last reference (``s03``, the deck as committed, integ1 of the sign-off
+   run). Runs of 60 cycles at tt with a DC input of 0.42 V (``s04``) read
+   the step of v1 from the end of phi2 to the end of the next phi1 after a
+   transfer with y = +0.9 V and y = -0.9 V, less the same step without a
+   transition.
+
+   =============================================  ===========  ===========
+   Run                                            y = +0.9 V   y = -0.9 V
+   =============================================  ===========  ===========
+   as drawn                                       +0.197 mV    -0.269 mV
+   10 fF from each gate to the other fold node    +0.187 mV    -0.246 mV
+   reference pins at 1 mohm                       +0.108 mV    -0.162 mV
+   ideal phi2 top-plate switches in parallel      +0.200 mV    -0.278 mV
+   1 pF from each bottom plate of C1 to vss       +0.046 mV    -0.114 mV
+   topp-sump and topn-sumn couplings removed      +0.023 mV    -0.107 mV
+   =============================================  ===========  ===========
+
+   The recorded nodes give the cause. When p2d falls after phi2, the DAC's
+   transmission gates put their channel charge on C1's bottom plates,
+   which float together with the top plates, and the plates jump by about
+   0.13 V per side, of opposite sign on the two sides and set by the bit
+   (nfet charge at refn, pfet charge at refp). The phi2 top-plate switch's
+   own source and drain stripes couple each top plate to its own summing
+   node by 13.7 fF, against 0.5 fF to the other (extracted), so the
+   summing nodes are upset by about 3 mV when the input chopper opens
+   about 2 ns later, and the gates carry that charge across. The part left
+   in the last two rows is the gain step on v1, which grows with v1.
+
+   Off switches from each summing node to the other side's top plate,
+   drawn beside the phi2 switches, now make the coupling common-mode: a
+   five-finger 40/0.15 um nfet against the switch's three fingers and a
+   pfet of the switch's own size, so that they also balance the buses. The
+   extraction reads 13.97 and 12.84 fF from sump to topp and topn, and 13.48
+   and 13.46 fF from sumn to topn and topp. DRC, LVS and extraction are
+   clean. In tone runs with the dummies (``s05``) the step on b1 y reads
+   0.76e-4 at tt and 1.0e-5 at ss, against 4.23e-4 and 5.97e-4 (``s03``).
+
+9.5 Large steps at ss (attempts 2 and 3)
+   At ss the shortfall of the step grows faster than the step, so it is
+   third-order distortion at -6 dBFS. The large steps kick v1 by about
+   0.95 V the wrong way at the start of phi2, and OTA1 slews back at about
+   17 V/us until 80 ns into phi2. Whatever the kick, OTA1 must deliver
+   (C2 + its load) b1 (x - y) per side, and its output current is held to
+   the cascode branches' current, about 21 uA per side at ss against 27 uA
+   at tt. The phi2 top-plate switch's nfet is also near cut-off while its
+   terminals sit above 1.2 V in the kick (note 8.7). With the crossed
+   dummies in place, the table gives tone runs at ss with the switch's pfet
+   widened (``s05``) and the model's SNDR with their fits and the block
+   decks' parameters of ``s06_mod_ss``.
+
+   ===============  ==============  ================  ============  ===========
+   phi2 pfet        Shortfall at    Step on b1 y at   sndr_steps,   sndr_steps,
+                    1.35 V          a transition      own           bounds
+   ===============  ==============  ================  ============  ===========
+   2/0.35 um        2.22 mV         1.0e-5            75.68 dB      74.76 dB
+   4/0.35 um        1.48 mV         6.3e-5            78.87 dB      77.45 dB
+   8/0.35 um        1.10 mV         1.19e-4           81.59 dB      79.18 dB
+   ===============  ==============  ================  ============  ===========
+
+   With the 8/0.35 um pfet drawn and its dummies alike, the ``modulator``
+   bench read sndr_steps at 80.31, 79.99 and 80.40 dB at tt, ss and ff
+   (``s07_mod``, bounds), track_v1 at ss 2.25 % and its peak 4.20 %, and
+   v1_swing 0.398 V at tt and 0.479 V at ff. The phi2 switches' injection
+   is never chopped, and with the wider pfet the ``offset`` bench read the
+   residual at a sigma of 83.1 uV over the 20 of its 30 samples that had
+   finished when it was stopped, 3 sigma -254.0 to 244.6 uV against the
+   specification's 200 uV (``s08_offset_tt``). The pfet is back at 2/0.35 um.
+
+   A resistor of 2 or 4 kohm in series with each of C1's bottom plates, to
+   spread the kick over the phase, took the shortfall at ss to 5.37 and
+   10.72 mV, because the plates then settle more slowly (tone runs at ss
+   with the 2/0.35 um pfet). It was not kept.
+
+   The cure is more output current in OTA1 at ss without more at tt: a bias
+   whose current holds over the MOS corner and temperature, which has not
+   been tried. sndr_steps stays listed at ss.
+
+9.6 One record's SNDR, and the planted bias fault
+   With the crossed dummies drawn, the first clean-clone run of this landing
+   read the model's SNDR at tt at 79.81 dB at the bounds (noise seed 1),
+   against 81.36 dB before, while OTA1's block parameters moved by little
+   (slew 37.5 against 38.3 V/us, time constant 3.97 against 3.88 ns, delta
+   1.86e-4 against 2.07e-4). Seeds 1 to 8 with the same parameters read
+   79.81 to 82.29 dB, 81.06 dB pooled (model, block decks of that run), so
+   seed 1 was the lowest of eight. One record is about 1 dB wide, as much as
+   the row's margin, so the modulator and model benches now pool the signal
+   and noise powers of noise seeds 1 to 4, as the records do, and print seed
+   1's figure beside the pooled one. With the same block decks the pooled
+   figures at the bounds are 80.82, 81.62 and 81.16 dB at tt, ss and ff.
+
+   The planted bias fault read 80.59 dB at seed 1 and 80.21 dB pooled over
+   the four seeds (``model`` bench at tt on a patched copy, ``signoff sim``).
+   The model takes a quarter of the slew current (9.4 V/us) and still
+   settles, because it carries no kick at the start of phi2, so the fault no
+   longer fails model_sndr. It stays planted and is listed in
+   ``signoff/pending``. With the step terms taken from a block deck the
+   model would see the fault's steps.

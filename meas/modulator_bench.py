@@ -24,6 +24,9 @@ TONE_BIN = 47
 RECORD = 2 ** 16
 WARM_UP = 1024
 SEED = 1
+# One record's SNDR moves by about 1 dB with the noise seed, as much as the
+# sndr row's margin, so every SNDR is pooled over four seeds.
+SEEDS = (1, 2, 3, 4)
 
 # transition deck's stimulus: C1 input per cycle and the chopper state
 TRANSITION_INPUT = {21: 0.6, 33: -0.6, 34: -0.6}
@@ -132,12 +135,16 @@ def tone(speed):
 
 
 def model_sndr(folder, params, speed, band):
-    """SNDR of the long record, and the largest differential v1 anywhere in it."""
+    """SNDR of the long records pooled over SEEDS, seed 1's own SNDR, and the
+    largest differential v1 anywhere in them."""
     x, frequency = tone(speed)
-    run = model.run_loop(folder, dict(params, cycles=len(x)), x)
-    bits = 2.0 * run["bit"][WARM_UP:] - 1.0
-    peak = float(np.max(np.abs(run["v1"])))
-    return sndr.analyse(bits, RATE[speed], band, tone_hz=frequency)["sndr_db"], peak
+    found, peak = [], 0.0
+    for seed in SEEDS:
+        run = model.run_loop(folder, dict(params, cycles=len(x), seed=seed), x)
+        bits = 2.0 * run["bit"][WARM_UP:] - 1.0
+        found.append(sndr.analyse(bits, RATE[speed], band, tone_hz=frequency))
+        peak = max(peak, float(np.max(np.abs(run["v1"]))))
+    return sndr.pooled(found), found[0]["sndr_db"], peak
 
 
 def range_margin(ota_range, v1_peak):
@@ -161,11 +168,14 @@ def lowest(*figures):
     return min(figures)
 
 
-def model_sndr_pair(folder, params, speed, band):
-    """SNDR at the corner's own parameters and at the bounds, and the largest v1 of either."""
-    own, own_peak = model_sndr(folder, params, speed, band)
-    bound, bound_peak = model_sndr(folder, bound_parameters(params), speed, band)
-    return own, bound, max(own_peak, bound_peak)
+def model_sndr_pair(folder, params, speed, band, prefix):
+    """Pooled and seed 1's SNDR at the corner's own parameters and at the bounds,
+    under names that start with prefix, and the largest v1 of all the records."""
+    own, own_first, own_peak = model_sndr(folder, params, speed, band)
+    bound, bound_first, bound_peak = model_sndr(folder, bound_parameters(params), speed, band)
+    figures = {f"{prefix}_own_db": own, f"{prefix}_bound_db": bound,
+               f"{prefix}_own_seed1_db": own_first, f"{prefix}_bound_seed1_db": bound_first}
+    return figures, max(own_peak, bound_peak)
 
 
 # ---------------------------------------------------------------------------
@@ -182,16 +192,15 @@ def step_parameters(params, terms):
 
 def step_figures(folder, params, path, speed):
     terms, left = steps.fit(steps.record(path, speed))
-    own, bound, _ = model_sndr_pair(folder, step_parameters(params, terms), speed, BAND[speed])
+    found, _ = model_sndr_pair(folder, step_parameters(params, terms), speed, BAND[speed], "sndr_steps")
     result = {f"step_{name}": value for name, value in terms.items()}
     result.update({
         "step_fit_rms_mv": left * 1e3,
         "step_shortfall_low_mv": steps.shortfall(terms, TONE_AMPLITUDE) * 1e3,
         "step_shortfall_high_mv": steps.shortfall(terms, TONE_AMPLITUDE + VREF) * 1e3,
-        "sndr_steps_own_db": own,
-        "sndr_steps_bound_db": bound,
-        "sndr_steps_db": lowest(own, bound),
     })
+    result.update(found)
+    result["sndr_steps_db"] = lowest(found["sndr_steps_own_db"], found["sndr_steps_bound_db"])
     return result
 
 
@@ -303,12 +312,11 @@ def figures(folder, with_transistors):
     for band, prefix in ((BAND[1], "sndr"), (BAND[0], "sndr_4k")):
         if band < BAND[speed]:
             continue
-        own, bound, peak = model_sndr_pair(model_folder, params, speed, band)
+        found, peak = model_sndr_pair(model_folder, params, speed, band, prefix)
         peaks.append(peak)
-        result[f"{prefix}_own_db"] = own
-        result[f"{prefix}_bound_db"] = bound
+        result.update(found)
         if prefix == "sndr" and speed == 1 or prefix == "sndr_4k" and speed == 0:
-            result[f"{prefix}_db"] = lowest(own, bound)
+            result[f"{prefix}_db"] = lowest(found[f"{prefix}_own_db"], found[f"{prefix}_bound_db"])
     result["v1_model_peak_v"] = max(peaks)
     result["v1_range_margin_pct"] = range_margin(printed["ota1_range_v"], max(peaks))
 

@@ -16,7 +16,7 @@ HALF_SCALE_DBFS = 20 * math.log10(modulator_bench.TONE_AMPLITUDE / FULL_SCALE)
 LEVELS_DBFS = (-100, -90, -80, -70, -60, -50, -40, -30, -20, -10, HALF_SCALE_DBFS, -3, -1, 0)
 DELTAS = (0.0, 2.5e-4, 5e-4, 1e-3, 2e-3, 5e-3, 1e-2)
 OFFSETS_MV = (0.0, 1.0, 2.0, 5.0, 10.0, 20.0)
-SEEDS = (1, 2, 3, 4)
+SEEDS = modulator_bench.SEEDS
 
 # modulator deck's DC record: inputs, the cycles at which they change, and the
 # cycle at which chopgen leaves reset there (the same at tt, ss and ff)
@@ -65,15 +65,6 @@ def analyse(bits, frequency, speed=SPEED):
                         tone_hz=frequency)
 
 
-def pooled(results):
-    """SNDR of several records' signal and noise powers taken together."""
-    signal = sum(found["signal_power"] for found in results)
-    noise = sum(found["noise_power"] for found in results)
-    if not (signal > 0 and noise > 0):
-        raise RecordError("records with no signal or no noise power")
-    return float(10 * np.log10(signal / noise))
-
-
 def point(folder, params, level_dbfs):
     """Pooled SNDR over SEEDS, seed 1's own SNDR, and seed 1's bit stream.
 
@@ -86,7 +77,7 @@ def point(folder, params, level_dbfs):
         results.append(analyse(bits, frequency))
         if first is None:
             first = bits
-    return pooled(results), results[0]["sndr_db"], first
+    return sndr.pooled(results), results[0]["sndr_db"], first
 
 
 def dc_record():

@@ -61,6 +61,16 @@ def window(length):
 # ---------------------------------------------------------------------------
 # analysis
 # ---------------------------------------------------------------------------
+def pooled(results):
+    """SNDR of several records' signal and noise powers taken together."""
+    signal = sum(found["signal_power"] for found in results)
+    noise = sum(found["noise_power"] for found in results)
+    if not (signal > 0 and noise > 0):
+        raise SndrError("records with no signal or no noise power")
+    return float(10 * np.log10(signal / noise))
+
+
+
 def analyse(samples, fs, band, tone_hz=None, factor=LARGEST_FACTOR, correct_droop=True):
     """SNDR of the largest in-band tone, or of the tone at tone_hz, against the rest of the band."""
     samples = np.asarray(samples, dtype=float)

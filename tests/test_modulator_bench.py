@@ -105,3 +105,26 @@ def test_tracking_reads_a_known_error_in_one_window(tmp_path, name):
     assert figures[f"track_{name}_peak_pct"] == pytest.approx(100 * error / scale, rel=1e-6)
     other = "v2" if name == "v1" else "v1"
     assert figures[f"track_{other}_rms_pct"] < 1e-6
+
+
+def test_model_sndr_pools_every_seed(monkeypatch, tmp_path):
+    seen = []
+    powers = {1: 1e-8, 2: 3e-8, 3: 1e-8, 4: 3e-8}
+
+    def run_loop(folder, params, x):
+        seen.append(params["seed"])
+        v1 = np.zeros(len(x))
+        v1[5] = 0.1 * params["seed"]
+        return {"bit": np.zeros(len(x), dtype=int), "v1": v1}
+
+    def analyse(bits, fs, band, tone_hz=None):
+        noise = powers[seen[-1]]
+        return {"signal_power": 1.0, "noise_power": noise, "sndr_db": 10 * np.log10(1 / noise)}
+
+    monkeypatch.setattr(modulator_bench.model, "run_loop", run_loop)
+    monkeypatch.setattr(modulator_bench.sndr, "analyse", analyse)
+    pooled, first, peak = modulator_bench.model_sndr(tmp_path, {"seed": 9}, 1, 16e3)
+    assert seen == list(modulator_bench.SEEDS)
+    assert pooled == pytest.approx(10 * np.log10(4 / 8e-8))
+    assert first == pytest.approx(80.0)
+    assert peak == pytest.approx(0.4)

@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_records.py  level sweep reading, spectrum and records table
 # ---------------------------------------------------------------------------
-import math
 import re
 
 import numpy as np
@@ -129,13 +128,6 @@ def test_spectrum_refuses_garbled_records(bits):
     with pytest.raises(records_bench.RecordError):
         records_bench.spectrum(bits, 4.096e6)
 
-
-def test_pooled_sums_powers_before_the_ratio():
-    results = [{"signal_power": 1.0, "noise_power": 1e-8}, {"signal_power": 1.0, "noise_power": 3e-8}]
-    assert records_bench.pooled(results) == pytest.approx(10 * math.log10(2 / 4e-8))
-    assert records_bench.pooled(results[::-1]) == records_bench.pooled(results)
-    with pytest.raises(records_bench.RecordError):
-        records_bench.pooled([{"signal_power": 1.0, "noise_power": 0.0}])
 
 
 # ---------------------------------------------------------------------------

@@ -200,3 +200,11 @@ def test_unusable_samples_fail(samples):
 
 def test_error_is_a_value_error():
     assert issubclass(sndr.SndrError, ValueError)
+
+
+def test_pooled_sums_powers_before_the_ratio():
+    results = [{"signal_power": 1.0, "noise_power": 1e-8}, {"signal_power": 1.0, "noise_power": 3e-8}]
+    assert sndr.pooled(results) == pytest.approx(10 * np.log10(2 / 4e-8))
+    assert sndr.pooled(results[::-1]) == sndr.pooled(results)
+    with pytest.raises(sndr.SndrError):
+        sndr.pooled([{"signal_power": 1.0, "noise_power": 0.0}])

@@ -39,7 +39,12 @@ transition, kT/C and OTA1 noise as seeded samples, and the comparator with
 its adder weights. It instantiates `rtl/chopgen.sv`, so the model and the
 circuit run one chopper sequence. Its parameters come from block decks
 (`bench/integ1_blocks.sp`, `bench/transition.sp`, `bench/flicker.sp`) run
-by the same bench at the same corner.
+by the same bench at the same corner. The first integrator can also carry
+an odd step error in x - y and, at each transition, a gain step of v1 in
+either direction and steps in proportion to the last input and reference.
+In fast mode the modulator bench fits these to the transistor modulator's
+own steps over half a period of a -6 dBFS tone (`bench/tone.sp`,
+`meas/steps.py`) and runs the model with them for row sndr_steps.
 
 ## Results
 
