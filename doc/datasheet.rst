@@ -193,7 +193,10 @@ settles where the transistors still leave a little charge on C1, and v2
 misses at every corner (tupchop design failures, sections 7.6, 7.7 and
 8.9). v1_swing misses at ff, where the widened ib1 mirror leaves OTA1 a
 6 dB range of 0.490 V, and v1_range misses at every corner (tupchop design
-failures, section 2.8).
+failures, section 2.8). sndr_steps misses at ss, where OTA1 falls short on
+the largest steps (section 5.7). The planted bias fault no longer fails
+model_sndr, because the model settles OTA1's steps at a quarter of the slew
+current, and it is listed (tupchop design failures, section 9.6).
 
 5.4 Model parameters and SNDR by corner
 ---------------------------------------

@@ -354,9 +354,9 @@ OTA1 and were taken up in its next pass. A finding still open is listed in
        ib1 falls to 6.95 uA there. The bias cell's ib1 mirror now uses
        5/2 um units, 1.16 times ib1 (failure note 8.6).
      - Row function at ss against function_tt: in the sign-off run the
-       densities at ss read 0.699038, 0.129327 and -0.369231, within two
-       steps of tt's (0.096 % FS against 0.048 % FS). track_v1 at ss falls
-       from 43.0 to 13.98 % and stays listed (failure note 8.9).
+       densities at ss read 0.699038, 0.130288 and -0.369712, within two
+       steps of tt's (0.096 % FS against 0.029 % FS). track_v1 at ss reads
+       16.26 % and stays listed (failure notes 8.9 and 9.5).
    * - 32
      - v1's peak meets its row on the sign-off trajectory only. It reads
        0.380 V at ff in the sign-off run, 0.425 V on another trajectory of

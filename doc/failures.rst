@@ -1944,6 +1944,10 @@ terms and the block decks' parameters of the same corner, as the
    and 13.46 fF from sumn to topn and topp. DRC, LVS and extraction are
    clean. In tone runs with the dummies (``s05``) the step on b1 y reads
    0.76e-4 at tt and 1.0e-5 at ss, against 4.23e-4 and 5.97e-4 (``s03``).
+   The sign-off run reads it at 7.6e-5, 9.5e-6 and -2.5e-5 at tt, ss and ff,
+   and the gain step of v1 at a transition at -1.8e-4, -3.1e-4 and -4.6e-4
+   (``modulator``, fast mode). With these terms sndr_steps reads 80.52 dB
+   at tt and 80.57 dB at ff, pooled over four seeds at the bounds.
 
 9.5 Large steps at ss (attempts 2 and 3)
    At ss the shortfall of the step grows faster than the step, so it is

@@ -68,20 +68,20 @@ injection that gives the 200 uV residual).
 Level      tt own      tt seed 1   tt bounds   ss own      ss seed 1   ss bounds
 (dBFS)     (dB)        (dB)        (dB)        (dB)        (dB)        (dB)
 =========  ==========  ==========  ==========  ==========  ==========  ==========
--100       -10.4       -5.8        -13.5       -4.2        -3.2        -13.0
--90        0.9         3.9         -2.9        4.8         5.7         -2.1
--80        10.1        13.9        7.5         15.0        15.2        8.5
--70        21.1        22.6        18.2        22.5        21.9        17.9
--60        30.5        31.4        27.2        33.7        35.0        27.6
--50        38.5        40.3        36.2        40.2        40.5        36.3
--40        50.5        49.8        47.2        50.1        49.4        47.6
--30        60.8        60.9        57.9        63.1        63.5        58.3
--20        71.4        71.7        68.0        71.9        71.2        68.7
--10        80.4        80.6        77.7        81.0        80.9        78.4
--6.02      83.9        84.3        81.4        84.0        83.4        81.2
--3         83.9        83.5        81.7        83.7        83.3        82.1
--1         73.6        73.8        73.5        73.3        73.1        73.0
-0          47.0        46.9        45.4        45.6        45.6        44.2
+-100       -6.1        -5.3        -13.2       -4.5        -4.5        -13.2
+-90        3.5         4.5         -2.6        4.0         4.0         -2.5
+-80        12.0        13.5        7.6         14.4        15.5        7.6
+-70        21.0        20.5        17.7        24.3        24.9        18.2
+-60        31.9        32.3        27.4        32.5        32.6        28.1
+-50        39.0        39.0        35.8        39.4        39.4        36.3
+-40        49.2        48.4        47.4        49.4        48.5        47.3
+-30        61.3        62.1        58.1        62.3        62.4        58.3
+-20        70.9        71.0        68.1        72.0        72.6        68.1
+-10        80.1        79.4        77.6        82.1        81.5        77.8
+-6.02      83.6        84.3        80.8        84.7        85.3        81.6
+-3         82.7        83.7        82.7        83.4        83.8        81.9
+-1         73.5        72.6        73.7        73.6        73.8        73.3
+0          46.9        46.8        45.4        45.1        45.0        44.2
 =========  ==========  ==========  ==========  ==========  ==========  ==========
 
 The dynamic range is read from the pooled SNDR. The noise-limited points
@@ -96,19 +96,19 @@ lobe holds the reading up there. The readings are these.
 ==========================  ==========  ==========  ==========  ==========
 Reading                     tt own      tt bounds   ss own      ss bounds
 ==========================  ==========  ==========  ==========  ==========
-Peak SNDR                   83.9 dB     81.7 dB     84.0 dB     82.1 dB
-Level of the peak           -3 dBFS     -3 dBFS     -6.02 dBFS  -3 dBFS
-Level at 0 dB SNDR          -90.4 dBFS  -87.4 dBFS  -92.4 dBFS  -87.7 dBFS
-Dynamic range               90.4 dB     87.4 dB     92.4 dB     87.7 dB
-Free slope                  1.012       1.006       0.958       1.021
+Peak SNDR                   83.6 dB     82.7 dB     84.7 dB     81.9 dB
+Level of the peak           -6.02 dBFS  -3 dBFS     -6.02 dBFS  -3 dBFS
+Level at 0 dB SNDR          -90.8 dBFS  -87.4 dBFS  -92.0 dBFS  -87.7 dBFS
+Dynamic range               90.8 dB     87.4 dB     92.0 dB     87.7 dB
+Free slope                  0.980       1.016       0.949       1.003
 Noise-limited points        7           6           7           6
 ==========================  ==========  ==========  ==========  ==========
 
 SNDR peaks between -6 and -3 dBFS, falls to about 73 dB at -1 dBFS, and
 the loop overloads at full scale (44 to 47 dB). Pooled over four seeds, the
-bounds read 81.4 dB at -6 dBFS at tt and 81.2 dB at ss, against 81.36 and
-81.07 dB from seed 1 alone. The sndr row's margin is therefore of the order
-of one record's spread.
+bounds read 80.8 dB at -6 dBFS at tt and 81.6 dB at ss, against 79.81 and
+81.89 dB from seed 1 alone. One record's spread is of the order of the sndr
+row's margin, so the modulator bench pools the same four seeds.
 
 3 SNDR against delta and offset
 ===============================
@@ -121,17 +121,17 @@ delta reads as follows.
 ============  ==========  ==========  ==========  ==========
 delta         tt (dB)     tt seed 1   ss (dB)     ss seed 1
 ============  ==========  ==========  ==========  ==========
-0             83.1        83.6        83.7        84.2
-2.5e-4        83.4        83.4        83.6        83.6
-5e-4          83.5        83.0        84.3        84.0
-1e-3          83.5        84.0        83.8        83.4
-2e-3          82.9        83.0        83.4        83.0
-5e-3          83.8        84.9        83.7        83.2
-1e-2          83.1        84.3        83.7        83.3
+0             83.0        82.5        84.6        83.9
+2.5e-4        83.6        84.1        84.0        83.5
+5e-4          83.6        83.8        83.9        82.7
+1e-3          83.4        83.4        84.0        83.4
+2e-3          83.6        83.1        84.0        83.7
+5e-3          83.8        83.8        83.7        82.7
+1e-2          83.5        83.8        83.4        82.9
 ============  ==========  ==========  ==========  ==========
 
 Over the whole range up to the specification's limit of 0.01, delta moves
-the pooled SNDR by less than 1 dB, no more than the spread between seeds. In tupchop the input is fed forward, so v1 carries
+the pooled SNDR by at most 1.2 dB, no more than the spread between seeds. In tupchop the input is fed forward, so v1 carries
 only shaped quantization error, and the gain step has no signal-dependent
 part to modulate (see "Random chopping in Sigma-Delta modulators",
 section III). The design target of 5e-4 on delta is therefore not set by
@@ -142,17 +142,17 @@ SNDR against OTA1's unchopped offset reads as follows.
 ============  ==========  ==========  ==========  ==========
 Offset (mV)   tt (dB)     tt seed 1   ss (dB)     ss seed 1
 ============  ==========  ==========  ==========  ==========
-0             83.8        83.8        83.8        83.0
-1             83.8        83.4        83.7        83.7
-2             83.0        82.6        83.4        82.9
-5             81.9        81.5        82.3        81.8
-10            80.0        80.0        80.0        80.2
-20            75.4        75.5        75.6        76.3
+0             84.6        84.0        83.9        84.7
+1             83.6        82.4        84.3        84.6
+2             83.2        83.0        83.9        84.0
+5             81.4        81.4        82.1        82.8
+10            79.6        79.3        79.8        79.8
+20            75.5        75.8        75.6        75.4
 ============  ==========  ==========  ==========  ==========
 
-The offset costs about 2 dB at its 5 mV bound, and SNDR reaches 80 dB near
-10 mV. The bounds, which add the injection of the 200 uV residual to the
-5 mV offset, read a further 1.2 to 1.7 dB lower (section 2).
+The offset costs about 2 to 3 dB at its 5 mV bound, and SNDR reaches 80 dB
+near 10 mV. The bounds, which add the injection of the 200 uV residual to
+the 5 mV offset, read a further 0.5 to 0.6 dB lower (section 2).
 
 4 Output spectrum
 =================
@@ -177,16 +177,17 @@ from the sign-off run (extracted).
 ======  ============  ============  ============  ============
 Corner  Input (FS)    Transistors   Model         Difference
 ======  ============  ============  ============  ============
-tt      +0.70         0.699519      0.700481      0.096 % FS
-tt      +0.13         0.130288      0.130288      0
+tt      +0.70         0.700000      0.700000      0
+tt      +0.13         0.129808      0.130288      0.048 % FS
 tt      -0.37         -0.369712     -0.369712     0
 ss      +0.70         0.699038      0.700000      0.096 % FS
-ss      +0.13         0.129327      0.129808      0.048 % FS
-ss      -0.37         -0.369231     -0.370192     0.096 % FS
+ss      +0.13         0.130288      0.129808      0.048 % FS
+ss      -0.37         -0.369712     -0.369712     0
 ======  ============  ============  ============  ============
 
 The largest differences are the sign-off run's agreement figures at both
-corners (0.096 % FS, two steps of the window).
+corners (0.048 % FS at tt and 0.096 % FS at ss, one and two steps of the
+window).
 
 6 What was not run
 ==================
@@ -194,4 +195,6 @@ corners (0.096 % FS, two steps of the window).
 The records were not run at ff or in slow mode, and no mismatch samples
 were run (the offset sweep stands in for OTA1's offset). The delta and
 offset sweeps were run at the corner's own injection only, not at the
-bounds. No run of the records has failed.
+bounds. The records carry the block decks' parameters only, not the step
+error and transition terms that row sndr_steps fits to the transistor
+modulator's steps at a -6 dBFS tone. No run of the records has failed.
