@@ -44,7 +44,6 @@ BLOCK_FIGURES = (
     ("sndr_steps_own_db",   "model SNDR with the tone run's steps, own parameters", "dB", ".2f"),
     ("sndr_steps_bound_db", "model SNDR with the tone run's steps, bounds", "dB",  ".2f"),
 )
-WIDE_BAND = ("sndr_own_db", "sndr_bound_db", "sndr_bound_seed1_db")
 RECORD_FIGURES = (
     ("peak_sndr_db",           "peak SNDR, own parameters",            "dB",   ".1f"),
     ("peak_level_dbfs",        "level of the peak",                    "dBFS", ".1f"),
@@ -262,10 +261,7 @@ def figure_table(columns, names):
     header = ("Figure", "Unit") + tuple(label for label, _ in columns)
     lines = []
     for name, description, unit, style in names:
-        # the slow mode's band is 4 kHz, so its 16 kHz SNDR is left out
-        shown = [figures if not (name in WIDE_BAND and label.endswith("slow")) else {}
-                 for label, figures in columns]
-        cells = [f"{figures[name]:{style}}" if name in figures else "none" for figures in shown]
+        cells = [f"{figures[name]:{style}}" if name in figures else "none" for _, figures in columns]
         if all(cell == "none" for cell in cells):
             continue
         lines.append((description, unit or "") + tuple(cells))

@@ -308,17 +308,13 @@ def figures(folder, with_transistors):
     result["delta_model"] = model_delta(model_folder, params)
     result["delta_misfit"] = delta_misfit(result["delta_model"], params["delta"])
 
-    peaks = []
-    for band, prefix in ((BAND[1], "sndr"), (BAND[0], "sndr_4k")):
-        if band < BAND[speed]:
-            continue
-        found, peak = model_sndr_pair(model_folder, params, speed, band, prefix)
-        peaks.append(peak)
-        result.update(found)
-        if prefix == "sndr" and speed == 1 or prefix == "sndr_4k" and speed == 0:
-            result[f"{prefix}_db"] = lowest(found[f"{prefix}_own_db"], found[f"{prefix}_bound_db"])
-    result["v1_model_peak_v"] = max(peaks)
-    result["v1_range_margin_pct"] = range_margin(printed["ota1_range_v"], max(peaks))
+    # each mode's SNDR in its own band only
+    prefix = "sndr" if speed == 1 else "sndr_4k"
+    found, peak = model_sndr_pair(model_folder, params, speed, BAND[speed], prefix)
+    result.update(found)
+    result[f"{prefix}_db"] = lowest(found[f"{prefix}_own_db"], found[f"{prefix}_bound_db"])
+    result["v1_model_peak_v"] = peak
+    result["v1_range_margin_pct"] = range_margin(printed["ota1_range_v"], peak)
 
     if with_transistors:
         path = folder / "modulator" / "modulator.dat"
