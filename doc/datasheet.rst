@@ -59,7 +59,8 @@ integ2   OTA2 (the same topology scaled down, no chopper), C3 = 0.25 pF and
 comp     passive adder (Cx : Cv1 : Cv2 = 1 : 4 : 8), StrongARM comparator, SR latch
          forced by en, bs buffer
 dac      transmission-gate bottom-plate network of C1
-bias     beta multiplier with start-up, 4:1 switched output mirrors, VCMI, VCMO,
+bias     beta multiplier on an n-diffusion resistor with start-up, 4:1 switched
+         output mirrors, VCMI, VCMO,
          header of the logic rail
 clkgen   pin buffers gated by en, delayed phases, comparator clock, chclk, chopgen
          reset, chopper driver with dead time
@@ -151,16 +152,15 @@ schematics, which is how the sign-off configuration runs every bench that
 instantiates integ1. "Model" figures come from the real-number
 SystemVerilog model in Icarus, with the parameters that the same bench's
 block decks measure at that corner (OTA gains, ranges, slew and settling,
-offset, injection, delta and noise). The model's SNDR is the lower of two
+offset, injection, delta and noise, and in fast mode OTA1's step error and
+transition terms from the open-loop step deck, section 5.7). The model's SNDR is the lower of two
 figures, one at the corner's own parameters and one at the bounds (OTA1's
 unchopped offset at 5 mV and an injection that gives the 200 uV residual),
 each pooled over noise seeds 1 to 4, because one record's SNDR moves by
 about 1 dB with the seed.
-At ss the model settles OTA1's largest steps faster than the transistor
-modulator, and it carries no step error at chopper transitions, so its SNDR
-there is not a bound for the circuit. Row sndr_steps runs the same model with
-the step error and the transition terms fitted to the transistor
-modulator's own steps (section 5.7).
+Row sndr_steps runs the same model with the step error and the transition
+terms fitted to the transistor modulator's own steps at a -6 dBFS tone in
+place of the step deck's (section 5.7).
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise figures are estimates from .noise.
 
@@ -187,16 +187,10 @@ with the figure that it reads.
 delta_tt is met by its figure, and it stays listed because the cells around
 integ1 are schematics without layout. The same target at every corner is
 met as delta_target. The tracking rows compare the model, driven by the
-transistors' own bits, with the transistors' v1 and v2 cycle by cycle. At ss
-v1 misses, because the model takes OTA1's slew from the block deck and
-settles where the transistors still leave a little charge on C1, and v2
-misses at every corner (tupchop design failures, sections 7.6, 7.7 and
-8.9). v1_swing misses at ff, where the widened ib1 mirror leaves OTA1 a
-6 dB range of 0.490 V, and v1_range misses at every corner (tupchop design
-failures, section 2.8). sndr_steps misses at ss, where OTA1 falls short on
-the largest steps (section 5.7). The planted bias fault no longer fails
-model_sndr, because the model settles OTA1's steps at a quarter of the slew
-current, and it is listed (tupchop design failures, section 9.6).
+transistors' own bits, with the transistors' v1 and v2 cycle by cycle. v2
+misses at every corner (tupchop design failures, sections 7.6 and 10.2),
+and v1_range misses at every corner (tupchop design failures, sections 2.8
+and 10.2).
 
 5.4 Model parameters and SNDR by corner
 ---------------------------------------
@@ -238,32 +232,39 @@ and reads the triangular-weighted density over 128 cycles at each. The plot
 gives the density less the input for the transistors (extracted, sign-off
 run, fast mode) and for the model at the same inputs and chopper sequence
 (records run, tt and ss). One step of the 128-cycle window is 0.048 % FS.
-At ss OTA1's bias current falls to about 0.7 of its typical value, and
-before the bias cell's ib1 mirror was widened OTA1 left charge on C1 after
-the large steps, which read as a gain of 0.9952 there (tupchop design
-failures, sections 8.1 and 8.6).
+With R1 of the bias cell on high-resistance poly, OTA1's bias current fell to
+about 0.7 of its typical value at ss, and before the bias cell's ib1 mirror
+was widened OTA1 left charge on C1 after the large steps, which read as a
+gain of 0.9952 there (tupchop design failures, sections 8.1 and 8.6). R1 is
+now an n-diffusion resistor, which holds ib1 at 0.83 of tt at ss (tupchop
+design failures, section 10.1).
 
 .. image:: density.png
    :alt: density less input at the three DC inputs
 
-5.7 Steps at a -6 dBFS tone
+5.7 OTA1's steps at -6 dBFS
 ---------------------------
 
-In fast mode the modulator bench also runs the whole modulator over half a
-period of a 16 kHz tone at -6 dBFS (``bench/tone.sp``), so that x - y sweeps
-+/-1.35 V, and fits the step of v1 in every cycle from the 40th
-(``meas/steps.py``). The fit takes an odd step error in x - y, a leak, the
-chopped offset, and at each chopper transition a gain step of v1 in either
-direction, a gain step by the state entered and steps in proportion to the
-last input and reference. The model then runs with these terms in place of
-the transition deck's delta (row sndr_steps). The fitted shortfall of the
-largest step, the transition terms and the model's SNDR with them are in the
-table of section 5.4.
+In fast mode the block decks include an open-loop step deck
+(``bench/steps.sp``): integ1, the DAC, the bias cell and clkgen, with the
+next stage as load, take 80 cycles of inputs drawn within -6 dBFS after 40
+cycles of wake-up, the bits that the ideal loop gives for them and
+chopgen's sequence, so that x - y spans 0.45 to 1.35 V in both signs.
+``meas/steps.py`` fits the step of v1 in every cycle from the 40th with an
+odd step error in x - y, a leak, the chopped offset, and at each chopper
+transition a gain step of v1 in either direction, a gain step by the state
+entered and steps in proportion to the last input and reference. The model
+carries these terms in the sndr and tracking rows, and the signed gain
+step takes the place of the transition deck's delta there.
 
-At ss OTA1 falls short on the largest steps, because it slews back from the
-kick of the bottom plates with the cascode branches' current, which falls
-with the bias current there, so the step error is third-order distortion
-and row sndr_steps is unmet at ss (tupchop design failures, section 9.5).
+The modulator bench also runs the whole modulator over half a period of a
+16 kHz tone at -6 dBFS (``bench/tone.sp``), fits the same terms to its
+steps and runs the model with them (row sndr_steps). The fitted shortfall
+of the largest step, the transition terms and the model's SNDR from both
+decks are in the table of section 5.4. The shortfall is largest at ss,
+where OTA1 slews back from the kick of the bottom plates with the cascode
+branches' current, so the step error is third-order distortion (tupchop
+design failures, sections 9.5 and 10.1).
 
 6 Timing
 ========

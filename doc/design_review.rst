@@ -445,8 +445,9 @@ were built into the benches of this landing.
      - Rows startup and function_tt at speed 0, and the crossing
        configuration at speed 0.
    * - 39
-     - The model meets sndr at ss; with OTA1's steps fitted from the
-       transistor modulator at -6 dBFS it reads 74.2 dB (failure note 9.1).
+     - sndr met at ss, but OTA1's steps fitted from the transistor
+       modulator read 74.2 dB (failure note 9.1).
      - serious
-     - Crossed phi2-switch dummies; OTA1's current at ss still open.
-     - Row sndr_steps, listed at ss.
+     - Crossed phi2-switch dummies; R1 on n-diffusion; the model's step
+       terms from an open-loop step deck (section 10).
+     - Rows sndr_steps and sndr; fault bias_quarter.

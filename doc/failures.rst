@@ -2009,3 +2009,102 @@ terms and the block decks' parameters of the same corner, as the
    longer fails model_sndr. It stays planted and is listed in
    ``signoff/pending``. With the step terms taken from a block deck the
    model would see the fault's steps.
+
+10 Bias current at ss, and the model's steps from a block deck
+==============================================================
+
+The runs below are named u01 to u08. u01 are ``ngspice -b`` runs of the
+``startup`` bench's deck (with the benches' ``.spiceinit``) on copies of the
+bias cell alone, edited as named. u02 and u03 are ``ngspice -b`` runs of the
+tone deck in copies of the folders of the last sign-off run (integ1 extracted,
+capacitance only) with the bias subcircuit replaced; their model figures use
+that run's block decks, so they read the step terms alone. u04, u05 and u08
+are ``signoff sim`` runs of signoff/tupchop.toml (u04 also of
+signoff/crossing.toml), u06 are ``ngspice -b`` runs of ``bench/steps.sp`` as
+``meas/modulator_bench.py`` writes it, on the cells of u05, and u07 is a
+``signoff sim`` run of the ``model`` bench at tt on a copy with
+``tests/faults/bias_quarter.patch`` applied. None of the folders was kept.
+ib1 is read into the ``startup`` deck's 2/1 um diode at the corner's supply.
+
+10.1 Current of the beta multiplier over the corners (attempt 4)
+   With R1 on res_high_po, ib1 read 11.81, 8.02 and 17.42 uA at tt, ss and
+   ff (u01): the beta multiplier's current goes as 1/(mu R1^2), R1 is 10 %
+   higher at ss and -40 C (+14 % process, -3.4 % from its +0.5e-3/K) and
+   the mobility is higher when cold. OTA1's slew current follows, which
+   leaves the large steps short at ss (note 9.5) and widens the overdrives
+   at ff (v1_swing).
+
+   A threshold-referenced core (vgs of a wide nfet across a resistor,
+   with an lvt mirror and follower) read 12.29, 11.13 and 13.59 uA (u01),
+   and with it the tone deck read sndr_steps at 81.26, 80.61 and 81.06 dB at
+   ss, tt and ff (u02). Its loop through M1 and the follower rang as a
+   relaxation oscillator (ib1 between 4 and 90 uA at tt) with no
+   capacitor on the follower's gate and still at 0.2 pF with the larger
+   M1. It was not kept, because the specification names a beta-multiplier
+   bias.
+
+   R1 on res_generic_nd keeps the beta multiplier and turns its resistor's
+   drift the other way: the n-diffusion resistor spreads +/-10 % by
+   process and falls by 10 % at -40 C (+1.42e-3/K), so R1 moves by -1 % at
+   ss and +8 % at ff. R1 sits at about 0.1 V, where its junction's voltage
+   coefficient is small. u01 and u03 (tone deck at ss):
+
+   ============  ==========================  ==============  ============
+   R1 (1 um)     ib1 at tt, ss, ff           Shortfall at    sndr_steps
+                                             1.35 V, ss      at ss
+   ============  ==========================  ==============  ============
+   L = 300 um    11.80, 9.86, 13.76 uA       0.926 mV        80.54 dB
+   L = 293 um    12.28, 10.25, 14.33 uA      0.827 mV        81.13 dB
+   L = 287 um    12.73, 10.61, 14.86 uA      0.764 mV        81.31 dB
+   ============  ==========================  ==============  ============
+
+   R1 is 1/293 um. ib1 holds at 0.83 of tt at ss against 0.68, and at ff
+   falls to 1.17 of tt against 1.47. At tt it is 4 % above the last sign-off
+   run, and the supply deck reads 276.3 uA against 266.4 uA (u04).
+
+10.2 The other rows with the new R1
+   u04 read the start-up at 0.249, 0.263 and 0.211 us at tt, ss and ff,
+   the power-down current at 7.53 nA at ff, OTA1's margin at 76.19 deg at
+   ss and 72.16 deg at the ss_rc_low crossing, and no device in a rejected
+   bin. The wake-up at ss reads 8.66 us against 7.68 us in the last sign-off
+   run: VCMI and VCMO take 7.68 us against 6.95 us and the common modes
+   8.66 us against 7.68 us. Why they settle later was not run.
+
+   The planted start-up fault, with M7's gate on vss, still reads 1e3 us at
+   every corner (u01).
+
+   The ``modulator`` bench at ss and ff (u05, before the step deck below
+   was in it) read sndr_steps at 80.82 and 81.00 dB, track_v1 at 1.35 %
+   and 0.67 % and v1_swing at 0.372 and 0.375 V. OTA1's slew in the block
+   deck rose to 29.0 V/us at ss, against 22.7 V/us. v1_range moved from
+   -11.8 % to -31.8 % at ss, where OTA1's 6 dB range fell to 0.567 V with
+   the larger overdrives, and from -41.3 % to -30.4 % at ff. track_v2 read
+   30.5 % and 29.2 % at ss and ff, against 257 % and 7.0 %.
+
+10.3 The model's steps from a block deck
+   The model's step error and transition terms came only from the tone
+   deck, a run of the whole modulator, so the sndr row and the tracking
+   rows were judged without them, and the planted bias fault went unseen
+   (note 9.6). ``bench/steps.sp`` now drives integ1, the DAC, the bias cell
+   and clkgen with the next stage as load, open loop: 40 cycles of no input
+   while the common modes settle, then 80 cycles of inputs drawn uniformly
+   within +/-0.45 V, the bits that the datasheet's ideal loop gives for
+   them, and chopgen's sequence. ``meas/steps.py`` fits the same terms as
+   for the tone deck, and the block runs of fast mode hand them to the
+   model. The model's delta row still uses the transition deck's delta.
+
+   ==============================  ========  ========  ========
+   u06, step deck                  tt        ss        ff
+   ==============================  ========  ========  ========
+   Shortfall at 1.35 V             0.600 mV  0.728 mV  0.707 mV
+   Step on b1 y at a transition    4.7e-5    7.9e-5    3.9e-5
+   Fit left, rms                   0.007 mV  0.029 mV  0.010 mV
+   Model SNDR, bounds              81.07 dB  81.06 dB  80.67 dB
+   ==============================  ========  ========  ========
+
+   The model's figures take the other parameters from the block decks of
+   the last sign-off run, as for u02 and u03.
+   At ss the tone deck of the same circuit read 0.827 mV and 81.13 dB
+   (u03). With the planted bias fault the step deck reads a shortfall of
+   186 mV at 1.35 V and the model 38.59 dB at tt (u07), so the fault fails
+   model_sndr again.

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 import numpy as np
 
-from meas import modulator_post, waves
+from meas import chopseq, modulator_post, waves
 
 B1 = 0.5
 FIRST = 40
@@ -111,3 +111,72 @@ def fit(rec, first=FIRST):
 def shortfall(terms, u):
     """How far the step at x - y = u falls short of b1 u (V)."""
     return -B1 * u * (terms["gain"] + terms["square"] * abs(u) + terms["cube"] * u ** 2)
+
+
+# ---------------------------------------------------------------------------
+# stimulus of the open-loop block deck (bench/steps.sp)
+# ---------------------------------------------------------------------------
+# Fast mode only, as in bench/sources.inc: cycle j of the deck starts when
+# phi1 rises at TDEL + j TPER, en rises with cycle 1, and cycle k of the
+# record is cycle k + 1 of the deck.
+TPER = 244.140625e-9
+TDEL = 5e-9
+TWIDE = TPER / 2 - 12e-9
+VREF = 0.9
+INPUT_PEAK = 0.45
+STIMULUS_CYCLES = 120
+STIMULUS_SEED = 19
+
+
+def ideal_bits(x):
+    """Bits (+1/-1) of the datasheet's ideal loop on x:
+    q = x + 4 v1 + 8 v2, y = sign(q) Vref, v1 += b1 (x - y), v2 += b2 v1."""
+    v1 = v2 = 0.0
+    bits = []
+    for value in x:
+        bit = 1 if value + 4 * v1 + 8 * v2 >= 0 else -1
+        v1, v2 = v1 + B1 * (value - bit * VREF), v2 + 0.25 * v1
+        bits.append(bit)
+    return np.array(bits)
+
+
+def stimulus(cycles=STIMULUS_CYCLES, first=FIRST, seed=STIMULUS_SEED):
+    """Input, bit and chopper state (+1 straight) of each record cycle: no
+    input for the first cycles, while the bias and common modes settle, then
+    inputs drawn uniformly within -6 dBFS."""
+    if cycles < first + 4 * len(TERMS):
+        raise StepError(f"{cycles} cycles leave too few steps after cycle {first}")
+    x = np.zeros(cycles)
+    x[first:] = np.random.default_rng(seed).uniform(-INPUT_PEAK, INPUT_PEAK, cycles - first)
+    ch = 2 * chopseq.sequence(cycles) - 1
+    return x, ideal_bits(x), ch
+
+
+def pwl(times, values, edge):
+    """A PWL list that holds each value from its time on, with edges of the given length."""
+    points = [(0.0, values[0])]
+    for time, before, after in zip(times[1:], values[:-1], values[1:]):
+        if after != before:
+            points += [(time, before), (time + edge, after)]
+    return " ".join(f"{time:.6e} {value}" for time, value in points)
+
+
+def stimulus_names(cycles=STIMULUS_CYCLES):
+    """The PWL sources of bench/steps.sp. x changes in the middle of the phi2
+    before its cycle, the bit 6 ns after phi1 falls (the latch's output is valid
+    from 5 ns), and the chopper 7 ns before phi1 rises, as in the transition deck."""
+    x, bits, ch = stimulus(cycles)
+    start = TDEL + TPER * (np.arange(cycles) + 1)
+    # cycle 0 of the deck (en low) holds the first values
+    x_at = np.concatenate([[0.0], start - TPER / 4])
+    bit_at = np.concatenate([[0.0], start + TWIDE + 6e-9])
+    ch_at = np.concatenate([[0.0], start - 7e-9])
+    x, bits, ch = (np.concatenate([[values[0]], values]) for values in (x, bits, ch))
+    level = lambda values: ["{vdd}" if value > 0 else "0" for value in values]
+    return {
+        "INP": pwl(x_at, [f"{0.9 + value / 2:.6f}" for value in x], 1e-9),
+        "INN": pwl(x_at, [f"{0.9 - value / 2:.6f}" for value in x], 1e-9),
+        "BIT": pwl(bit_at, level(bits), 0.5e-9),
+        "BITB": pwl(bit_at, level(-bits), 0.5e-9),
+        "CH": pwl(ch_at, level(ch), 0.2e-9),
+    }

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from meas import chopseq, modulator_bench, modulator_post, steps
+from meas import chopseq, model, modulator_bench, modulator_post, steps
 from meas.steps import StepError
 
 TERMS = {"gain": -1.5e-3, "square": 2.0e-3, "cube": -1.2e-3, "flip_gain": -2.5e-4,
@@ -164,3 +164,66 @@ def test_tone_deck_sweeps_the_range_after_wake_up():
     assert amplitude == modulator_bench.TONE_AMPLITUDE
     assert steps.FIRST + 8 < crest
     assert crest + half_period + 8 < stop
+
+
+# ---------------------------------------------------------------------------
+# stimulus of the open-loop step deck
+# ---------------------------------------------------------------------------
+def test_ideal_bits_of_known_inputs():
+    # zero input idles +1 -1 -1 +1; a large positive input takes +1 first
+    assert list(steps.ideal_bits(np.zeros(4))) == [1, -1, -1, 1]
+    assert steps.ideal_bits(np.full(3, 0.45))[0] == 1
+    assert steps.ideal_bits(np.full(3, -0.45))[0] == -1
+
+
+def test_ideal_bits_track_the_input():
+    x = np.full(4000, 0.3)
+    assert steps.ideal_bits(x).mean() * 0.9 == pytest.approx(0.3, abs=2e-3)
+    assert steps.ideal_bits(-x).mean() * 0.9 == pytest.approx(-0.3, abs=2e-3)
+
+
+def test_stimulus_covers_the_range_after_wake_up():
+    x, bits, ch = steps.stimulus()
+    assert np.all(x[:steps.FIRST] == 0)
+    u = np.abs(x - 0.9 * bits)[steps.FIRST:]
+    assert u.min() < 0.55 and u.max() > 1.25
+    assert np.all(np.abs(x) <= 0.45)
+    assert chopseq.transitions((ch[steps.FIRST:] + 1) // 2) >= 20
+    # the fit accepts what the stimulus gives an ideal integrator
+    v1 = np.concatenate([[0.0], np.cumsum(0.5 * (x - 0.9 * bits))])[:-1]
+    found, left = steps.fit({"x": x, "y": 0.9 * bits, "ch": ch, "v1": v1})
+    assert abs(found["gain"]) < 1e-9 and left < 1e-9
+
+
+def test_stimulus_too_short_fails():
+    with pytest.raises(StepError):
+        steps.stimulus(cycles=steps.FIRST + 10)
+
+
+def test_pwl_holds_each_value_from_its_time():
+    text = steps.pwl([0.0, 1e-6, 2e-6, 3e-6], ["0", "{vdd}", "{vdd}", "0"], 1e-9)
+    assert text.split() == ["0.000000e+00", "0", "1.000000e-06", "0", "1.001000e-06", "{vdd}",
+                            "3.000000e-06", "{vdd}", "3.001000e-06", "0"]
+
+
+def test_stimulus_names_time_the_edges():
+    names = steps.stimulus_names()
+    assert set(names) == {"INP", "INN", "BIT", "BITB", "CH"}
+    x, bits, ch = steps.stimulus()
+    # the bit of record cycle k changes 6 ns after phi1 of deck cycle k + 1 falls
+    k = int(np.nonzero(bits[1:] != bits[:-1])[0][0]) + 1
+    edge = steps.TDEL + steps.TPER * (k + 1) + steps.TWIDE + 6e-9
+    times = [float(t) for t in names["BIT"].split()[0::2]]
+    assert min(abs(t - edge) for t in times) < 1e-12
+    # inputs are complementary about 0.9 V
+    inp = [float(v) for v in names["INP"].split()[1::2]]
+    inn = [float(v) for v in names["INN"].split()[1::2]]
+    assert np.allclose(np.add(inp, inn), 1.8)
+
+
+def test_without_steps_restores_the_block_parameters():
+    params = dict(model.DEFAULTS, delta=2e-4)
+    stepped = modulator_bench.step_parameters(params, dict(TERMS))
+    plain = modulator_bench.without_steps(stepped, 2e-4)
+    assert plain == params
+    assert stepped["cube1"] == TERMS["cube"] and stepped["delta"] == TERMS["flip_delta"]

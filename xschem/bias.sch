@@ -226,16 +226,17 @@ C {devices/lab_pin.sym} 1140 -850 0 1 {name=l41 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1100 -820 0 0 {name=l42 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1140 -790 0 1 {name=l43 sig_type=std_logic lab=nsource}
 C {devices/lab_pin.sym} 1140 -820 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 340 -680 0 0 {name=R1
-W=0.69
-L=74
-model=res_high_po
+C {sky130_fd_pr/res_generic_nd.sym} 340 -680 0 0 {name=R1
+W=1
+L=293
+model=res_generic_nd
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 340 -710 0 1 {name=l45 sig_type=std_logic lab=nsource}
 C {devices/lab_pin.sym} 340 -650 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -680 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {sets 2.5 uA per branch at tt} 410 -690 0 0 0.25 0.25 {}
+T {sets 2.6 uA per branch at tt. n-diffusion: its +1.4e-3/K and +/-10 % spread offset the MOS} 410 -690 0 0 0.25 0.25 {}
+T {at ss and -40 C, where ib1 holds at 0.83 of tt (0.68 on high_po), and trim ff to 1.17 (1.47)} 410 -665 0 0 0.25 0.25 {}
 T {power-down ties and start-up} 0 -540 0 0 0.35 0.35 {}
 L 4 0 -515 1250 -515 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 -440 0 0 {name=M5

@@ -37,14 +37,18 @@ the charge injected at each transition (inj ct(n), with
 ct(n) = (1 - ch(n) ch(n-1))/2), the gain step (1 + delta) at each
 transition, kT/C and OTA1 noise as seeded samples, and the comparator with
 its adder weights. It instantiates `rtl/chopgen.sv`, so the model and the
-circuit run one chopper sequence. Its parameters come from block decks
-(`bench/integ1_blocks.sp`, `bench/transition.sp`, `bench/flicker.sp`) run
-by the same bench at the same corner. The first integrator can also carry
-an odd step error in x - y and, at each transition, a gain step of v1 in
-either direction and steps in proportion to the last input and reference.
-In fast mode the modulator bench fits these to the transistor modulator's
-own steps over half a period of a -6 dBFS tone (`bench/tone.sp`,
-`meas/steps.py`) and runs the model with them for row sndr_steps.
+circuit run one chopper sequence. The first integrator also carries an odd
+step error in x - y and, at each transition, a gain step of v1 in either
+direction, one by the state entered and steps in proportion to the last
+input and reference. Its parameters come from block decks
+(`bench/integ1_blocks.sp`, `bench/transition.sp`, `bench/flicker.sp`, and in
+fast mode `bench/steps.sp`) run by the same bench at the same corner. The
+step deck drives integ1, the DAC and their loads open-loop with -6 dBFS
+inputs, the ideal loop's bits and chopgen's sequence, and `meas/steps.py`
+fits the step terms to v1's step in every cycle. The modulator bench also
+fits the same terms to the transistor modulator's own steps over half a
+period of a -6 dBFS tone (`bench/tone.sp`) and runs the model with those
+for row sndr_steps.
 
 ## Results
 
