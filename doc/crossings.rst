@@ -57,18 +57,11 @@ conditions are these.
 =========
 
 The table gives the worst figure of each row in the run of its bench at
-that crossing. The clkgen, loop, transition, wake-up, power-down and bins
-runs were made with the design as it stands, with separate input and
-output chopper phases, the nfet-heavy summing-node switches and b2 = 1/4.
-integ1's layout was being redrawn for those switches at the time, so these
-runs simulate integ1's schematic (``signoff sim`` with a copy of
-signoff/tupchop.toml without integ1's layout, logs in ``build/xc/`` and
-``build/crossings/``). The start-up figures at the first four crossings
-come from the earlier runs of ``make -j2 crossings``, and the bias cell has
-not changed since. The clkgen runs were made before the deck's input
-chopper lines took the load of the resized switches, which moved the
-margin at ss from 2.81 to 2.72 ns (``clkgen`` at ss, ``signoff sim``,
-schematic).
+that crossing, made once on the landed design (the bias cell's R1 on
+n-diffusion) by ``make -j8 crossings``. bench/crossings.toml includes
+signoff/tupchop.toml, so integ1 is simulated from its extraction
+(capacitance only) and the other cells as schematics; the logs are in
+``build/crossings/`` and the run folders in ``build/signoff/cross_*``.
 
 .. list-table::
    :header-rows: 1
@@ -88,86 +81,82 @@ schematic).
      - 0
      - 0
    * - startup (startup)
-     - 0.263 us
-     - 0.135 us
-     - 0.261 us
-     - 0.196 us
-     - 0.234 us
-     - 0.263 us
+     - 0.228 us
+     - 0.209 us
+     - 0.258 us
+     - 0.228 us
+     - 0.223 us
+     - 0.282 us
    * - chop_margin (clkgen)
-     - 3.19 ns
-     - 4.36 ns
-     - 4.89 ns
-     - 4.34 ns
-     - 2.81 ns
-     - 4.94 ns
+     - 3.08 ns
+     - 4.28 ns
+     - 4.82 ns
+     - 4.29 ns
+     - 2.72 ns
+     - 4.90 ns
    * - ipd, latch_levels (powerdown)
-     - 0.85 nA, 0
-     - 5.83 nA, 0
-     - 0.83 nA, 0
-     - 0.77 nA, 0
-     - 0.39 nA, 0
-     - 7.43 nA, 0
+     - 0.94 nA, 0
+     - 5.92 nA, 0
+     - 0.88 nA, 0
+     - 0.81 nA, 0
+     - 0.43 nA, 0
+     - 7.53 nA, 0
    * - pm_ota1, both speeds (loop)
-     - 71.9 deg
-     - 74.3 deg
-     - 67.3 deg
-     - 70.0 deg
-     - 52.8 deg, missed
-     - 75.2 deg
+     - 80.9 deg
+     - 80.5 deg
+     - 77.6 deg
+     - 79.1 deg
+     - 72.2 deg
+     - 81.0 deg
    * - pm_ota2 (loop)
-     - 88.2 deg
-     - 87.1 deg
+     - 83.7 deg
      - 84.4 deg
-     - 86.1 deg
-     - 84.9 deg
-     - 87.1 deg
+     - 80.4 deg
+     - 81.3 deg
+     - 75.7 deg
+     - 85.4 deg
    * - cm_ota1, cm_ota2 (loop)
-     - 91.4, 88.1 deg
-     - 91.1, 87.0 deg
-     - 89.7, 86.9 deg
-     - 91.4, 87.1 deg
-     - 91.1, 89.5 deg
-     - 89.5, 86.9 deg
+     - 91.8, 85.0 deg
+     - 91.3, 84.6 deg
+     - 91.0, 83.6 deg
+     - 91.5, 84.7 deg
+     - 92.8, 84.7 deg
+     - 90.7, 84.1 deg
    * - delta, limit 0.01 (transition)
-     - 2.45e-4
-     - 2.43e-4
-     - 2.50e-4
-     - 1.94e-4
-     - 2.23e-4
-     - 2.03e-4
+     - 2.22e-4
+     - 1.70e-4
+     - 1.81e-4
+     - 2.51e-4
+     - 2.39e-4
+     - 1.28e-4
    * - wakeup, limit 10 us (wakeup)
-     - 6.46 us
      - 6.70 us
      - 6.70 us
-     - 7.19 us
-     - 7.44 us
-     - 5.97 us
+     - aborted
+     - 6.70 us
+     - not read
+     - 6.21 us
 
-One row misses. At ss_rc_low (ss, -40 C, 1.7 V, resistors and capacitors
-low) OTA1's phase margin in phi1 reads 52.8 deg in fast mode against 60 deg,
-and 60.8 deg in slow mode (``loop`` at that crossing, schematic integ1).
-The bias current is set by a resistor, so low resistors raise it, and low
-capacitors lighten OTA1's load. The crossover in phi1 reaches 192.5 MHz
-there, against 151.3 MHz at ss_hot_low and 106.2 MHz at ff_rc_high in the
-same runs, close to the amplifier's higher poles. The case cannot be an own
-row of signoff/tupchop.toml, because a row cannot add a corner, so it is
-listed in signoff/pending with failure note 2.7. The delta figures are the
-schematic's and sit within integ1's own target of 5e-4 at every crossing.
+Every row that was read is met. Two wake-up runs gave no figure:
 
-After the layout was drawn, ``loop`` was run again at the two crossings
-with low resistors and capacitors on the extracted integ1 (``signoff sim``
-of ``build/cross_ss_rc_low.toml`` and ``build/cross_tt_rc_low.toml``, the
-other cells schematics). At ss_rc_low OTA1's margin in phi1 reads 55.96 deg
-in fast mode at a crossover of 100 MHz, and 63.97 deg in slow mode, so the
-row still misses. At tt_rc_low it reads 69.89 deg in fast mode and
-70.59 deg in slow mode. The crossover at ss_rc_low is 100 MHz on the
-extracted integ1 against 192.5 MHz on the schematic, which has no wire
-capacitance.
+- At ff_cold_high (ff, -40 C, 1.9 V) ngspice stopped 1 ns into the run
+  with a time step too small at the bias cell's node speedb. A copy of
+  the same run folder with the bias cell of the landing before (R1 on
+  high-resistance poly) ran past that point. Why the n-diffusion resistor
+  makes the start of this run fail was not run.
+- At ss_rc_low (ss, -40 C, 1.7 V, resistors and capacitors low) the
+  reading failed its own check, "still moving in the final cycles": the
+  common mode of v1, read at the end of each phi1, moves by about 6 mV from
+  cycle to cycle over the last 20 cycles and by 10 mV in the last, with
+  VCMI 4 mV. Whether the common-mode loop is still settling there or
+  whether the deck is too short was not run.
 
-OTA1 now switches one 1 pF MIM unit per side onto its outputs in phi1
-(failure note 2.7), and the bias cell's ib1 mirror was widened for OTA1's
-slew at ss (failure note 8.6). The crossing is held by its own
-configuration, signoff/crossing.toml, whose one corner is ss_rc_low and
-which ``make check`` runs beside the other two. The other crossings were
-not run again after these changes.
+Both are listed in signoff/pending as wakeup_crossings. The specification's
+wake-up row is held at ss, -40 C and 1.7 V, where the sign-off run reads
+8.66 us.
+
+Before this landing the crossings were run on integ1's schematic, where
+OTA1's margin in phi1 at ss_rc_low read 52.8 deg in fast mode; the phi1
+load of failure note 2.7 mends it, and that crossing is held by its own
+configuration, signoff/crossing.toml, which ``make check`` runs beside the
+other two.

@@ -254,8 +254,9 @@ chopgen's sequence, so that x - y spans 0.45 to 1.35 V in both signs.
 odd step error in x - y, a leak, the chopped offset, and at each chopper
 transition a gain step of v1 in either direction, a gain step by the state
 entered and steps in proportion to the last input and reference. The model
-carries these terms in the sndr and tracking rows, and the signed gain
-step takes the place of the transition deck's delta there.
+carries these terms in the sndr, model_sndr, agreement and tracking rows,
+and the signed gain step takes the place of the transition deck's delta
+there.
 
 The modulator bench also runs the whole modulator over half a period of a
 16 kHz tone at -6 dBFS (``bench/tone.sp``), fits the same terms to its
@@ -385,33 +386,34 @@ ff_rc_high    ff   1.9 V   85 C         high
 ============  ===  ======  ===========  ========================
 
 The table gives the worst figure of each row at each crossing, from the
-crossings record (tupchop range crossings, section 2). These runs simulate
-integ1's schematic, except where noted.
+crossings record (tupchop range crossings, section 2), made on this
+landing's design with integ1 extracted.
 
-============================  ==========  ==========  ============  ==========  =================  ==========
-Row (bench)                   ss_hot_low  ff_hot_low  ff_cold_high  tt_rc_low   ss_rc_low          ff_rc_high
-============================  ==========  ==========  ============  ==========  =================  ==========
-model_bins (bins)             0           0           0             0           0                  0
-startup (startup)             0.263 us    0.135 us    0.261 us      0.196 us    0.234 us           0.263 us
-chop_margin (clkgen)          3.19 ns     4.36 ns     4.89 ns       4.34 ns     2.81 ns            4.94 ns
-ipd, latch_levels             0.85 nA, 0  5.83 nA, 0  0.83 nA, 0    0.77 nA, 0  0.39 nA, 0         7.43 nA, 0
-pm_ota1, both speeds (loop)   71.9 deg    74.3 deg    67.3 deg      70.0 deg    52.8 deg, missed   75.2 deg
-pm_ota1, extracted (loop)                                           69.89 deg   55.96 deg, missed
-pm_ota2 (loop)                88.2 deg    87.1 deg    84.4 deg      86.1 deg    84.9 deg           87.1 deg
-cm_ota1, cm_ota2 (loop)       91.4, 88.1  91.1, 87.0  89.7, 86.9    91.4, 87.1  91.1, 89.5         89.5, 86.9
-delta (transition)            2.45e-4     2.43e-4     2.50e-4       1.94e-4     2.23e-4            2.03e-4
-wakeup (wakeup)               6.46 us     6.70 us     6.70 us       7.19 us     7.44 us            5.97 us
-============================  ==========  ==========  ============  ==========  =================  ==========
+============================  ==========  ==========  ============  ==========  ==========  ==========
+Row (bench)                   ss_hot_low  ff_hot_low  ff_cold_high  tt_rc_low   ss_rc_low   ff_rc_high
+============================  ==========  ==========  ============  ==========  ==========  ==========
+model_bins (bins)             0           0           0             0           0           0
+startup (startup)             0.228 us    0.209 us    0.258 us      0.228 us    0.223 us    0.282 us
+chop_margin (clkgen)          3.08 ns     4.28 ns     4.82 ns       4.29 ns     2.72 ns     4.90 ns
+ipd, latch_levels             0.94 nA, 0  5.92 nA, 0  0.88 nA, 0    0.81 nA, 0  0.43 nA, 0  7.53 nA, 0
+pm_ota1, both speeds (loop)   80.9 deg    80.5 deg    77.6 deg      79.1 deg    72.2 deg    81.0 deg
+pm_ota2 (loop)                83.7 deg    84.4 deg    80.4 deg      81.3 deg    75.7 deg    85.4 deg
+cm_ota1, cm_ota2 (loop)       91.8, 85.0  91.3, 84.6  91.0, 83.6    91.5, 84.7  92.8, 84.7  90.7, 84.1
+delta (transition)            2.22e-4     1.70e-4     1.81e-4       2.51e-4     2.39e-4     1.28e-4
+wakeup (wakeup)               6.70 us     6.70 us     aborted       6.70 us     not read    6.21 us
+============================  ==========  ==========  ============  ==========  ==========  ==========
 
-The common-mode margins are in degrees. At ss_rc_low, low resistors raise
+The common-mode margins are in degrees. Every row that was read is met. At
+ff_cold_high the wake-up run stopped 1 ns in on a time step too small in
+the bias cell, and at ss_rc_low its reading found v1's common mode still
+moving by 6 to 10 mV in the final cycles; both are listed
+(wakeup_crossings in signoff/pending). At ss_rc_low, low resistors raise
 the bias current and low capacitors lighten OTA1's load, so OTA1's
-crossover in phi1 rose and its phase margin in fast mode fell under 60 deg,
-on the schematic and on the extracted integ1. The cure is one 1 pF MIM unit
-per side switched onto OTA1's outputs in phi1, which tracks the capacitor
-corner and needs no clock (tupchop design failures, section 2.7). That
-crossing is now an own configuration, signoff/crossing.toml, which CI runs
-with rows pm_ota1, pm_ota2, cm_ota1 and cm_ota2 at both speeds (section
-5.3). The other crossings were not run again after the change.
+crossover in phi1 is highest there. One 1 pF MIM unit per side switched
+onto OTA1's outputs in phi1 holds its margin (tupchop design failures,
+section 2.7), and that crossing is an own configuration,
+signoff/crossing.toml, which CI runs with rows pm_ota1, pm_ota2, cm_ota1
+and cm_ota2 at both speeds (section 5.3).
 
 10 Layout of integ1
 ===================

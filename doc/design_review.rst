@@ -340,7 +340,7 @@ OTA1 and were taken up in its next pass. A finding still open is listed in
      - Own configuration signoff/crossing.toml, corner ss, -40 C, 1.7 V
        with resistors and capacitors low, rows pm_ota1, pm_ota2, cm_ota1
        and cm_ota2 at both speeds, run by ``make check``. OTA1 reads
-       72.28 deg in fast mode and 75.05 deg in slow mode (``loop`` of that
+       72.16 deg in fast mode and 75.26 deg in slow mode (``loop`` of that
        configuration in the sign-off run, extracted integ1).
    * - 31
      - The densities at ss read a gain of 0.9952 against 1.000 at tt and
@@ -352,14 +352,15 @@ OTA1 and were taken up in its next pass. A finding still open is listed in
      - The causes were separated by runs (failure notes 8.1 to 8.5): at
        ss OTA1 has not finished the large steps when phi2 ends, because
        ib1 falls to 6.95 uA there. The bias cell's ib1 mirror now uses
-       5/2 um units, 1.16 times ib1 (failure note 8.6).
+       5/2 um units, 1.16 times ib1 (failure note 8.6), and R1 is on
+       n-diffusion, which holds ib1 at 0.83 of tt at ss (failure note 10.1).
      - Row function at ss against function_tt: in the sign-off run the
-       densities at ss read 0.699038, 0.130288 and -0.369712, within two
-       steps of tt's (0.096 % FS against 0.029 % FS). track_v1 at ss reads
-       16.26 % and stays listed (failure notes 8.9 and 9.5).
+       densities at ss read 0.700962, 0.129808 and -0.369712, within two
+       steps of tt's (0.096 % FS against 0.048 % FS). track_v1 at ss reads
+       1.77 % (failure note 10.2).
    * - 32
-     - v1's peak meets its row on the sign-off trajectory only. It reads
-       0.380 V at ff in the sign-off run, 0.425 V on another trajectory of
+     - v1's peak meets its row on the sign-off trajectory only. It read
+       0.380 V at ff in an earlier sign-off run, 0.425 V on another trajectory of
        the same circuit (``modulator`` deck at ff with chgtol 1e-13,
        failure note 6.2) and 0.418 V in the reference run of failure note
        3.18.

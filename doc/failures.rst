@@ -2013,17 +2013,18 @@ terms and the block decks' parameters of the same corner, as the
 10 Bias current at ss, and the model's steps from a block deck
 ==============================================================
 
-The runs below are named u01 to u08. u01 are ``ngspice -b`` runs of the
+The runs below are named u01 to u09. u01 are ``ngspice -b`` runs of the
 ``startup`` bench's deck (with the benches' ``.spiceinit``) on copies of the
 bias cell alone, edited as named. u02 and u03 are ``ngspice -b`` runs of the
-tone deck in copies of the folders of the last sign-off run (integ1 extracted,
+tone deck in copies of the folders of the sign-off run of the landing before (integ1 extracted,
 capacitance only) with the bias subcircuit replaced; their model figures use
 that run's block decks, so they read the step terms alone. u04, u05 and u08
 are ``signoff sim`` runs of signoff/tupchop.toml (u04 also of
 signoff/crossing.toml), u06 are ``ngspice -b`` runs of ``bench/steps.sp`` as
 ``meas/modulator_bench.py`` writes it, on the cells of u05, and u07 is a
 ``signoff sim`` run of the ``model`` bench at tt on a copy with
-``tests/faults/bias_quarter.patch`` applied. None of the folders was kept.
+``tests/faults/bias_quarter.patch`` applied. u09 is ``make -j8 crossings``
+on the committed design. None of the folders was kept.
 ib1 is read into the ``startup`` deck's 2/1 um diode at the corner's supply.
 
 10.1 Current of the beta multiplier over the corners (attempt 4)
@@ -2059,16 +2060,17 @@ ib1 is read into the ``startup`` deck's 2/1 um diode at the corner's supply.
    ============  ==========================  ==============  ============
 
    R1 is 1/293 um. ib1 holds at 0.83 of tt at ss against 0.68, and at ff
-   falls to 1.17 of tt against 1.47. At tt it is 4 % above the last sign-off
-   run, and the supply deck reads 276.3 uA against 266.4 uA (u04).
+   falls to 1.17 of tt against 1.47. At tt it is 4 % above the landing
+   before, and the supply deck reads 276.3 uA against 266.4 uA (u04).
 
 10.2 The other rows with the new R1
    u04 read the start-up at 0.249, 0.263 and 0.211 us at tt, ss and ff,
    the power-down current at 7.53 nA at ff, OTA1's margin at 76.19 deg at
    ss and 72.16 deg at the ss_rc_low crossing, and no device in a rejected
-   bin. The wake-up at ss reads 8.66 us against 7.68 us in the last sign-off
-   run: VCMI and VCMO take 7.68 us against 6.95 us and the common modes
-   8.66 us against 7.68 us. Why they settle later was not run.
+   bin. The wake-up at ss reads 8.66 us against 7.68 us in the sign-off run
+   of the landing before: VCMI and VCMO take 7.68 us against 6.95 us and
+   the common modes 8.66 us against 7.68 us. Why they settle later was not
+   run. The sign-off run of this landing reads the same figures.
 
    The planted start-up fault, with M7's gate on vss, still reads 1e3 us at
    every corner (u01).
@@ -2103,8 +2105,20 @@ ib1 is read into the ``startup`` deck's 2/1 um diode at the corner's supply.
    ==============================  ========  ========  ========
 
    The model's figures take the other parameters from the block decks of
-   the last sign-off run, as for u02 and u03.
+   the sign-off run of the landing before, as for u02 and u03.
    At ss the tone deck of the same circuit read 0.827 mV and 81.13 dB
    (u03). With the planted bias fault the step deck reads a shortfall of
    186 mV at 1.35 V and the model 38.59 dB at tt (u07), so the fault fails
    model_sndr again.
+
+10.4 Wake-up at two crossings
+   ``make -j8 crossings`` on this design (u09, logs in
+   ``build/crossings/``, integ1 extracted) met every row that it read, but
+   the wake-up deck gave no figure at two crossings. At ff_cold_high
+   ngspice stopped 1 ns into the run with a time step too small at the bias
+   cell's node speedb; an ``ngspice -b`` copy of that run folder with the
+   bias subcircuit of the landing before ran past that point. At ss_rc_low
+   the reading failed its check "still moving in the final cycles": v1's
+   common mode, read at the end of each phi1, moves by about 6 mV from cycle
+   to cycle over the last 20 cycles and by 10 mV in the last. Neither cause
+   was run; both are listed as wakeup_crossings.

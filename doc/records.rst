@@ -13,7 +13,8 @@ The records are too long for CI, so they are made on the real-number model
 by the records bench (``meas/records_bench.py``), a command bench of its own
 configuration (``bench/records.toml``, copied into ``build/`` and run by
 ``signoff sim``). At each corner the bench first runs the block decks
-(integ1_blocks, transition and flicker) on the extracted integ1
+(integ1_blocks, transition, flicker and the open-loop step deck) on the
+extracted integ1
 (capacitance only) with the other cells as schematics, and takes the
 model's parameters from them as the modulator bench does. It then runs the
 model in Icarus over 2^16 cycles after 1024 cycles of warm-up, in fast
@@ -27,9 +28,9 @@ run at noise seeds 1 to 4, and its SNDR is read from the four records'
 signal and noise powers taken together. Seed 1 alone is the modulator
 bench's own record, and its SNDR is given beside the pooled one.
 
-The records run was made once, on the landed design (OTA1 with its phi1
-load and the widened ib1 mirror), at tt and at ss side by side, by these
-two commands.
+The records run was made once, on the landed design (the bias cell's R1 on
+n-diffusion, the model with the step deck's terms), at tt and at ss side by
+side, by these two commands.
 
 ::
 
@@ -42,18 +43,16 @@ time from the run folder's first file to its last).
 ======  ====================  ==========================  ==========
 Corner  Wall time             CPU-minutes (bench's own)   Exit
 ======  ====================  ==========================  ==========
-tt      10.1 min              12.2                        0
-ss      10.4 min              12.8                        0
+tt      17.5 min              25.7                        0
+ss      17.6 min              27.3                        0
 ======  ====================  ==========================  ==========
 
 The block runs read the same parameters, to the six digits printed, as the
 modulator bench of the sign-off run at the same corner. Seed 1 at -6 dBFS
-gives that run's SNDR exactly (84.26 dB at the corner's own parameters and
-81.36 dB at the bounds at tt, 83.37 and 81.07 dB at ss), and the model's
-densities at the three DC inputs give that run's agreement figures
-(section 5). An earlier run of the same bench on the design before the
-phi1 load and the bias change read 83.74 and 81.68 dB at tt and 84.13 and
-81.03 dB at ss.
+gives that run's seed-1 SNDR exactly (82.44 dB at the corner's own
+parameters and 80.29 dB at the bounds at tt, 84.38 and 80.18 dB at ss), and
+the model's densities at the three DC inputs give that run's agreement
+figures (section 5).
 
 2 SNDR against input level
 ==========================
@@ -68,20 +67,20 @@ injection that gives the 200 uV residual).
 Level      tt own      tt seed 1   tt bounds   ss own      ss seed 1   ss bounds
 (dBFS)     (dB)        (dB)        (dB)        (dB)        (dB)        (dB)
 =========  ==========  ==========  ==========  ==========  ==========  ==========
--100       -6.1        -5.3        -13.2       -4.5        -4.5        -13.2
--90        3.5         4.5         -2.6        4.0         4.0         -2.5
--80        12.0        13.5        7.6         14.4        15.5        7.6
--70        21.0        20.5        17.7        24.3        24.9        18.2
--60        31.9        32.3        27.4        32.5        32.6        28.1
--50        39.0        39.0        35.8        39.4        39.4        36.3
--40        49.2        48.4        47.4        49.4        48.5        47.3
--30        61.3        62.1        58.1        62.3        62.4        58.3
--20        70.9        71.0        68.1        72.0        72.6        68.1
--10        80.1        79.4        77.6        82.1        81.5        77.8
--6.02      83.6        84.3        80.8        84.7        85.3        81.6
--3         82.7        83.7        82.7        83.4        83.8        81.9
--1         73.5        72.6        73.7        73.6        73.8        73.3
-0          46.9        46.8        45.4        45.1        45.0        44.2
+-100       -8.2        -7.3        -14.6       -7.5        -6.5        -14.8
+-90        -0.5        2.9         -4.4        0.4         3.8         -3.6
+-80        11.8        13.1        6.2         11.8        13.7        6.9
+-70        21.2        19.3        16.4        22.5        24.1        16.7
+-60        31.8        31.9        25.7        30.7        30.5        26.6
+-50        37.7        38.3        34.2        37.1        37.7        34.5
+-40        47.1        47.3        45.8        45.1        45.1        45.7
+-30        59.9        60.5        57.2        60.2        60.9        57.6
+-20        70.0        70.7        67.5        71.2        71.2        68.1
+-10        80.4        81.5        77.9        81.4        80.8        77.8
+-6.02      83.1        82.4        81.0        84.3        84.4        81.1
+-3         83.5        83.0        82.1        83.7        83.6        82.1
+-1         73.6        73.8        73.6        73.4        73.2        72.7
+0          46.9        46.8        45.3        46.1        46.1        45.3
 =========  ==========  ==========  ==========  ==========  ==========  ==========
 
 The dynamic range is read from the pooled SNDR. The noise-limited points
@@ -96,18 +95,18 @@ lobe holds the reading up there. The readings are these.
 ==========================  ==========  ==========  ==========  ==========
 Reading                     tt own      tt bounds   ss own      ss bounds
 ==========================  ==========  ==========  ==========  ==========
-Peak SNDR                   83.6 dB     82.7 dB     84.7 dB     81.9 dB
-Level of the peak           -6.02 dBFS  -3 dBFS     -6.02 dBFS  -3 dBFS
-Level at 0 dB SNDR          -90.8 dBFS  -87.4 dBFS  -92.0 dBFS  -87.7 dBFS
-Dynamic range               90.8 dB     87.4 dB     92.0 dB     87.7 dB
-Free slope                  0.980       1.016       0.949       1.003
+Peak SNDR                   83.5 dB     82.1 dB     84.3 dB     82.1 dB
+Level of the peak           -3 dBFS     -3 dBFS     -6.02 dBFS  -3 dBFS
+Level at 0 dB SNDR          -89.9 dBFS  -86.1 dBFS  -89.8 dBFS  -86.5 dBFS
+Dynamic range               89.9 dB     86.1 dB     89.8 dB     86.5 dB
+Free slope                  0.956       1.033       0.958       1.032
 Noise-limited points        7           6           7           6
 ==========================  ==========  ==========  ==========  ==========
 
 SNDR peaks between -6 and -3 dBFS, falls to about 73 dB at -1 dBFS, and
-the loop overloads at full scale (44 to 47 dB). Pooled over four seeds, the
-bounds read 80.8 dB at -6 dBFS at tt and 81.6 dB at ss, against 79.81 and
-81.89 dB from seed 1 alone. One record's spread is of the order of the sndr
+the loop overloads at full scale (45 to 47 dB). Pooled over four seeds, the
+bounds read 81.0 dB at -6 dBFS at tt and 81.1 dB at ss, against 80.29 and
+80.18 dB from seed 1 alone. One record's spread is of the order of the sndr
 row's margin, so the modulator bench pools the same four seeds.
 
 3 SNDR against delta and offset
@@ -121,17 +120,17 @@ delta reads as follows.
 ============  ==========  ==========  ==========  ==========
 delta         tt (dB)     tt seed 1   ss (dB)     ss seed 1
 ============  ==========  ==========  ==========  ==========
-0             83.0        82.5        84.6        83.9
-2.5e-4        83.6        84.1        84.0        83.5
-5e-4          83.6        83.8        83.9        82.7
-1e-3          83.4        83.4        84.0        83.4
-2e-3          83.6        83.1        84.0        83.7
-5e-3          83.8        83.8        83.7        82.7
-1e-2          83.5        83.8        83.4        82.9
+0             83.1        83.4        83.8        83.5
+2.5e-4        82.5        82.8        83.9        83.3
+5e-4          83.1        84.0        83.6        83.3
+1e-3          83.0        81.5        83.0        82.7
+2e-3          82.6        83.5        84.6        85.6
+5e-3          82.7        82.1        83.5        83.7
+1e-2          83.5        82.7        82.9        82.7
 ============  ==========  ==========  ==========  ==========
 
 Over the whole range up to the specification's limit of 0.01, delta moves
-the pooled SNDR by at most 1.2 dB, no more than the spread between seeds. In tupchop the input is fed forward, so v1 carries
+the pooled SNDR by at most 1.7 dB, no more than the spread between seeds. In tupchop the input is fed forward, so v1 carries
 only shaped quantization error, and the gain step has no signal-dependent
 part to modulate (see "Random chopping in Sigma-Delta modulators",
 section III). The design target of 5e-4 on delta is therefore not set by
@@ -142,17 +141,17 @@ SNDR against OTA1's unchopped offset reads as follows.
 ============  ==========  ==========  ==========  ==========
 Offset (mV)   tt (dB)     tt seed 1   ss (dB)     ss seed 1
 ============  ==========  ==========  ==========  ==========
-0             84.6        84.0        83.9        84.7
-1             83.6        82.4        84.3        84.6
-2             83.2        83.0        83.9        84.0
-5             81.4        81.4        82.1        82.8
-10            79.6        79.3        79.8        79.8
-20            75.5        75.8        75.6        75.4
+0             83.2        82.7        83.7        83.7
+1             83.4        84.1        83.8        84.9
+2             83.1        82.1        84.1        85.6
+5             82.0        81.9        82.2        81.7
+10            79.7        80.0        79.9        80.5
+20            75.4        75.4        75.2        75.3
 ============  ==========  ==========  ==========  ==========
 
-The offset costs about 2 to 3 dB at its 5 mV bound, and SNDR reaches 80 dB
+The offset costs about 1 to 2 dB at its 5 mV bound, and SNDR reaches 80 dB
 near 10 mV. The bounds, which add the injection of the 200 uV residual to
-the 5 mV offset, read a further 0.5 to 0.6 dB lower (section 2).
+the 5 mV offset, read a further 1.0 to 1.1 dB lower (section 2).
 
 4 Output spectrum
 =================
@@ -177,17 +176,16 @@ from the sign-off run (extracted).
 ======  ============  ============  ============  ============
 Corner  Input (FS)    Transistors   Model         Difference
 ======  ============  ============  ============  ============
-tt      +0.70         0.700000      0.700000      0
-tt      +0.13         0.129808      0.130288      0.048 % FS
-tt      -0.37         -0.369712     -0.369712     0
-ss      +0.70         0.699038      0.700000      0.096 % FS
-ss      +0.13         0.130288      0.129808      0.048 % FS
-ss      -0.37         -0.369712     -0.369712     0
+tt      +0.70         0.699519      0.700481      0.096 % FS
+tt      +0.13         0.129808      0.129808      0
+tt      -0.37         -0.370192     -0.371154     0.096 % FS
+ss      +0.70         0.700962      0.700000      0.096 % FS
+ss      +0.13         0.129808      0.129808      0
+ss      -0.37         -0.369712     -0.370673     0.096 % FS
 ======  ============  ============  ============  ============
 
 The largest differences are the sign-off run's agreement figures at both
-corners (0.048 % FS at tt and 0.096 % FS at ss, one and two steps of the
-window).
+corners (0.096 % FS, two steps of the window).
 
 6 What was not run
 ==================
@@ -195,6 +193,6 @@ window).
 The records were not run at ff or in slow mode, and no mismatch samples
 were run (the offset sweep stands in for OTA1's offset). The delta and
 offset sweeps were run at the corner's own injection only, not at the
-bounds. The records carry the block decks' parameters only, not the step
-error and transition terms that row sndr_steps fits to the transistor
-modulator's steps at a -6 dBFS tone. No run of the records has failed.
+bounds. The records carry the step deck's step error and transition terms,
+not those that row sndr_steps fits to the transistor modulator's steps at a
+-6 dBFS tone. No run of the records has failed.

@@ -71,27 +71,27 @@ sign-off run), and `doc/records.rst` holds the long model records of
 
 | Row | Figure | Limit | Worst figure | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| sndr | model SNDR at -6 dBFS, fast mode, the lower of the corner's own parameters and the bounds (5 mV unchopped offset, 200 uV residual), each pooled over four noise seeds | >= 80 dB | 80.82 dB at tt (seed 1 alone 79.81 dB) | model | sign-off run, modulator, tt, ss, ff | unmet at ss: with the transistor modulator's own large steps and chopper transitions the circuit falls below 80 dB there; the model settles OTA1's large steps faster than the transistors do (failure note 8.9) |
-| sndr_steps | the same with OTA1's step error and transition terms fitted to the transistor modulator's own steps at a -6 dBFS tone (own) | >= 80 dB | 74.80 dB at ss; 80.52 dB at tt, 80.57 dB at ff | model and extracted | sign-off run, modulator, tt, ss, ff | pending at ss, three attempts (failure notes 9.4 and 9.5) |
-| offset | residual offset, chopped, 3 sigma | +/-200 uV | -161.0 to 162.8 uV (30 samples) | extracted | sign-off run, offset, tt | met |
-| offset_raw | OTA1 unchopped offset, 3 sigma (own) | +/-5 mV | -2.88 to 3.14 mV (30 samples) | extracted | sign-off run, offset, tt | met |
-| pm_ota1 | OTA1 phase margin, both speeds | >= 60 deg | 76.52 deg at ss, fast mode; 72.44 deg at the ss_rc_low crossing, fast mode | extracted | sign-off run, loop, and loop of signoff/crossing.toml | met |
-| pm_ota2 | OTA2 phase margin, both speeds | >= 60 deg | 77.33 deg at ss, slow mode; 75.21 deg at ss_rc_low | extracted | sign-off run, loop, and signoff/crossing.toml | met |
-| cm_ota1 | OTA1 common-mode loop margin, by injection | >= 45 deg | 91.19 deg at tt, slow mode | extracted | sign-off run, loop, and signoff/crossing.toml | met |
-| cm_ota2 | OTA2 common-mode loop margin, by injection | >= 45 deg | 83.74 deg at ss, slow mode | extracted | sign-off run, loop, and signoff/crossing.toml | met |
-| wakeup | wake-up, fast mode | <= 10 us | 7.68 us | extracted | sign-off run, wakeup, ss | met |
-| idd | supply current, fast mode | <= 300 uA | 266.4 uA | extracted | sign-off run, supply, tt | met |
+| sndr | model SNDR at -6 dBFS, fast mode, the lower of the corner's own parameters and the bounds (5 mV unchopped offset, 200 uV residual), each pooled over four noise seeds, with OTA1's step terms from the open-loop step deck | >= 80 dB | 80.88 dB at ff; 81.05 dB at tt, 81.08 dB at ss | model | sign-off run, modulator, tt, ss, ff | met |
+| sndr_steps | the same with OTA1's step error and transition terms fitted to the transistor modulator's own steps at a -6 dBFS tone (own) | >= 80 dB | 80.82 dB at ss; 80.96 dB at tt, 81.00 dB at ff | model and extracted | sign-off run, modulator, tt, ss, ff | met (failure notes 9.4, 9.5 and 10.1) |
+| offset | residual offset, chopped, 3 sigma | +/-200 uV | -128.2 to 116.0 uV (30 samples) | extracted | sign-off run, offset, tt | met |
+| offset_raw | OTA1 unchopped offset, 3 sigma (own) | +/-5 mV | -3.21 to 3.41 mV (30 samples) | extracted | sign-off run, offset, tt | met |
+| pm_ota1 | OTA1 phase margin, both speeds | >= 60 deg | 76.19 deg at ss, fast mode; 72.16 deg at the ss_rc_low crossing, fast mode | extracted | sign-off run, loop, and loop of signoff/crossing.toml | met |
+| pm_ota2 | OTA2 phase margin, both speeds | >= 60 deg | 78.06 deg at ss, slow mode; 75.70 deg at ss_rc_low | extracted | sign-off run, loop, and signoff/crossing.toml | met |
+| cm_ota1 | OTA1 common-mode loop margin, by injection | >= 45 deg | 91.10 deg at ff, slow mode | extracted | sign-off run, loop, and signoff/crossing.toml | met |
+| cm_ota2 | OTA2 common-mode loop margin, by injection | >= 45 deg | 84.03 deg at ss, slow mode | extracted | sign-off run, loop, and signoff/crossing.toml | met |
+| wakeup | wake-up, fast mode | <= 10 us | 8.66 us | extracted | sign-off run, wakeup, ss | met |
+| idd | supply current, fast mode | <= 300 uA | 276.3 uA | extracted | sign-off run, supply, tt | met |
 | ipd | power-down current | <= 200 nA | 7.53 nA | extracted | sign-off run, powerdown, ff | met |
-| delta | transition gain step, specification limit | +/-0.01 | 2.53e-4 at ff | extracted | sign-off run, transition | met |
-| delta_target | transition gain step, design target (own) | +/-5e-4 | 2.53e-4 at ff | extracted | sign-off run, transition | met; as delta_tt (1.86e-4) in signoff/integ1.toml, listed while the cells around are schematics |
+| delta | transition gain step, specification limit | +/-0.01 | 2.15e-4 at ff | extracted | sign-off run, transition | met |
+| delta_target | transition gain step, design target (own) | +/-5e-4 | 2.15e-4 at ff | extracted | sign-off run, transition | met; as delta_tt (1.94e-4) in signoff/integ1.toml, listed while the cells around are schematics |
 | flicker | flicker residual, estimate from .noise | stretch | 3.37 uV | schematic | sign-off run, flicker | printed |
-| function_tt | density error, both speeds | <= 1 % FS | 0.144 % FS (slow mode) | extracted | sign-off run, modulator, tt, both speeds | met |
+| function_tt | density error, both speeds | <= 1 % FS | 0.115 % FS (slow mode) | extracted | sign-off run, modulator, tt, both speeds | met |
 | function | density error, fast mode | <= 1 % FS | 0.096 % FS at ss | extracted | sign-off run, modulator, tt, ss, ff | met |
-| startup | bias start-up | <= 5 us | 0.317 us at ss | schematic | sign-off run, startup | met |
+| startup | bias start-up | <= 5 us | 0.263 us at ss | schematic | sign-off run, startup | met |
 | model_bins | devices rejected by the parameter check (own) | 0 | 0 | schematic integ1 | bins, tt and six crossings | met |
 | chop_count | chopper transitions less the seed's (own) | 0 | 0 | extracted | sign-off run, modulator, tt, ss, ff | met |
-| v1_swing, v2_swing | v1 and v2 peak per side (own) | <= 0.40 V | 0.479 V at ff (v1), 0.179 V at ss (v2) | extracted | sign-off run, modulator, tt, ss, ff | v2 met; v1 pending at ff (failure note 2.8) |
-| v1_range | OTA1's 6 dB output range beyond the model's largest v1 at -6 dBFS (own) | >= 10 % | -12.3 % at tt, -11.8 % at ss, -41.3 % at ff | model and extracted | sign-off run, modulator | pending, three attempts (failure note 2.8) |
+| v1_swing, v2_swing | v1 and v2 peak per side (own) | <= 0.40 V | 0.375 V at ff (v1), 0.196 V at ss (v2) | extracted | sign-off run, modulator, tt, ss, ff | met (failure note 10.2) |
+| v1_range | OTA1's 6 dB output range beyond the model's largest v1 at -6 dBFS (own) | >= 10 % | -15.1 % at tt, -30.7 % at ss, -29.1 % at ff | model and extracted | sign-off run, modulator | pending, three attempts (failure notes 2.8 and 10.2) |
 | latch_levels | latch outputs at mid-rail in power-down (own) | 0 | 0 | schematic integ1 | powerdown, six crossings | met |
 | chop_margin | chopper settled before phi1 (own) | >= 2 ns | 2.72 ns | schematic | sign-off run, clkgen, ss | met |
 | chopgen_bench, chopgen_reset | self-check failures, unknowns after reset | 0, 0 | 0, 0 | RTL | sign-off run, chopgen | met |
@@ -100,15 +100,15 @@ sign-off run), and `doc/records.rst` holds the long model records of
 | agreement | model against transistors, triangular-weighted densities at three DC inputs | <= 2 % FS | 0.096 % FS | model and extracted | sign-off run, modulator, tt both speeds, ss, ff | met |
 | offset_path_fs4, offset_path_fs8 | model offset-path spectrum against off abs(2 - exp(-jwT)) abs(CH(w)) | +/-0.5 dB | 7.0e-5 dB, -4.6e-4 dB | model | sign-off run, modelcheck | met |
 | ct_rate | model's count of ct less the sequence's transitions | 0 | 0 (rate 0.37488 over 262144 cycles) | model | sign-off run, modelcheck | met |
-| model_sndr | model SNDR from the model bench's own block runs, pooled over four noise seeds (own) | >= 80 dB | 80.82 dB | model | sign-off run, model, tt | met |
-| delta_model | model's delta from the transition stimulus against the deck's, over 10 % or 2e-5 (own) | <= 1 | 0.00127 at ff | model | sign-off run, modulator, tt, ss, ff | met |
-| track_v1, track_v1_peak | model driven by the transistors' bits, rms and largest difference of v1 per window over the transistors' rms (own) | <= 3 %, <= 10 % | 0.72 %, 1.33 % at tt; 16.26 %, 28.9 % at ss | model and extracted | sign-off run, modulator | met at tt and ff; pending at ss (failure notes 7.7 and 8.9) |
-| track_v2, track_v2_peak | the same for v2 (own) | <= 3 %, <= 10 % | 20.9 %, 45.0 % at tt; 257 %, 572 % at ss | model and extracted | sign-off run, modulator | pending (failure note 7.6) |
+| model_sndr | model SNDR from the model bench's own block runs, pooled over four noise seeds (own) | >= 80 dB | 81.05 dB | model | sign-off run, model, tt | met; the planted bias fault reads 38.59 dB (failure note 10.3) |
+| delta_model | model's delta from the transition stimulus against the deck's, over 10 % or 2e-5 (own) | <= 1 | 0.00108 at ff | model | sign-off run, modulator, tt, ss, ff | met |
+| track_v1, track_v1_peak | model driven by the transistors' bits, rms and largest difference of v1 per window over the transistors' rms (own) | <= 3 %, <= 10 % | 1.77 %, 3.19 % at ss; 0.39 %, 0.87 % at tt | model and extracted | sign-off run, modulator | met |
+| track_v2, track_v2_peak | the same for v2 (own) | <= 3 %, <= 10 % | 10.2 %, 24.2 % at tt; 38.5 %, 84.0 % at ss | model and extracted | sign-off run, modulator | pending (failure notes 7.6 and 10.2) |
 
-In slow mode the model reads 81.05 dB SNDR in the 4 kHz band at tt, the
-lower of its own parameters (84.16 dB) and the bounds, pooled over four
-noise seeds (sign-off run, modulator, tt, speed 0); the sndr row applies to
-fast mode. The crossing of
+In slow mode the model reads 80.87 dB SNDR in the 4 kHz band at tt, the
+lower of its own parameters (84.01 dB) and the bounds, pooled over four
+noise seeds, with the block decks' parameters and no step deck (sign-off
+run, modulator, tt, speed 0); the sndr row applies to fast mode. The crossing of
 the ranges at ss, -40 C, 1.7 V with resistors and capacitors low runs in
 CI as its own configuration, signoff/crossing.toml, with the four loop rows
 at both speeds (SIGNOFF PASS in the sign-off run).
@@ -118,7 +118,10 @@ The delta rows read the step of v1's gain across a chopper flip, that is
 from op to sump and from on to sumn reads 5.6e-4 on the schematic
 (`transition` at tt with the pair added, failure note 3.10), and
 1 fF on one side alone half of that. Crossings of the specification's
-ranges (`make -j2 crossings`, outside CI) are recorded in `doc/crossings.rst`.
+ranges (`make -j2 crossings`, outside CI) are recorded in `doc/crossings.rst`:
+every row read there is met, but the wake-up deck stopped at ff, -40 C,
+1.9 V and gave no settled reading at ss, -40 C, 1.7 V with low passives
+(listed as wakeup_crossings).
 
 ## Use
 
@@ -149,14 +152,19 @@ and system time from `/usr/bin/time` or the shell's `time` around it).
 | the same decks, after v1_swing at ff was listed | 38.7 min | 212.6 |
 | the same decks, with the figure printing shared (`time` around `.ci/run`) | 37.0 min | 203.6 |
 | the tone deck in the modulator bench and the crossed phi2-switch dummies (SIGNOFF FAIL on seed 1's SNDR at tt) | 61.0 min | 374.7 |
-| the same, with the model's SNDR pooled over four seeds (this landing) | 60.3 min | 354.4 |
+| the same, with the model's SNDR pooled over four seeds (the landing before) | 60.3 min | 354.4 |
+| R1 of the bias on n-diffusion and the open-loop step deck in the fast block runs (this landing) | 96.2 min | 570.0 |
 
-The last two rows are clean-clone runs of this landing. Each fast-mode
-modulator point now runs the tone deck (196 cycles, no bypass) beside the
-DC deck and prints 47.1 to 49.0 CPU-minutes (cpu_min) against about 20
-before, and the load early in the run rose to about 18 on the 8 cores. The
-sign-off command started the slow-mode modulator point at tt 37 minutes in,
-it ran 19 minutes nearly alone, and the faults ran after it. In these runs
+The last row is the clean-clone run of this landing (`time` around
+`.ci/run`). Each fast-mode modulator point runs the step deck (120 cycles)
+with the block decks and the tone deck (196 cycles, no bypass) beside the
+DC deck, and printed 72.7, 76.8 and 79.0 CPU-minutes (cpu_min) at tt, ss
+and ff, against 47.1 to 49.0 in the landing before and about 20 before the
+tone deck; the slow-mode point printed 41.3 and the model bench 23.9. Under
+that load the step deck took 27 minutes of wall time against 10 minutes
+alone (failure note 10.3), and the three fast points 49 to 52 minutes. The
+sign-off command started the slow-mode modulator point at tt 56 minutes in,
+it ran 30 minutes, and the faults ran 10 minutes after it. In these runs
 the deck benches' folders were written when the run started and filled
 when a core was free, so their folder times hold the wait, and the table
 below is not extended to them.
@@ -177,12 +185,12 @@ CPU-minutes per bench:
 
 | Bench | Points | 43.1-minute run | 45.0-minute run | 127.1-minute run | 42.7-minute run | 38.7-minute run |
 |---|---|---|---|---|---|---|
-| offset | 30 | 120.4 | 106.3 | 356.7 | 120.4 | 99.7 |
+| offset | residual offset, chopped, 3 sigma | +/-200 uV | -128.2 to 116.0 uV (30 samples) | extracted | sign-off run, offset, tt | met |
 | modulator (command) | 4 | 93.4 | 89.0 | 278.1 | 94.8 | 79.7 |
 | transition | 3 | 10.2 | 13.3 | 38.8 | 10.9 | 10.0 |
 | loop (command) | 6 | 10.1 | 9.6 | 32.9 | 9.8 | 9.2 |
 | model (command) | 1 | 6.7 | 9.0 | 21.2 | 7.0 | 6.5 |
-| wakeup | 1 | 4.9 | 6.2 | 16.8 | 4.8 | 4.8 |
+| wakeup | wake-up, fast mode | <= 10 us | 8.66 us | extracted | sign-off run, wakeup, ss | met |
 | clkgen | 3 | 3.2 | 4.6 | 11.3 | 3.9 | 3.5 |
 | supply | 1 | 2.7 | 3.1 | 9.4 | 2.4 | 2.3 |
 | chopflow (folder time) | 1 | 1.8 | 2.0 | 4.1 | 2.1 | 1.8 |
