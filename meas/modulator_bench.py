@@ -31,8 +31,7 @@ SEEDS = (1, 2, 3, 4)
 # transition deck's stimulus: C1 input per cycle and the chopper state
 TRANSITION_INPUT = {21: 0.6, 33: -0.6, 34: -0.6}
 TRANSITION_CYCLES = 40
-# the model's step and transition terms, and those printed from the step deck
-STEP_KEYS = ("square1", "cube1", "flip_gain", "flip_input", "flip_ref")
+# the step deck's terms that are printed
 STEP_PRINTED = ("gain", "square", "cube", "flip_gain", "flip_delta", "flip_input", "flip_ref")
 TRANSITION_READS = (23, 24, 25, 35, 36, 37)
 
@@ -45,9 +44,9 @@ class BenchError(RuntimeError):
 # block runs
 # ---------------------------------------------------------------------------
 def block_parameters(folder, temperature, with_steps=True):
-    """Model parameters from the block decks at this corner, with their printed
-    forms. with_steps (fast mode) adds OTA1's step error and transition terms
-    fitted to the open-loop step deck."""
+    """Model parameters from the block decks at this corner, their printed
+    forms, and (with_steps, fast mode) OTA1's step error and transition terms
+    fitted to the open-loop step deck, or None."""
     block_deck = decks.prepare("integ1_blocks", folder / "blocks", blocks.deck_names())
     transition_deck = decks.prepare("transition", folder / "transition")
     noise_deck = decks.prepare("flicker", folder / "noise")
@@ -96,19 +95,13 @@ def block_parameters(folder, temperature, with_steps=True):
         "ktc1_uv": params["ktc1"] * 1e6,
         "settling_ns": params["t2"] * 1e9,
     }
+    terms = None
     if with_steps:
         terms, left = steps.fit(steps.record(folder / "steps" / "steps.dat"))
-        params = step_parameters(params, terms)
         printed.update({f"block_step_{name}": terms[name] for name in STEP_PRINTED})
         printed["block_step_fit_rms_mv"] = left * 1e3
         printed["block_step_shortfall_high_mv"] = steps.shortfall(terms, TONE_AMPLITUDE + VREF) * 1e3
-    return params, printed
-
-
-def without_steps(params, delta):
-    """The block parameters without the step deck's terms, with the transition deck's delta."""
-    plain = {name: model.DEFAULTS[name] for name in STEP_KEYS}
-    return dict(params, delta=delta, **plain)
+    return params, printed, terms
 
 
 # ---------------------------------------------------------------------------
@@ -318,17 +311,17 @@ def figures(folder, with_transistors):
             transistor_decks.append(transistor_deck(folder, "tone"))
     running = [(decks.start(deck), deck) for deck in transistor_decks]
     try:
-        params, printed = block_parameters(folder, temperature, with_steps=speed == 1)
+        plain, printed, terms = block_parameters(folder, temperature, with_steps=speed == 1)
     finally:
         for process, deck in running:
             decks.finish(process, deck)
     result.update(printed)
 
-    # the model's delta against the transition deck's, without the step terms
+    # the model's delta against the transition deck's, on the block parameters
     model_folder = folder / "model"
-    plain = without_steps(params, printed["transition_delta"])
     result["delta_model"] = model_delta(model_folder, plain)
     result["delta_misfit"] = delta_misfit(result["delta_model"], plain["delta"])
+    params = plain if terms is None else step_parameters(plain, terms)
 
     # each mode's SNDR in its own band only
     prefix = "sndr" if speed == 1 else "sndr_4k"
@@ -345,7 +338,7 @@ def figures(folder, with_transistors):
         result["agreement_pct_fs"] = agreement(model_folder, params, record)
         result.update(tracking(model_folder, params, record))
         if speed == 1:
-            result.update(step_figures(model_folder, params, folder / "tone" / "tone.dat", speed))
+            result.update(step_figures(model_folder, plain, folder / "tone" / "tone.dat", speed))
     return result
 
 

@@ -211,7 +211,8 @@ def level_sweep(folder, params, sweep, rows, result):
 
 def figures(folder):
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    params, printed = modulator_bench.block_parameters(folder, temperature)
+    plain, printed, terms = modulator_bench.block_parameters(folder, temperature)
+    params = modulator_bench.step_parameters(plain, terms)
     result = dict(printed)
     model_folder = folder / "model"
     rows = []

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from meas import chopseq, model, modulator_bench, modulator_post, steps
+from meas import chopseq, modulator_bench, modulator_post, steps
 from meas.steps import StepError
 
 TERMS = {"gain": -1.5e-3, "square": 2.0e-3, "cube": -1.2e-3, "flip_gain": -2.5e-4,
@@ -220,10 +220,3 @@ def test_stimulus_names_time_the_edges():
     inn = [float(v) for v in names["INN"].split()[1::2]]
     assert np.allclose(np.add(inp, inn), 1.8)
 
-
-def test_without_steps_restores_the_block_parameters():
-    params = dict(model.DEFAULTS, delta=2e-4)
-    stepped = modulator_bench.step_parameters(params, dict(TERMS))
-    plain = modulator_bench.without_steps(stepped, 2e-4)
-    assert plain == params
-    assert stepped["cube1"] == TERMS["cube"] and stepped["delta"] == TERMS["flip_delta"]
