@@ -233,11 +233,12 @@ gives the density less the input for the transistors (extracted, sign-off
 run, fast mode) and for the model at the same inputs and chopper sequence
 (records run, tt and ss). One step of the 128-cycle window is 0.048 % FS.
 With R1 of the bias cell on high-resistance poly, OTA1's bias current fell to
-about 0.7 of its typical value at ss, and before the bias cell's ib1 mirror
-was widened OTA1 left charge on C1 after the large steps, which read as a
-gain of 0.9952 there (tupchop design failures, sections 8.1 and 8.6). R1 is
-now an n-diffusion resistor, which holds ib1 at 0.83 of tt at ss (tupchop
-design failures, section 10.1).
+about 0.7 of its typical value at ss (bias cell alone, schematic, run r04),
+and before the bias cell's ib1 mirror was widened OTA1 left charge on C1
+after the large steps, which read as a gain of 0.9952 there (extracted, run
+r01; tupchop design failures, sections 8.1 and 8.6). R1 is now an
+n-diffusion resistor, which holds ib1 at 0.83 of tt at ss (bias cell alone,
+schematic, run u01 of section 10.1 there).
 
 .. image:: density.png
    :alt: density less input at the three DC inputs

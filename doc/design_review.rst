@@ -353,7 +353,8 @@ OTA1 and were taken up in its next pass. A finding still open is listed in
        ss OTA1 has not finished the large steps when phi2 ends, because
        ib1 falls to 6.95 uA there. The bias cell's ib1 mirror now uses
        5/2 um units, 1.16 times ib1 (failure note 8.6), and R1 is on
-       n-diffusion, which holds ib1 at 0.83 of tt at ss (failure note 10.1).
+       n-diffusion, which holds ib1 at 0.83 of tt at ss (run u01, failure
+       note 10.1).
      - Row function at ss against function_tt: in the sign-off run the
        densities at ss read 0.700962, 0.129808 and -0.369712, within two
        steps of tt's (0.096 % FS against 0.048 % FS). track_v1 at ss reads

@@ -2059,7 +2059,7 @@ ib1 is read into the ``startup`` deck's 2/1 um diode at the corner's supply.
    L = 287 um    12.73, 10.61, 14.86 uA      0.764 mV        81.31 dB
    ============  ==========================  ==============  ============
 
-   R1 is 1/293 um. ib1 holds at 0.83 of tt at ss against 0.68, and at ff
+   R1 is 1/293 um. ib1 holds at 0.83 of tt at ss against 0.68 (u01), and at ff
    falls to 1.17 of tt against 1.47. At tt it is 4 % above the landing
    before, and the supply deck reads 276.3 uA against 266.4 uA (u04).
 
