@@ -2104,7 +2104,9 @@ ib1 is read into the ``startup`` deck's 2/1 um diode at the corner's supply.
    Model SNDR, bounds              81.07 dB  81.06 dB  80.67 dB
    ==============================  ========  ========  ========
 
-   The model's figures take the other parameters from the block decks of
+   The u06 runs took 10.2 and 11.1 minutes at tt and ff, with a few other
+   runs beside them, and 15.6 minutes at ss under a load of about 12 on
+   the 8 cores. The model's figures take the other parameters from the block decks of
    the sign-off run of the landing before, as for u02 and u03.
    At ss the tone deck of the same circuit read 0.827 mV and 81.13 dB
    (u03). With the planted bias fault the step deck reads a shortfall of

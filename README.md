@@ -161,8 +161,8 @@ with the block decks and the tone deck (196 cycles, no bypass) beside the
 DC deck, and printed 72.7, 76.8 and 79.0 CPU-minutes (cpu_min) at tt, ss
 and ff, against 47.1 to 49.0 in the landing before and about 20 before the
 tone deck; the slow-mode point printed 41.3 and the model bench 23.9. Under
-that load the step deck took 27 minutes of wall time against 10 minutes
-alone (failure note 10.3), and the three fast points 49 to 52 minutes. The
+that load the step deck took 27 minutes of wall time against 10 to 11
+minutes with few runs beside it (runs u06, failure note 10.3), and the three fast points 49 to 52 minutes. The
 sign-off command started the slow-mode modulator point at tt 56 minutes in,
 it ran 30 minutes, and the faults ran 10 minutes after it. In these runs
 the deck benches' folders were written when the run started and filled
